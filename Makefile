@@ -1,0 +1,40 @@
+# Vilqar: set-up, tables, stimuli, benches and the tests. Every target sets up what it needs.
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+CONFIG := signoff/vilqar.toml
+
+.PHONY: setup tables stimuli pixel unit signoff test clean
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+setup: $(VENV)/.done
+
+# gm/ID, VM-over-corners and current-starved delay tables (design/tables/, committed)
+tables: setup
+	python3 design/gmid.py
+	python3 design/delay.py
+
+# fixed-seed Poisson photon stimuli (benches/stim/, committed)
+stimuli: setup
+	python3 model/photons.py
+
+# main job: the whole pixel at the typical corner, through the functional pattern
+pixel: setup
+	signoff sim $(CONFIG) func --corner tt --samples 0
+
+# measurement code and generators against known answers
+unit: setup
+	python3 -m pytest -q tests
+
+# the project's sign-off; only a last line of SIGNOFF PASS is signed off
+signoff: setup
+	signoff run $(CONFIG)
+
+# what CI runs (.ci/run)
+test: unit signoff
+
+clean:
+	rm -rf build

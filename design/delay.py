@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+"""Delay tables of the monostable's current-starved timers against vctl.
+
+For each of the five corners this runs ngspice (kit models, one thread) on vq_mono with its
+real neighbours: qg is driven from a pulse source through 1 kOhm into vq_buf, whose det output
+triggers vq_mono, and vq_mono's rst drives vq_gates loaded with the MP3 and MN2 gates' estimated
+capacitance. qg falls and stays low, so det stays high and the monostable runs hold-off, reset
+(ended by the timeout, since det never falls), hold-off again, and so on. For each vctl it
+records:
+
+    holdoff_ns   det rising through VDD/2 to rst rising through VDD/2 (the hold-off)
+    timeout_ns   rst high width with det held high (the reset timeout)
+    repeat_ns    rst rising to the next rst rising (hold-off + timeout + re-arm)
+
+It writes design/tables/delay_<corner>.txt (first line names this generator) and checks that
+the hold-off falls monotonically as vctl rises. `python3 design/delay.py` regenerates all five;
+`--corner tt` one. It exits non-zero if a simulation fails, a value can't be parsed, or the
+hold-off is not monotonic in vctl.
+
+Figures are schematic (transistors, kit MIM capacitors, estimated wire loads).
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+if not os.path.isdir(os.path.join(PDK, "libs.tech")):
+    PDK = os.path.join(PDK, "ihp-sg13g2")
+MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
+
+# the lock's corners: name -> (MOS section, VDD, temperature, capacitor section)
+CORNERS = {
+    "tt": ("mos_tt", 1.2, 27, "cap_typ"),
+    "ss_cold": ("mos_ss", 1.08, -20, "cap_wcs"),
+    "ff_hot": ("mos_ff", 1.32, 85, "cap_bcs"),
+    "sf_cold": ("mos_sf", 1.32, -20, "cap_typ"),
+    "fs_hot": ("mos_fs", 1.08, 85, "cap_typ"),
+}
+
+# vctl points, V (values above a corner's VDD are skipped; VDD itself is always added)
+VCTL = [0.36, 0.38, 0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
+
+DECK = """vq_mono delay table point
+.lib {models}/cornerMOSlv.lib {mos}
+.lib {models}/cornerCAP.lib {cap}
+.include {root}/ip/vq_buf.sp
+.include {root}/ip/vq_mono.sp
+.include {root}/ip/vq_gates.sp
+.temp {temp}
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vctl vctl 0 {vctl}
+Var ar_en 0 {vdd}
+Vaq aq_en 0 {vdd}
+* qg: high (armed), then falls at 2 ns with a 100 ps edge and stays low
+Vqg qgs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
+Rqg qgs qg 1k
+xbuf qg det dout vdd 0 vq_buf
+xmono det ar_en vctl rst vdd 0 vq_mono
+xgates rst aq_en ar_en aqb rsn rstb vdd 0 vq_gates
+* estimated loads: dout 20 fF; MP3 gate about 30 fF; MN2 gate about 8 fF; wires 1-2 fF
+Cdout dout 0 20f
+Caqb aqb 0 30f
+Crsn rsn 0 10f
+Crst rst 0 1f
+.control
+set num_threads=1
+tran {tstep} {tstop}
+let th = -1
+let tr1 = -1
+let tf1 = -1
+let tr2 = -1
+meas tran th trig v(det) val={half} rise=1 targ v(rst) val={half} rise=1
+meas tran tr1 when v(rst)={half} rise=1
+meas tran tf1 when v(rst)={half} fall=1
+meas tran tr2 when v(rst)={half} rise=2
+echo "RESULT $&th $&tr1 $&tf1 $&tr2"
+.endc
+.end
+"""
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+            f.write("osdi %s\n" % os.path.join(OSDI, name))
+        f.write("set num_threads=1\n")
+
+
+def run_point(folder, corner, vctl, tstop):
+    mos, vdd, temp, cap = CORNERS[corner]
+    deck = DECK.format(models=MODELS, mos=mos, cap=cap, root=ROOT, temp=temp, vdd=vdd,
+                       vctl=vctl, half=vdd / 2, tstop="%.4gn" % tstop,
+                       tstep="%.3gp" % max(5.0, tstop * 1e3 / 2000))
+    path = os.path.join(folder, "pt.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
+                       timeout=1800)
+    out = p.stdout + p.stderr
+    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", out, re.M)
+    if p.returncode != 0 or not m:
+        raise RuntimeError("ngspice failed at %s vctl=%.3f:\n%s" % (corner, vctl, out[-2000:]))
+    try:
+        th, tr1, tf1, tr2 = (float(x) for x in m.groups())
+    except ValueError:
+        raise RuntimeError("unparsable result at %s vctl=%.3f: %s" % (corner, vctl, m.group(0)))
+    if min(th, tr1, tf1, tr2) <= 0 or not (tr1 < tf1 < tr2):
+        raise RuntimeError("a timing edge was not found at %s vctl=%.3f: %s"
+                           % (corner, vctl, m.group(0)))
+    return th * 1e9, (tf1 - tr1) * 1e9, (tr2 - tr1) * 1e9
+
+
+def table(corner):
+    mos, vdd, temp, cap = CORNERS[corner]
+    points = sorted({v for v in VCTL if v < vdd - 1e-9} | {vdd}, reverse=True)
+    rows = []
+    tstop = 20.0
+    with tempfile.TemporaryDirectory(prefix="vq_delay_") as folder:
+        spiceinit(folder)
+        for v in points:
+            # a lower vctl is slower: if two cycles do not fit, try again longer (3 tries)
+            for attempt in range(3):
+                try:
+                    th, tw, tp = run_point(folder, corner, v, tstop)
+                    break
+                except RuntimeError:
+                    if attempt == 2:
+                        raise
+                    tstop *= 6
+            rows.append((v, th, tw, tp))
+            tstop = max(20.0, 2.0 + 3.0 * tp)
+    rows.sort()
+    for (v1, th1, _, _), (v2, th2, _, _) in zip(rows, rows[1:]):
+        if not th2 < th1:
+            raise RuntimeError("hold-off not monotonic in vctl at %s: %.3f ns at %.2f V, "
+                               "%.3f ns at %.2f V" % (corner, th1, v1, th2, v2))
+    out = os.path.join(ROOT, "design", "tables", "delay_%s.txt" % corner)
+    with open(out, "w") as f:
+        f.write("# generated by design/delay.py: vq_mono current-starved timers against vctl\n")
+        f.write("# corner %s: %s, VDD %.2f V, %d C, %s; schematic (transistors, kit MIM, "
+                "estimated wire loads)\n" % (corner, mos, vdd, temp, cap))
+        f.write("# holdoff_ns: det up to rst up; timeout_ns: rst width with det held high; "
+                "repeat_ns: rst up to the next rst up\n")
+        f.write("%8s %12s %12s %12s\n" % ("vctl_v", "holdoff_ns", "timeout_ns", "repeat_ns"))
+        for v, th, tw, tp in rows:
+            f.write("%8.3f %12.4f %12.4f %12.4f\n" % (v, th, tw, tp))
+    return out, rows
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", action="append", choices=sorted(CORNERS),
+                    help="one corner (repeatable); default: all five")
+    args = ap.parse_args()
+    corners = args.corner or list(CORNERS)
+    for c in corners:
+        try:
+            out, rows = table(c)
+        except (RuntimeError, subprocess.TimeoutExpired, OSError) as e:
+            print("Error: %s" % e, file=sys.stderr)
+            return 1
+        lo, hi = rows[0], rows[-1]
+        print("%s: hold-off %.3f ns at vctl %.2f V, %.3f ns at %.2f V; timeout %.3f / %.3f ns -> %s"
+              % (c, hi[1], hi[0], lo[1], lo[0], hi[2], lo[2], os.path.relpath(out, ROOT)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

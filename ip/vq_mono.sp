@@ -1,0 +1,116 @@
+* vq_mono: the hold-off and reset monostable (R2, R3, R4).
+*
+* Level-triggered and set-dominant: while det & ar_en is high and no reset runs, the hold-off
+* timer h discharges; when it has run down, the latch q (= rst) is set. The reset then ends
+* once det has fallen (qg restored) after a minimum width set by a short inverter chain, or at
+* the reset timer's timeout, whichever is first. If det is still high after a timeout, a new
+* hold-off and reset follow, so a pixel that powers up, or is re-enabled, with the anode high
+* is reset (R2, R4). ar_en = 0 clears the latch and stops the hold-off timer (idle, R4).
+*
+* Both timers are a kit MIM capacitor discharged through a switch and an NMOS whose gate is
+* vctl (current-starved); they are precharged to VDD between events and carry no current
+* then (static budget, R8). The slow timer nodes are read by Schmitt triggers with narrow,
+* long devices (no crowbar on a slow node, R3). vctl drives gates only.
+*
+* vctl range: 0.30 V (longest dead time) to VDD (shortest); see design/tables/delay_*.txt.
+*
+* Ports: det ar_en vctl rst vdd vss
+.subckt vq_mono det ar_en vctl rst vdd vss
+*
+* ---- trigger: en = det & ar_en & !q (the hold-off timer runs only outside a reset) ----
+XMPT1 enb det vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPT2 enb ar_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPT3 enb qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNT1 enb det nt1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNT2 nt1 ar_en nt2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNT3 nt2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPT4 en enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNT4 en enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+*
+* ---- hold-off timer h: precharged by MPH while en is low, discharged through MNHS and the
+* starved MNHC while en is high. MNHC (0.15/1 um) carries about 15 uA at vctl = VDD (ss_cold)
+* and about 1 uA at vctl = 0.30 V (ff_hot): with Ch the hold-off spans the dead-time budget,
+* min <= 4 ns at ss_cold and max >= 50 ns at ff_hot (architecture budget row "dead time", R3).
+XMPH h en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+XMNHS h en hx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNHC hx vctl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+* Ch: kit MIM, 4 x 4 um = 24 fF (plus about 4 fF of device and wire load on h)
+XCH h vss cap_cmim w=10u l=10u
+*
+* ---- threshold on h -> hs (high once h has run down by about |Vtp| + 0.1 V). A current-
+* starved stage: MPHT (gate h) against MNHT (gate vctl, the timer's own bias), so the crowbar
+* while h crosses is bounded by the starved current and its charge is about the timer's own
+* (no crowbar on a slow node, R3; per-event charge, R8). MNHE pulls hs down hard while h is
+* precharged (en low), so the latch's set lets go as soon as a reset has started.
+XMPHT hs h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNHT hs vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMNHE hs enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Schmitt trigger hs -> sb (the latch's active-low set): hs can ramp over a few ns at vctl's
+* low end, so it gets hysteresis and a narrow input stack.
+XMPS1 hsp hs vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+XMPS2 sb hs hsp vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+XMNS2 sb hs hsn vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMNS1 hsn hs vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMPS3 hsp sb vss vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
+XMNS3 hsn sb vdd vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+*
+* ---- set-dominant latch: q = !(sb & n1) = set | (q & !clear);
+*      n1 = !(q & tob & a & ar_en), clear = timeout | (min width & !det) | !ar_en
+XMPL1 q sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMPL2 q n1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNL1 q sb nl1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNL2 nl1 n1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPM1 n1 q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPM2 n1 tob vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPM3 n1 a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPM4 n1 ar_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNM1 n1 q nm1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNM2 nm1 tob nm2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNM3 nm2 a nm3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMNM4 nm3 ar_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+* qb = !q; rst = !qb drives vq_gates (about 1 fF) and the wire
+XMPQ1 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNQ1 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMPQ2 rst qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XMNQ2 rst qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+*
+* ---- minimum reset width: minw = q delayed by four long-channel inverters (about 0.3 ns at
+* tt), so that an early det fall can't end a reset before rsn has pulled the anode down (R3)
+XMPW1 w1 q vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+XMNW1 w1 q vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+XMPW2 w2 w1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+XMNW2 w2 w1 vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+XMPW3 w3 w2 vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+XMNW3 w3 w2 vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+XMPW4 minw w3 vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
+XMNW4 minw w3 vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
+* detb = !det; a = !(minw & detb): low once the minimum width has passed with det low
+XMPD detb det vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMND detb det vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPA1 a minw vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPA2 a detb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNA1 a minw na vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+XMNA2 na detb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+*
+* ---- reset timeout timer r: precharged while q is low, discharged during a reset through
+* the starved MNRC (gate vctl) and the floor leg MNRF (gate VDD, long), so that the timeout
+* is <= 1 ns at vctl = VDD and stays <= 20% of the dead time at vctl's low end (R3).
+XMPR r q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNRS r q rx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMNRC rx vctl vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+XMNRF rx vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1
+* Cr: kit MIM, 2 x 2 um = 6 fF (plus about 3 fF of device load on r)
+XCR r vss cap_cmim w=2u l=2u
+* threshold on r -> to (high at the timeout): starved stage as on h; MNQE pulls to down hard
+* while r is precharged (q low)
+XMPU to r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMNUC to vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
+XMNUE to qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Schmitt trigger to -> tob
+XMPR1 tsp to vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+XMPR2 tob to tsp vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
+XMNR2 tob to tsn vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMNR1 tsn to vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+XMPR3 tsp tob vss vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
+XMNR3 tsn tob vdd vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+.ends vq_mono

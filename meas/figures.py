@@ -1,0 +1,32 @@
+"""Figures made of other figures: the count error, and the worst of several settings."""
+
+import math
+import numbers
+
+from .errors import MeasError
+
+
+def count_error_pct(counted, expected):
+    """|counted - expected| / expected x 100; expected must be a positive count."""
+    if not (isinstance(expected, numbers.Real) and math.isfinite(expected) and expected > 0):
+        raise MeasError(f"expected count must be positive, not {expected!r}")
+    if not (isinstance(counted, numbers.Real) and math.isfinite(counted) and counted >= 0):
+        raise MeasError(f"counted must be a count, not {counted!r}")
+    return abs(counted - expected) / expected * 100.0
+
+
+def worst(values, bound="max"):
+    """The worst of named figures: the largest for a max bound, the smallest for a min bound.
+
+    values: {setting: number}; returns (setting, number). A missing or non-finite value fails.
+    """
+    if not values:
+        raise MeasError("no values to take the worst of")
+    for name, value in values.items():
+        if not (isinstance(value, numbers.Real) and math.isfinite(value)):
+            raise MeasError(f"{name}: {value!r} is not a finite number")
+    if bound not in ("max", "min"):
+        raise MeasError(f"bound must be 'max' or 'min', not {bound!r}")
+    pick = max if bound == "max" else min
+    name = pick(values, key=values.get)
+    return name, values[name]
