@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel unit signoff test clean
+.PHONY: setup tables stimuli pixel plots unit signoff test clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -24,6 +24,11 @@ stimuli: setup
 # main job: the whole pixel at the typical corner, through the functional pattern
 pixel: setup
 	signoff sim $(CONFIG) func --corner tt --samples 0
+
+# the datasheet's figures (docs/img/), from the aqar run at tt and the design tables
+plots: setup
+	signoff sim $(CONFIG) aqar --corner tt --samples 0
+	python3 docs/plots.py
 
 # measurement code and generators against known answers
 unit: setup

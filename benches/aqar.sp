@@ -4,10 +4,12 @@ Vilqar aqar: one avalanche quenched actively, the same photon quenched passively
 *   t_anode90_ps   avalanche onset to the anode rising through 0.9 VDD
 *   t_quench_ps    qg at VDD/2 to the anode at VDD - 0.1 V (the quench edge of R7's joint budget)
 *   q_aq_fc        junction charge of the event in AQ+AR mode, onset - 50 ps to onset + 3 ns
-*   q_pq_fc        the same photon in PQ mode (aq_en = ar_en = 0, pq_en = 1, vpq = 0.6 V)
+*   q_pq_fc        the same photon in PQ mode (aq_en = ar_en = 0, pq_en = 1, vpq = 0.6 V), at 60 ns
 *   charge_ratio   q_aq_fc / q_pq_fc
 *   vgw_max_v      largest gate-to-well voltage of any device over the AQ+AR cycle (photon,
 *                  hold-off, reset, re-arm) at the trimmed code and again at code 7
+* Writes aqar_aq.txt and aqar_pq.txt (wrdata: anode, qg, junction charge) in the run folder,
+* which docs/plots.py reads for the datasheet's figure.
 * The trim code is searched first on the replica core (benches/lib/trim.cmd, rule: VM nearest
 * 200 mV). Mode AQ+AR, vctl = VDD (shortest dead time).
 .include lib/frame.sp
@@ -54,6 +56,10 @@ let r = q1 - q0
 set q_aq_fc = "$&r"
 source benches/lib/vgw.cmd
 set vgw_trim = "$&vgw"
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata aqar_aq.txt v(anode) v(xpix.qg) v(xspad.q)
 * ---- code 7, same event, for the gate-to-well check ----
 alterparam c0=1
 alterparam c1=1
@@ -70,9 +76,21 @@ alterparam c2=$&trim_b2
 alterparam aq=0
 alterparam ar=0
 alterparam pq=1
+* in PQ mode the detector recovers through MP1 alone (~1 uA) after power-up, so the photon comes
+* at 60 ns, once qg is up and the anode is back near 0 V (at 20 ns qg was still at 0.92 V and
+* the anode at 26 mV, tt)
+alterparam tph=60n
 reset
-tran 1p 35n
-let t0 = tphc - 100p
+tran 1p 75n 0 5p
+let t0 = 60n - 100p
+let pq_qg = -1
+let pq_a = -1
+meas tran pq_qg find v(xpix.qg) at=$&t0
+meas tran pq_a find v(anode) at=$&t0
+if pq_qg < 0.9*vddc | pq_a > 0.01 | pq_a < -0.5
+  echo "Error: aqar: the pixel is not armed in PQ mode 100 ps before the photon"
+  quit 1
+end
 let ton = -1
 meas tran ton when v(xspad.s)=0.5 rise=1 from=$&t0
 if ton < 0
@@ -86,6 +104,7 @@ let q0 = -1
 meas tran q1 find v(xspad.q) at=$&tend
 meas tran q0 find v(xspad.q) at=$&tbase
 let q_pq = q1 - q0
+wrdata aqar_pq.txt v(anode) v(xpix.qg) v(xspad.q)
 if q_pq <= 0
   echo "Error: aqar: no passive-quench charge"
   quit 1

@@ -1,7 +1,7 @@
 Vilqar dead: the shortest and longest dead time that the control pin vctl sets
 * Prints (rows dead_time_min, dead_time_max):
 *   t_min_ns   dead time at vctl = VDD (the pin's high end: shortest)
-*   t_max_ns   dead time at vctl = 0.36 V (the pin's low end: longest)
+*   t_max_ns   dead time at vctl = 0.38 V (the pin's low end: longest)
 * Dead time, by its one definition (R3; benches/lib/deadtime.cmd): the least delay from a first
 * photon's avalanche onset at which a second photon gives its own dout pulse, bisected to
 * <= 10 ps. Also echoed, not judged: the first event's rst width and dout's high and low widths
@@ -40,13 +40,13 @@ source benches/lib/deadtime.cmd
 let t_min_ns = dt_ns
 echo "dead: vctl at VDD: rst width $&dt_rst_ns ns; dout high $&dt_hi1_ns ns, low $&dt_lo_ns ns, high $&dt_hi2_ns ns"
 * ---- vctl at its low end: the longest dead time ----
-alterparam vctlv = 0.36
+alterparam vctlv = 0.38
 reset
 setplot const
 let dt_guess = 40e-9
 source benches/lib/deadtime.cmd
 let t_max_ns = dt_ns
-echo "dead: vctl at 0.36 V: rst width $&dt_rst_ns ns; dout high $&dt_hi1_ns ns, low $&dt_lo_ns ns, high $&dt_hi2_ns ns"
+echo "dead: vctl at 0.38 V: rst width $&dt_rst_ns ns; dout high $&dt_hi1_ns ns, low $&dt_lo_ns ns, high $&dt_hi2_ns ns"
 print t_min_ns t_max_ns
 .endc
 .end

@@ -4,31 +4,28 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 *                   mean I(VDD) + 2 x mean I(VB): VDD's draw is lowered by the bias string's
 *                   return from VB into VDD, so VB is counted twice to take that credit back (R8)
 *   idd_ua_dmin     that figure at vctl = VDD (shortest dead time)
-*   idd_ua_dmax     that figure at vctl = 0.30 V (longest dead time; ip/vq_mono.sp's low end)
+*   idd_ua_dmax     that figure at vctl = 0.38 V (longest dead time; ip/vq_mono.sp's low end)
 *   idd_vdd_ua_dmin, ivb_ua_dmin, idd_vdd_ua_dmax, ivb_ua_dmax
 *                   the mean current out of each rail alone, at each setting
 *   pulses_dmin, pulses_dmax   dout pulses in the window at each setting (the events paid for)
+*   idd_ua_held, pulses_held   held mode (ar_en = 0) over the stream's first 3 us (R4)
 * Means are over the whole photon stream after the settle time: trig_start to trig_end of
 * benches/stim/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
 * negative: the figures are -i(VDD) and -i(VB). The replica core of the trim search has rails of
 * its own (benches/lib/replica.sp), so VDD and VB here feed the pixel alone.
-* Step: at most 100 ps between points (ngspice's default maximum step is the print step); at
-* 500 ps and at 200 ps the run stopped with 'timestep too small' on the anode (tt).
+* Step: at most 100 ps between points (tran's fourth argument; at 1 ns the run stopped with
+* 'timestep too small' on the anode at tt).
 * Mode AQ+AR (aq_en = ar_en = VDD, pq_en = 0, vpq = 0), trimmed code (benches/lib/trim.cmd).
 .include lib/frame.sp
 .include lib/rails.sp
-* Wake-up photon at 5 ns: with every rail up, the operating point holds the quench latch balanced
-* (qg near 0.6 V, anode near 0.28 V) and a transient can stay there for hundreds of ns (seen at
-* tt with a 500 ps step). One trigger at 5 ns starts an avalanche from that state, so the pixel
-* quenches, resets and arms the way it does in use, long before the settle time.
-* (A power-up ramp of VB and VDD armed it too, but the run then stopped with 'timestep too
-* small' at the next source breakpoint, tt.)
 .include lib/modes.sp
 .include lib/replica.sp
 .include stim/supply.inc
 .param vpqv=0
-Vtrig_lo trig_lo 0 PWL(0 0 4.995n 0 5.005n 1 5.025n 1 5.035n 0)
+Vtrig_lo trig_lo 0 0
+* a defined start: armed (anode low, the monostable's latch clear), besides the power-up ramp
+.ic v(anode)=0 v(xpix.xmono.q)=0
 .csparam vddc={vdd}
 .csparam t0c={trig_start}
 .csparam t1c={trig_end}
@@ -43,11 +40,12 @@ while setting < 2
   if setting = 0
     alterparam vctlv = $&vddc
   else
-    alterparam vctlv = 0.3
+    alterparam vctlv = 0.38
   end
   reset
-  let tstop = t1c + 10n
-  tran 100p $&tstop
+  * a whole ns: $& hands a value on with 6 digits only
+  let tstop = ceil((t1c + 10n) * 1e9) * 1e-9
+  tran 100p $&tstop 0 100p
   let tend = time[length(time) - 1]
   if tend < tstop - 1p
     echo "Error: supply: the transient stopped at $&tend s, before $&tstop s (setting $&setting)"
@@ -91,6 +89,35 @@ while setting < 2
   destroy $curplot
   let setting = setting + 1
 end
+* ---- held mode (R4): ar_en = 0 at vctl = VDD over the stream's first 3 us: the first photon
+* quenches the pixel and it stays so, with no reset and no crowbar (MPU stays off). Printed,
+* not judged: idd_ua_held (same formula) and pulses_held (one dout pulse expected).
+alterparam vctlv = $&vddc
+alterparam ar = 0
+reset
+let tstop = ceil((t0c + 3u) * 1e9) * 1e-9
+let t3c = t0c + 3u
+tran 100p $&tstop 0 100p
+let tend = time[length(time) - 1]
+if tend < tstop - 1p
+  echo "Error: supply: the held-mode transient stopped at $&tend s, before $&tstop s"
+  quit 1
+end
+let sup_ivdd = 1
+let sup_ivb = 1
+meas tran sup_ivdd avg i(VDD) from=$&t0c to=$&t3c
+meas tran sup_ivb avg i(VB) from=$&t0c to=$&t3c
+if sup_ivdd > 0.5 | sup_ivb > 0.5
+  echo "Error: supply: a rail's mean current could not be measured in held mode"
+  quit 1
+end
+let dv = v(dout)
+let npts = length(dv)
+let up = dv gt half
+let win = (time gt t0c) * (time lt t3c)
+let pulses_held = floor(mean(((up[1,npts-1] - up[0,npts-2]) gt 0.5) * win[1,npts-1]) * (npts - 1) + 0.5)
+let idd_ua_held = -sup_ivdd * 1e6 - 2 * sup_ivb * 1e6
+print idd_ua_held pulses_held
 * the worst of the two settings (the larger current)
 if sup_idd[0] > sup_idd[1]
   let idd_ua = sup_idd[0]

@@ -43,7 +43,7 @@ CORNERS = {
 }
 
 # vctl points, V (values above a corner's VDD are skipped; VDD itself is always added)
-VCTL = [0.36, 0.38, 0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
+VCTL = [0.38, 0.40, 0.42, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
 
 DECK = """vq_mono delay table point
 .lib {models}/cornerMOSlv.lib {mos}
@@ -70,7 +70,8 @@ Crsn rsn 0 10f
 Crst rst 0 1f
 .control
 set num_threads=1
-tran {tstep} {tstop}
+* steps of at most 1 ns: longer steps over a slow hold-off made ngspice stop at the reset edge
+tran {tstep} {tstop} 0 {tmax}
 let th = -1
 let tr1 = -1
 let tf1 = -1
@@ -92,11 +93,12 @@ def spiceinit(folder):
         f.write("set num_threads=1\n")
 
 
-def run_point(folder, corner, vctl, tstop):
+def run_point(folder, corner, vctl, tstop, tmax_ps=1000.0):
     mos, vdd, temp, cap = CORNERS[corner]
     deck = DECK.format(models=MODELS, mos=mos, cap=cap, root=ROOT, temp=temp, vdd=vdd,
-                       vctl=vctl, half=vdd / 2, tstop="%.4gn" % tstop,
-                       tstep="%.3gp" % max(5.0, tstop * 1e3 / 2000))
+                       vctl=vctl, half=vdd / 2, tstop="%.6gn" % tstop,
+                       tstep="%.3gp" % max(5.0, tstop * 1e3 / 2000),
+                       tmax="%.3gp" % min(tmax_ps, max(5.0, tstop * 1e3 / 2000)))
     path = os.path.join(folder, "pt.sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -124,15 +126,21 @@ def table(corner):
     with tempfile.TemporaryDirectory(prefix="vq_delay_") as folder:
         spiceinit(folder)
         for v in points:
-            # a lower vctl is slower: if two cycles do not fit, try again longer (3 tries)
-            for attempt in range(3):
+            # a lower vctl is slower: if two cycles do not fit, try again longer; if ngspice
+            # gives up ("timestep too small" after a long quiet stretch), try again with
+            # shorter steps (at most 4 tries in all)
+            tmax_ps = 1000.0
+            for attempt in range(4):
                 try:
-                    th, tw, tp = run_point(folder, corner, v, tstop)
+                    th, tw, tp = run_point(folder, corner, v, tstop, tmax_ps)
                     break
-                except RuntimeError:
-                    if attempt == 2:
+                except RuntimeError as e:
+                    if attempt == 3:
                         raise
-                    tstop *= 6
+                    if "Timestep too small" in str(e):
+                        tmax_ps /= 5
+                    else:
+                        tstop *= 6
             rows.append((v, th, tw, tp))
             tstop = max(20.0, 2.0 + 3.0 * tp)
     rows.sort()

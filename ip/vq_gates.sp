@@ -14,22 +14,23 @@ XMPA1 gn rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPA2 gn ar_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNA1 gn rst na vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMNA2 na ar_en vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-XMPB g gn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMNB g gn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMPB g gn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMNB g gn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * n = !(g | rsn): low while either the reset request or the reset NMOS gate is up, so aqb
 * stays high until rsn has fallen (rsn falls before aqb falls, R4).
-XMPC1 nc g vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMPC2 n rsn nc vdd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMNC1 n g vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMPC1 nc g vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMPC2 n rsn nc vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+XMNC1 n g vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMNC2 n rsn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-* aqb = !(aq_en & n). Drives MP3's gate (about 30 fF): PMOS 1.5 um each for a rise of about
-* 60 ps at ss_cold (reset starts with the quench path opened, R4); series NMOS 2 um each so
+* aqb = !(aq_en & n). Drives MP3's gate (about 30 fF): PMOS 3 um each for a rise of about
+* 60 ps at ss_cold (reset starts with the quench path opened, R4; the rise is part of the
+* shortest dead time at ss_cold, budget 4 ns); series NMOS 3 um each so
 * that the quench path closes within about 80 ps after rsn falls, before a photon latched in
 * reset lifts the anode to VM.
-XMPD1 aqb aq_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMPD2 aqb n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-XMND1 aqb n nd vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMND2 nd aq_en vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMPD1 aqb aq_en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMPD2 aqb n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
+XMND1 aqb n nd vss sg13_lv_nmos w=3u l=0.13u ng=2
+XMND2 nd aq_en vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * rstb = !(g & aqb): falls only once aqb is high (aqb rises before rsn rises, R4). Drives MPU
 * and the rsn inverter (about 5 fF).
 XMPE1 rstb g vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

@@ -9,10 +9,12 @@
 *
 * Both timers are a kit MIM capacitor discharged through a switch and an NMOS whose gate is
 * vctl (current-starved); they are precharged to VDD between events and carry no current
-* then (static budget, R8). The slow timer nodes are read by Schmitt triggers with narrow,
-* long devices (no crowbar on a slow node, R3). vctl drives gates only.
+* then (static budget, R8). Each slow timer node is read by a current-starved stage (a PMOS
+* against a weak fixed NMOS, whose crowbar is bounded by that NMOS) and then a Schmitt
+* trigger (no crowbar on a slow node, R3). vctl drives gates only.
 *
-* vctl range: 0.30 V (longest dead time) to VDD (shortest); see design/tables/delay_*.txt.
+* vctl range: 0.38 V (longest dead time) to VDD (shortest); hold-off and timeout against vctl
+* at the five corners are in design/tables/delay_*.txt (design/delay.py).
 *
 * Ports: det ar_en vctl rst vdd vss
 .subckt vq_mono det ar_en vctl rst vdd vss
@@ -21,38 +23,47 @@
 XMPT1 enb det vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPT2 enb ar_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPT3 enb qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMNT1 enb det nt1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNT2 nt1 ar_en nt2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNT3 nt2 qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPT4 en enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMNT4 en enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNT1 enb det nt1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMNT2 nt1 ar_en nt2 vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMNT3 nt2 qb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMPT4 en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMNT4 en enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 *
 * ---- hold-off timer h: precharged by MPH while en is low, discharged through MNHS and the
-* starved MNHC while en is high. MNHC (0.15/1 um) carries about 15 uA at vctl = VDD (ss_cold)
-* and about 1 uA at vctl = 0.30 V (ff_hot): with Ch the hold-off spans the dead-time budget,
-* min <= 4 ns at ss_cold and max >= 50 ns at ff_hot (architecture budget row "dead time", R3).
+* starved MNHC while en is high. The range needs a large current ratio between vctl = VDD
+* and the low end at the fast, hot corners (dead-time budget row: min <= 4 ns at ss_cold, max
+* >= 50 ns at ff_hot, R3); what counts is the current at ss_cold, vctl = VDD, over the
+* current at ff_hot, vctl at the low end. MNHC1/MNHC2 are a stack of two short (0.3/0.13 um)
+* NMOS: the halo-raised threshold of L = 0.13 um and the stack effect in weak inversion give
+* I(ss_cold, 1.08 V) / I(ff_hot, 0.38 V) of about 70 at Vds 0.85 to 1.1 V (37 for one
+* 0.15/0.13 device at 0.36 V, about 20 for L >= 1 um). Ch then sets the ss_cold ramp at
+* vctl = VDD to about 2.2 ns and leaves about 55 ns at ff_hot, vctl = 0.38 V.
+* MPH: 2 um, so that Ch is back at VDD within the shortest reset (timeout about 0.5 ns).
 XMPH h en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XMNHS h en hx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNHC hx vctl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-* Ch: kit MIM, 4 x 4 um = 24 fF (plus about 4 fF of device and wire load on h)
-XCH h vss cap_cmim w=10u l=10u
+XMNHC1 hx vctl hy vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMNHC2 hy vctl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* Ch: kit MIM, 6.2 x 6.2 um = 58 fF
+XCH h vss cap_cmim w=6.2u l=6.2u
 *
-* ---- threshold on h -> hs (high once h has run down by about |Vtp| + 0.1 V). A current-
-* starved stage: MPHT (gate h) against MNHT (gate vctl, the timer's own bias), so the crowbar
-* while h crosses is bounded by the starved current and its charge is about the timer's own
-* (no crowbar on a slow node, R3; per-event charge, R8). MNHE pulls hs down hard while h is
-* precharged (en low), so the latch's set lets go as soon as a reset has started.
+* ---- threshold on h -> hs (high once h has run down by about |Vtp| + 0.1 V, so the swing
+* does not follow VDD). A current-starved stage: MPHT (gate h) against MNHT, a weak fixed
+* NMOS (0.15/10 um, about 1 uA), so the crowbar while h crosses stays at that current (no
+* crowbar on a slow node, R3; per-event charge, R8). MNHT's gate is VDD, not vctl: a
+* vctl-starved pull-down made the stage trip early at the low end and shortened the longest
+* hold-off. MNHE pulls hs down hard while h is precharged (en low), so the latch's set lets
+* go as soon as a reset has started.
 XMPHT hs h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNHT hs vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMNHE hs enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Schmitt trigger hs -> sb (the latch's active-low set): hs can ramp over a few ns at vctl's
-* low end, so it gets hysteresis and a narrow input stack.
-XMPS1 hsp hs vdd vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
-XMPS2 sb hs hsp vdd sg13_lv_pmos w=0.3u l=0.25u ng=1
-XMNS2 sb hs hsn vss sg13_lv_nmos w=0.15u l=0.25u ng=1
-XMNS1 hsn hs vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
-XMPS3 hsp sb vss vdd sg13_lv_pmos w=0.15u l=0.25u ng=1
-XMNS3 hsn sb vdd vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+* low end, so it gets hysteresis and a narrow (minimum-width) input stack.
+XMPS1 hsp hs vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMPS2 sb hs hsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNS2 sb hs hsn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMNS1 hsn hs vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPS3 hsp sb vss vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+XMNS3 hsn sb vdd vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 *
 * ---- set-dominant latch: q = !(sb & n1) = set | (q & !clear);
 *      n1 = !(q & tob & a & ar_en), clear = timeout | (min width & !det) | !ar_en
@@ -99,10 +110,12 @@ XMPR r q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNRS r q rx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMNRC rx vctl vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 XMNRF rx vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-* Cr: kit MIM, 2 x 2 um = 6 fF (plus about 3 fF of device load on r)
-XCR r vss cap_cmim w=2u l=2u
-* threshold on r -> to (high at the timeout): starved stage as on h; MNQE pulls to down hard
-* while r is precharged (q low)
+* Cr: kit MIM, 2.6 x 2.6 um = 10 fF (plus about 3 fF of device load on r): the timeout
+* stays longer than the normal reset path (rsn up, anode down, qg restored by MPU, det down:
+* about 0.8 ns at tt, 1.3 ns at ss_cold), so a reset ends on det and not on the timeout
+XCR r vss cap_cmim w=2.6u l=2.6u
+* threshold on r -> to (high at the timeout): current-starved stage as on h; MNUE pulls to
+* down hard while r is precharged (q low)
 XMPU to r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNUC to vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMNUE to qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

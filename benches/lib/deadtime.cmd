@@ -25,17 +25,18 @@
 *   - no vectors or variables of its own whose names begin with dt_.
 * Any other parameter (vctl, mode, trim code) is the deck's: set it and reset before sourcing.
 *
-* What it leaves (vectors in the 'const' plot), all from the runs at the counted bound:
+* What it leaves (vectors in the 'const' plot):
 *   dt_ns        the dead time, ns (onset of photon 1 to the least counted photon 2 arrival)
 *   dt_rst_ns    the first event's rst high width, ns (reset width)
 *   dt_hi1_ns    the first dout pulse's high width, ns
 *   dt_lo_ns     dout low between the two pulses, ns
 *   dt_hi2_ns    the second dout pulse's high width, ns
 *   dt_runs      the number of transient runs it made
+* The widths come from a run with the second photon 20 ps past the counted bound.
 * On a failure (no onset, a dout pulse before the first photon, a second photon counted at
 * 0.2 ns, none counted at 16384x the guess, a run stopped early, a width not measurable) it
-* prints an "Error:" line
-* and quits with code 1. It ends with dt_d2 at the counted bound (the last run's circuit).
+* prints an "Error:" line and quits with code 1. It leaves the circuit with the second photon
+* 20 ps past the counted bound (the widths run); a deck resets what it needs after it.
 * ngspice substitutes a vector into a command ($&) with 6 significant digits, so the second
 * photon's delay goes to the deck as whole nanoseconds (dt_d2n) plus picoseconds (dt_d2p), and
 * stop times are whole nanoseconds: both then pass unrounded (to 1 fs) up to 1 ms.
@@ -46,7 +47,8 @@ let dt_runs = 0
 * Edges are counted from the first photon's trigger on (td), so a start-up reset's pulse is
 * not counted; the first trial checks that the pixel is armed (dout and anode low) by then.
 * Each trial runs to dt_tail after the second photon, with steps of at most 0.5 ns (longer
-* steps over a slow hold-off made ngspice stop at the reset edge), and copies its measures into dt_m:
+* steps over a slow hold-off made ngspice stop at the reset edge), and copies its measures
+* into dt_m:
 * [0] onset, [1] first dout rise, [2] second dout rise, [3] first dout fall, [4] second dout
 * fall, [5] rst rise, [6] rst fall, [7] the run's last time point (a run that stops early,
 * e.g. on 'timestep too small', is an error, never a photon not counted); -1 (the sentinel)
@@ -119,9 +121,9 @@ while dt_k < 15
   reset
   let dt_stop = ceil((dt_t1c + dt_x + dt_tail) * 1e9) * 1e-9
   let dt_tmax = 50e-12 + dt_stop / 2000
-if dt_tmax > 0.5e-9
-  let dt_tmax = 0.5e-9
-end
+  if dt_tmax > 0.5e-9
+    let dt_tmax = 0.5e-9
+  end
   tran 2p $&dt_stop 0 $&dt_tmax
   let dt_m[7] = time[length(time)-1]
   let dt_c = -1
@@ -148,7 +150,13 @@ if dt_ok < 1
   echo "Error: deadtime: no second dout pulse even with the second photon at 16384x the guess"
   quit 1
 end
-* -- bisection to <= 10 ps (bounded: at most 40 runs)
+* -- bisection to <= 10 ps (bounded: at most 40 runs). Whether a photon right at the bound
+* latches the SPAD can hang on the step size, so all bisection runs and the final run take
+* one step limit, set from the bracket.
+let dt_tfix = 50e-12 + (dt_t1c + 2 * dt_hi + dt_tail + 10e-9) / 2000
+if dt_tfix > 0.5e-9
+  let dt_tfix = 0.5e-9
+end
 let dt_k = 0
 while dt_hi - dt_lo > 10e-12
   if dt_k > 39
@@ -162,10 +170,7 @@ while dt_hi - dt_lo > 10e-12
   alterparam dt_d2p = $&dt_xp
   reset
   let dt_stop = ceil((dt_t1c + dt_x + dt_tail) * 1e9) * 1e-9
-  let dt_tmax = 50e-12 + dt_stop / 2000
-if dt_tmax > 0.5e-9
-  let dt_tmax = 0.5e-9
-end
+  let dt_tmax = dt_tfix
   tran 2p $&dt_stop 0 $&dt_tmax
   let dt_m[7] = time[length(time)-1]
   let dt_c = -1
@@ -186,18 +191,16 @@ end
   end
   let dt_k = dt_k + 1
 end
-* -- the counted bound once more, long enough for the second pulse to end, for the widths
-let dt_x = dt_hi
+* -- the widths: once more with the second photon 20 ps past the counted bound (clear of the
+* bound itself), long enough for the second pulse to end
+let dt_x = dt_hi + 20e-12
 let dt_xn = floor(dt_x * 1e9)
 let dt_xp = (dt_x - dt_xn * 1e-9) * 1e12
 alterparam dt_d2n = $&dt_xn
 alterparam dt_d2p = $&dt_xp
 reset
 let dt_stop = ceil((dt_t1c + 2 * dt_x + dt_tail + 10e-9) * 1e9) * 1e-9
-let dt_tmax = 50e-12 + dt_stop / 2000
-if dt_tmax > 0.5e-9
-  let dt_tmax = 0.5e-9
-end
+let dt_tmax = dt_tfix
 tran 2p $&dt_stop 0 $&dt_tmax
 let dt_m[7] = time[length(time)-1]
 let dt_a = -1

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""The datasheet's figures (docs/img/*.png), from schematic runs and the committed design tables.
+
+  python3 docs/plots.py
+
+- quench.png: one avalanche at tt, active quench against passive quench on the same bench SPAD
+  and parasitics (anode, quench gate qg, junction charge). Source: schematic, the aqar bench's
+  run at tt, read from build/signoff/vilqar.sim.aqar/spec/aqar/tt/aqar_{aq,pq}.txt, so run
+  `signoff sim signoff/vilqar.toml aqar --corner tt --samples 0` first.
+- threshold.png: detection threshold VM at trim codes 0 and 7 over the five corners. Source:
+  schematic, design/tables/vm_corners.txt (design/gmid.py).
+- holdoff.png: the monostable's hold-off against vctl. Source: schematic,
+  design/tables/delay_*.txt (design/delay.py).
+A missing or garbled input stops the script with a message and a non-zero exit.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import MeasError, read_wrdata  # noqa: E402
+
+IMG = ROOT / "docs" / "img"
+AQAR = ROOT / "build" / "signoff" / "vilqar.sim.aqar" / "spec" / "aqar" / "tt"
+
+
+def rows(path, ncol):
+    """Numeric rows of a table with '#' comments; each row must have ncol columns after a name."""
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file")
+    out = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if not out and words[0] == "vctl_v":  # the delay tables' column names
+            continue
+        if len(words) < ncol:
+            raise MeasError(f"{path}: short line: {line!r}")
+        out.append(words)
+    if not out:
+        raise MeasError(f"{path}: no rows")
+    return out
+
+
+def quench():
+    fig, axes = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
+    for name, style in (("aq", "-"), ("pq", "--")):
+        data = read_wrdata(AQAR / f"aqar_{name}.txt", ("time", "anode", "qg", "q"))
+        t, anode, qg, q = data["time"], data["anode"], data["qg"], data["q"]
+        start = 19.5e-9 if name == "aq" else 59.5e-9  # the photon: 20 ns (AQ+AR), 60 ns (PQ)
+        onset = t[(t > start) & (anode > 0.05)][0]
+        keep = (t > onset - 0.2e-9) & (t < onset + 1.5e-9)
+        x = (t[keep] - onset) * 1e9
+        label = "active quench" if name == "aq" else "passive quench"
+        axes[0].plot(x, anode[keep], style, label=label)
+        axes[1].plot(x, qg[keep], style, label=label)
+        axes[2].plot(x, q[keep] - q[keep][0], style, label=label)
+    axes[0].set_ylabel("anode (V)")
+    axes[1].set_ylabel("qg (V)")
+    axes[2].set_ylabel("junction charge (fC)")
+    axes[2].set_xlabel("time from the anode passing 50 mV (ns)")
+    axes[0].legend()
+    axes[0].set_title("One avalanche at tt (schematic, aqar bench)")
+    fig.tight_layout()
+    fig.savefig(IMG / "quench.png", dpi=80)
+
+
+def threshold():
+    table = rows(ROOT / "design" / "tables" / "vm_corners.txt", 6)
+    names = [r[0] for r in table]
+    vm0 = [float(r[3]) for r in table]
+    vm7 = [float(r[4]) for r in table]
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    x = range(len(names))
+    ax.bar([i - 0.2 for i in x], vm0, 0.4, label="code 0")
+    ax.bar([i + 0.2 for i in x], vm7, 0.4, label="code 7")
+    ax.axhline(300, color="k", linestyle=":", label="limit 300 mV")
+    ax.set_xticks(list(x), names)
+    ax.set_ylabel("VM (mV)")
+    ax.set_title("Detection threshold over the corners (schematic, design/gmid.py)")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(IMG / "threshold.png", dpi=80)
+
+
+def holdoff():
+    fig, ax = plt.subplots(figsize=(6, 3.2))
+    files = sorted((ROOT / "design" / "tables").glob("delay_*.txt"))
+    if not files:
+        raise MeasError("design/tables/delay_*.txt: no tables")
+    for path in files:
+        table = rows(path, 2)
+        ax.semilogy([float(r[0]) for r in table], [float(r[1]) for r in table], "o-",
+                    label=path.stem.removeprefix("delay_"))
+    ax.axhline(40, color="k", linestyle=":", label="40 ns")
+    ax.set_xlabel("vctl (V)")
+    ax.set_ylabel("hold-off (ns)")
+    ax.set_title("Monostable hold-off against vctl (schematic, design/delay.py)")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(IMG / "holdoff.png", dpi=80)
+
+
+def main():
+    IMG.mkdir(parents=True, exist_ok=True)
+    try:
+        threshold()
+        holdoff()
+        quench()
+    except MeasError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

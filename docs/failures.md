@@ -1,0 +1,75 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix. Figures are from schematic runs
+(`signoff sim signoff/vilqar.toml BENCH --corner C --samples 0`) unless a line says otherwise.
+
+## Detector and threshold
+
+- **MN1 at L = 0.13 um: VM ~405 mV at sf_cold.** Cause: the kit's halo implant raises the
+  short-channel NMOS threshold (at VGS = 0.3 V an L = 0.13 um device carries ~75x less current
+  per square than one at L = 0.5 um). Fix: MN1 at L = 0.5 um (VM 284 mV at sf_cold code 7),
+  which also gives W*L = 3 um^2 for matching.
+- **MP1 with its gate on VSS (a plain load): VM ~480 mV at sf_cold.** Fix: MP1's gate on the
+  anode (a true ratioed inverter), with the longer MN1.
+- **Detection delay over 200 ps at every corner (attempt 1 of the detection_delay row).**
+  Onset to qg at VDD/2: 249 ps tt, 292 ps ss_cold with the single-stage detector. Cause: at VM
+  MN1 carries only MP1's ~1 uA; discharging the ~30 fF quench gate needs ~200 uA, which MN1
+  reaches only with the anode near 0.4 to 0.5 V, 110 to 160 ps after onset on this SPAD's ramp;
+  MN1's gate-drain overlap also couples the anode's rise into qg. Tried in scratch benches:
+  a two-stage detector (light inner node, skewed buffers): 258 ps tt, 326 ps ss_cold, worse at
+  the slow corners because the first buffer trips late at 1.08 V; a cascode on MN1: 293 ps tt;
+  MP1's gate through 50 to 100 kOhm: 10 to 15 ps better at tt, none at ss_cold; a wider MN1
+  with a stronger MP1: no change (the coupling current scales with width too). Open: the row
+  stays in signoff/pending with its figures; a different detection principle is needed.
+- **A positive-feedback NMOS stronger than MPU locked the detector up** (scratch, two-stage
+  variant): it started in the fired state and could not be reset. Rule kept for later
+  variants: any feedback device on the detector node is weaker than MPU.
+
+## Quench and charge
+
+- **Charge ratio 0.783 at ss_cold with MP2 6 um / MP3 15 um.** Cause: the quench edge (qg at
+  VDD/2 to the anode at VDD - 0.1 V) took 158 ps at ss_cold. Fix, partial: MP2 9 um (ng 6)
+  and MP3 30 um (ng 12): quench edge 126 ps, ratio 0.753 at ss_cold, 0.656 at tt. Still over
+  0.75 at ss_cold: the row stays in signoff/pending; the rest is the detection delay above.
+
+## Gate to well
+
+- **Every VB-well PMOS in vq_nwbias sat at exactly 1.5 V gate to well, and an undershoot of
+  60 uV crossed the limit (aqar: 1.50006 V).** Cause: the tap switches and level shifters had
+  their wells and supply on VB; a gate pulled to VSS then sees the whole 1.5 V. Fix: wells and
+  shifter supply on the string's top tap n7 = VDD + 7/8 (VB - VDD) (1.45 to 1.48 V), which is
+  at or above every selectable tap and at or above VDD whenever VB >= VDD (R9 holds). aqar
+  then gives 1.47 V at tt.
+- **Power-down at 10 V/us pushed the anode to -115 mV: 1.578 V gate to well on MP1 (startup,
+  tt, code 7).** Cause: the falling cathode drives 100 fF x 10 V/us = 1 uA out of the anode, and
+  the keeper MNK, held to <= 5 uA saturated (R1), is only ~100 kOhm near 0 V. Fix: the
+  datasheet's cathode ramp is <= 1 V/us (0.1 uA): 1.474 V at tt.
+
+## Benches and tools
+
+- **The quench loop's DC point.** With every rail up at t = 0, the operating point of the
+  bistable quench loop came out half-way (anode 0.28 V, qg 0.62 V) and a transient with long
+  steps stayed there (idle: 579 mV "droop", no reset). Fix: every bench powers up (VB 0-2 ns,
+  VDD 2-4 ns, benches/lib/rails.sp), so that the pixel's own power-up reset defines the state;
+  the dead-time benches also give .ic on the anode and the monostable's latch.
+- **tran with a 1 ps print step took hours.** ngspice's maximum step defaults to the print
+  step when it is the smaller; startup (4 us) ran 20 minutes without finishing. Fix: startup
+  steps at most 1 ns; the stream steps at most 50 ps, given as tran's fourth argument.
+- **The bench SPAD's latch state decayed to denormal values** over microseconds of idle and
+  ngspice stopped with 'timestep too small'. Fix: a 1e-12 floor on the latch target in
+  benches/lib/spad.sp.
+- **A command file run with `source` replaced the circuit.** Fix: the shared command files
+  (trim.cmd, deadtime.cmd, vgw.cmd, armed.cmd) start with `*ng_script`.
+- **Measured vectors were lost across analyses** (aqar's times after the PQ run, a `from=`
+  time in a later plot). Fix: results are carried in shell variables (`set`) or in the const
+  plot, and times recomputed in each plot.
+- **`$&` hands a vector to a command with 6 significant digits**: stop times and delays are
+  rounded to whole ns (plus whole ps) before they are passed.
+- **A failed `meas` keeps its old value**: every measure is preset to a sentinel and checked.
+- **A float edge count of 1.9999 compared with 2** (stream's first bisection): counts are
+  rounded before they are compared.
+- **wrdata's default 6 digits repeated time values at us scale**: `set numdgt=12`.
+- **An aborted transient still printed figures** over a truncated window: each run's last
+  time point is checked against its stop time.
+- **A test input meant to be cut mid-line ended with a line end** and the reader accepted it:
+  the case file now has no final line end, and the reader rejects a last line without one.
