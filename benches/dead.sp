@@ -21,11 +21,6 @@ VT trig 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} 1 {dt_t1+20p} 1 {dt_t1+30p} 0
 * a defined start: armed (anode low, the monostable's latch clear), so that no operating point
 * leaves the latch half-way; the transient's start-up then settles well before dt_t1
 .ic v(anode)=0 v(xpix.xmono.q)=0
-* The bench SPAD's latch state decays towards 0 between photons and, over the microseconds of
-* hold-off at vctl's low end, reaches denormal values (~1e-310) at which ngspice stops with
-* "timestep too small" at the anode. A 1e-27 A floor into the state node (1 fF, 1e15 Ohm)
-* holds it at 1e-12 instead, far below the 0.5 onset level. Bench equipment only.
-Isfloor 0 xspad.s 1e-27
 .csparam dt_t1c={dt_t1}
 .csparam dt_vdd={vdd}
 .control

@@ -5,7 +5,7 @@
 *   aqb  = !(aq_en & !g & !rsn) -> !(aq_en & !g), held high while rsn is high
 * Break-before-make by feedback from the driven nets themselves: rsn can rise only after aqb
 * has crossed the rstb gate's threshold, and aqb can fall only after rsn has fallen (R4).
-* Loads: aqb drives MP3 (15 um, L 0.13, about 30 fF with overlap); rsn drives MN2 (4 um,
+* Loads: aqb drives MP3 (30 um, L 0.13, about 60 fF with overlap); rsn drives MN2 (4 um,
 * about 8 fF); rstb drives MPU and the rsn inverter.
 * Ports: rst aq_en ar_en aqb rsn rstb vdd vss
 .subckt vq_gates rst aq_en ar_en aqb rsn rstb vdd vss
@@ -22,8 +22,9 @@ XMPC1 nc g vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMPC2 n rsn nc vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMNC1 n g vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMNC2 n rsn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-* aqb = !(aq_en & n). Drives MP3's gate (about 30 fF): PMOS 3 um each for a rise of about
-* 60 ps at ss_cold (reset starts with the quench path opened, R4; the rise is part of the
+* aqb = !(aq_en & n). Drives MP3's gate: PMOS 3 um each, sized for a rise of about 60 ps at
+* ss_cold into the 30 fF of a 15 um MP3; with MP3 at 30 um (ip/vq_quench.sp) the edges are
+* about twice as long, which the dead, func and stream runs include (reset starts with the quench path opened, R4; the rise is part of the
 * shortest dead time at ss_cold, budget 4 ns); series NMOS 3 um each so
 * that the quench path closes within about 80 ps after rsn falls, before a photon latched in
 * reset lifts the anode to VM.

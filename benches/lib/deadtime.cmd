@@ -46,9 +46,9 @@ let dt_m = vector(8)
 let dt_runs = 0
 * Edges are counted from the first photon's trigger on (td), so a start-up reset's pulse is
 * not counted; the first trial checks that the pixel is armed (dout and anode low) by then.
-* Each trial runs to dt_tail after the second photon, with steps of at most 0.5 ns (longer
-* steps over a slow hold-off made ngspice stop at the reset edge), and copies its measures
-* into dt_m:
+* Each trial runs to dt_tail after the second photon, with steps of at most 0.25 ns (steps
+* of 0.5 to 1.35 ns over a slow hold-off made ngspice stop at the reset edge), and copies
+* its measures into dt_m:
 * [0] onset, [1] first dout rise, [2] second dout rise, [3] first dout fall, [4] second dout
 * fall, [5] rst rise, [6] rst fall, [7] the run's last time point (a run that stops early,
 * e.g. on 'timestep too small', is an error, never a photon not counted); -1 (the sentinel)
@@ -56,6 +56,10 @@ let dt_runs = 0
 let dt_lo = 0.2e-9
 let dt_hi = dt_guess
 let dt_tail = 15e-9
+* longest step: 5 ns over a long hold-off (an 80 us run at ss_cold completed with it; the
+* 'timestep too small' seen earlier at larger steps came from the bench SPAD's denormal
+* latch state, since floored in benches/lib/spad.sp)
+let dt_tcap = 5e-9
 * -- first the lower bound: the second photon at 0.2 ns must not count
 let dt_x = dt_lo
 let dt_xn = floor(dt_x * 1e9)
@@ -65,8 +69,8 @@ alterparam dt_d2p = $&dt_xp
 reset
 let dt_stop = ceil((dt_t1c + dt_x + dt_tail) * 1e9) * 1e-9
 let dt_tmax = 50e-12 + dt_stop / 2000
-if dt_tmax > 0.5e-9
-  let dt_tmax = 0.5e-9
+if dt_tmax > dt_tcap
+  let dt_tmax = dt_tcap
 end
 tran 2p $&dt_stop 0 $&dt_tmax
 let dt_m[7] = time[length(time)-1]
@@ -114,29 +118,11 @@ let dt_ok = 0
 let dt_k = 0
 while dt_k < 15
   let dt_x = dt_hi
-  let dt_xn = floor(dt_x * 1e9)
-  let dt_xp = (dt_x - dt_xn * 1e-9) * 1e12
-  alterparam dt_d2n = $&dt_xn
-  alterparam dt_d2p = $&dt_xp
-  reset
-  let dt_stop = ceil((dt_t1c + dt_x + dt_tail) * 1e9) * 1e-9
-  let dt_tmax = 50e-12 + dt_stop / 2000
-  if dt_tmax > 0.5e-9
-    let dt_tmax = 0.5e-9
+  let dt_tmax = 50e-12 + (dt_t1c + dt_x + dt_tail) / 2000
+  if dt_tmax > dt_tcap
+    let dt_tmax = dt_tcap
   end
-  tran 2p $&dt_stop 0 $&dt_tmax
-  let dt_m[7] = time[length(time)-1]
-  let dt_c = -1
-  meas tran dt_c when v(dout)=$&dt_half rise=2 td=$&dt_t1c
-  let dt_m[2] = dt_c
-  set dt_plot = $curplot
-  setplot const
-  destroy $dt_plot
-  if dt_m[7] < dt_stop * 0.99999
-    echo "Error: deadtime: a transient run stopped early (ngspice gave up before its stop time)"
-    quit 1
-  end
-  let dt_runs = dt_runs + 1
+  source benches/lib/dt_trial.cmd
   if dt_m[2] > 0
     let dt_ok = 1
     let dt_k = 15
@@ -150,13 +136,32 @@ if dt_ok < 1
   echo "Error: deadtime: no second dout pulse even with the second photon at 16384x the guess"
   quit 1
 end
+* -- narrow the bracket around the first reset: the bound lies just after rst rises (the SPAD
+* can latch again once the reset has pulled the anode below VDD - 0.1 V, and the hold-off keeps
+* it at VDD until then). From the counted run's rst rise x_r (after the first trigger), x_r -
+* 0.5 ns must not count and x_r + 3 ns must; each is checked by a run of its own, and where one
+* disagrees the bracket from the doubling stands. This saves ~20 runs of the whole hold-off.
+let dt_tfix = 50e-12 + (dt_t1c + 2.2 * dt_hi + dt_tail + 10e-9) / 2000
+if dt_tfix > dt_tcap
+  let dt_tfix = dt_tcap
+end
+let dt_tmax = dt_tfix
+let dt_xr = dt_m[5] - dt_t1c
+if dt_m[5] > dt_t1c & dt_xr - 0.5e-9 > dt_lo & dt_xr + 3e-9 < dt_hi
+  let dt_x = dt_xr + 3e-9
+  source benches/lib/dt_trial.cmd
+  if dt_m[2] > 0
+    let dt_hi = dt_x
+  end
+  let dt_x = dt_xr - 0.5e-9
+  source benches/lib/dt_trial.cmd
+  if dt_m[2] < 0
+    let dt_lo = dt_x
+  end
+end
 * -- bisection to <= 10 ps (bounded: at most 40 runs). Whether a photon right at the bound
 * latches the SPAD can hang on the step size, so all bisection runs and the final run take
 * one step limit, set from the bracket.
-let dt_tfix = 50e-12 + (dt_t1c + 2 * dt_hi + dt_tail + 10e-9) / 2000
-if dt_tfix > 0.5e-9
-  let dt_tfix = 0.5e-9
-end
 let dt_k = 0
 while dt_hi - dt_lo > 10e-12
   if dt_k > 39
@@ -164,26 +169,7 @@ while dt_hi - dt_lo > 10e-12
     quit 1
   end
   let dt_x = (dt_lo + dt_hi) / 2
-  let dt_xn = floor(dt_x * 1e9)
-  let dt_xp = (dt_x - dt_xn * 1e-9) * 1e12
-  alterparam dt_d2n = $&dt_xn
-  alterparam dt_d2p = $&dt_xp
-  reset
-  let dt_stop = ceil((dt_t1c + dt_x + dt_tail) * 1e9) * 1e-9
-  let dt_tmax = dt_tfix
-  tran 2p $&dt_stop 0 $&dt_tmax
-  let dt_m[7] = time[length(time)-1]
-  let dt_c = -1
-  meas tran dt_c when v(dout)=$&dt_half rise=2 td=$&dt_t1c
-  let dt_m[2] = dt_c
-  set dt_plot = $curplot
-  setplot const
-  destroy $dt_plot
-  if dt_m[7] < dt_stop * 0.99999
-    echo "Error: deadtime: a transient run stopped early (ngspice gave up before its stop time)"
-    quit 1
-  end
-  let dt_runs = dt_runs + 1
+  source benches/lib/dt_trial.cmd
   if dt_m[2] > 0
     let dt_hi = dt_x
   else
@@ -199,7 +185,7 @@ let dt_xp = (dt_x - dt_xn * 1e-9) * 1e12
 alterparam dt_d2n = $&dt_xn
 alterparam dt_d2p = $&dt_xp
 reset
-let dt_stop = ceil((dt_t1c + 2 * dt_x + dt_tail + 10e-9) * 1e9) * 1e-9
+let dt_stop = ceil((dt_t1c + 2.2 * dt_x + dt_tail + 10e-9) * 1e9) * 1e-9
 let dt_tmax = dt_tfix
 tran 2p $&dt_stop 0 $&dt_tmax
 let dt_m[7] = time[length(time)-1]

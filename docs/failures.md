@@ -28,9 +28,38 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 ## Quench and charge
 
 - **Charge ratio 0.783 at ss_cold with MP2 6 um / MP3 15 um.** Cause: the quench edge (qg at
-  VDD/2 to the anode at VDD - 0.1 V) took 158 ps at ss_cold. Fix, partial: MP2 9 um (ng 6)
-  and MP3 30 um (ng 12): quench edge 126 ps, ratio 0.753 at ss_cold, 0.656 at tt. Still over
-  0.75 at ss_cold: the row stays in signoff/pending; the rest is the detection delay above.
+  VDD/2 to the anode at VDD - 0.1 V) took 158 ps at ss_cold. Fix: MP2 9 um (ng 6) and MP3
+  30 um (ng 12): quench edge 126 ps at ss_cold, 114 ps at tt.
+- **The passive-quench reference was taken from an unsettled pixel.** In PQ mode the detector
+  recovers after power-up through MP1 alone (~1 uA): at the photon (20 ns) qg was still at
+  0.92 V and the anode at 26 mV (tt), so Q_PQ came out low and the ratio high (0.753 at
+  ss_cold). Fix: aqar's PQ photon comes at 60 ns and the bench checks that the pixel is armed
+  (qg above 0.9 VDD, anode below 10 mV) before it; ratio 0.721 at ss_cold, 0.648 at tt.
+
+## Monostable and gates
+
+- **A Schmitt trigger on a slow timer node tripped at 0.06 to 0.3 V.** Cause: its feedback
+  PMOS was too strong, so the ramp went into its slow tail. Fix: each timer node is read by a
+  current-starved threshold stage (a PMOS against a weak fixed NMOS), then a Schmitt trigger.
+- **A threshold stage pulled down by a vctl-gated NMOS tripped early at the low end** and
+  shortened the longest hold-off. Fix: a fixed weak pull-down (0.15/10 um, gate VDD).
+- **Range short at ff_hot (11 to 29 ns at vctl 0.22 to 0.30 V).** Cause: fixed logic delay
+  dominated at vctl = VDD, and a starved NMOS at L >= 1 um gives only ~20x of current ratio.
+  Fix: a stack of two 0.3/0.13 um starved NMOS (halo threshold and stack effect, ~70x) and a
+  larger timing capacitor, so that the ramp dominates.
+- **A diode-stacked booster leg did nothing at ss_cold** (two thresholds are ~1 V at 1.08 V):
+  removed.
+- **Shortest dead time 5.8 ns at ss_cold** (limit 5) with a single starved leg and 150 fF.
+  Fix: the stack, 58 fF, faster enable and aqb drivers: 3.92 ns (scratch run, vctl = VDD).
+- **The second hold-off came out shorter than the first**: the timing capacitor was not
+  recharged within a short reset. Fix: a 2 um precharge PMOS.
+- **The reset timeout is 1.18 ns at ss_cold and 1.02 ns at fs_hot**, over the plan's 1 ns
+  budget, and ends a reset at about the moment det falls (reset ~0.8 ns at tt, 1.3 ns at
+  ss_cold: gates, then qg restored through the 0.5 um MPU). It works because qg is past
+  VDD/2 by then, but the margin is thin: open (a faster MPU or gates).
+- **The longest dead time spreads from 57 ns (ff_hot) to ~67 us (ss_cold) at vctl = 0.38 V**
+  (design/delay.py points): gate-voltage starving near threshold. The rows hold (>= 40 ns),
+  but the dead bench's bisection at the cold corners takes far longer than a CI run allows.
 
 ## Gate to well
 
@@ -55,9 +84,12 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 - **tran with a 1 ps print step took hours.** ngspice's maximum step defaults to the print
   step when it is the smaller; startup (4 us) ran 20 minutes without finishing. Fix: startup
   steps at most 1 ns; the stream steps at most 50 ps, given as tran's fourth argument.
-- **The bench SPAD's latch state decayed to denormal values** over microseconds of idle and
-  ngspice stopped with 'timestep too small'. Fix: a 1e-12 floor on the latch target in
-  benches/lib/spad.sp.
+- **The bench SPAD's latch state decayed to denormal values (~1e-310)** over microseconds of
+  idle and ngspice stopped with 'timestep too small'. Fix: a 1e-12 floor on the latch target
+  in benches/lib/spad.sp.
+- **Recounting exactly at the dead-time bound flipped with the step size** (~20 ps), and an
+  aborted run was once taken as a photon not counted. Fix: one step limit for the whole
+  bisection, widths taken 20 ps past the bound, and every run's last time point checked.
 - **A command file run with `source` replaced the circuit.** Fix: the shared command files
   (trim.cmd, deadtime.cmd, vgw.cmd, armed.cmd) start with `*ng_script`.
 - **Measured vectors were lost across analyses** (aqar's times after the PQ run, a `from=`
