@@ -1,11 +1,13 @@
 Vilqar startup: power-up and power-down in the datasheet's supply order, trim code 7
 * Datasheet rule (R9): VB >= VDD at all times (VB up first, down last); the cathode up last and
-* down first, at <= 1 V/us (at 10 V/us the cathode's 1 uA of displacement current through the
-* junction pushed the anode to -115 mV on power-down, past what the keeper holds: 1.58 V gate to
-* well on MP1; docs/failures.md). Trim code 7 (the highest well bias) throughout.
+* down first, at <= 0.1 V/us: the junction's displacement current, 100 fF x 0.1 V/us = 10 nA, is
+* then within what the armed keeper is sized to hold (>= 10 x 1 nA, R1). At 10 V/us the anode
+* went to -115 mV on power-down (1.58 V gate to well on MP1), and at 1 V/us the anode crept up
+* on power-up until the pixel fired, every ~2 us at ff_hot (docs/failures.md).
+* Trim code 7 (the highest well bias) throughout.
 * Prints (rows startup, gate_to_well_sequencing):
 *   t_arm_low_ns   anode low at power-up: VDD at 90% to the pixel armed (qg above 0.9 VDD and
-*                  rst below 0.1 VDD for good, through the cathode's ramp up to 12.5 us)
+*                  rst below 0.1 VDD for good, through the cathode's ramp up to 115 us)
 *   t_arm_high_ns  the same with the anode held at VDD through 1 kOhm until VDD reaches 90%
 *                  (the quench latch's other state, R2)
 *   t_arm_ns       the larger of the two
@@ -14,10 +16,11 @@ Vilqar startup: power-up and power-down in the datasheet's supply order, trim co
 .include lib/modes.sp
 .include lib/replica.sp
 .param hold=0
-* supply ramps: VB 10-110 ns, VDD 200-300 ns, cathode from 400 ns at 1 V/us; down in reverse order
-.param tk_up=400n tk_dn=13u tramp_k={(10 + vdd)/1e6}
-VDD vdd 0 PWL(0 0 200n 0 300n {vdd} 25u {vdd} 25.1u 0)
-VB vb 0 PWL(0 0 10n 0 110n {vb} 26u {vb} 26.1u 0)
+* supply ramps: VB 10-110 ns, VDD 200-300 ns, cathode from 400 ns at 0.1 V/us (up by ~114 us);
+* down in reverse order: cathode from 120 us (down by ~234 us), VDD at 235 us, VB at 236 us
+.param tk_up=400n tk_dn=120u tramp_k={(10 + vdd)/0.1e6}
+VDD vdd 0 PWL(0 0 200n 0 300n {vdd} 235u {vdd} 235.1u 0)
+VB vb 0 PWL(0 0 10n 0 110n {vb} 236u {vb} 236.1u 0)
 VK k 0 PWL(0 0 {tk_up} 0 {tk_up + tramp_k} {10 + vdd} {tk_dn} {10 + vdd} {tk_dn + tramp_k} 0)
 VT trig 0 0
 * bench switch holding the anode at VDD until VDD reaches 90% (hold = 1 only)
@@ -41,19 +44,19 @@ while run < 2
     alterparam hold=1
     reset
   end
-  tran 1n 27u
+  tran 1n 238u 0 10n
   let tqg = -1
   let trst = -1
   let qgend = -1
   let rstend = -1
-  meas tran qgend find v(xpix.qg) at=12.5u
-  meas tran rstend find v(xpix.rst) at=12.5u
+  meas tran qgend find v(xpix.qg) at=115u
+  meas tran rstend find v(xpix.rst) at=115u
   if qgend < 0.9*vddc | rstend > 0.1*vddc
     echo "Error: startup: the pixel is not armed with every supply up (12.5 us)"
     quit 1
   end
-  meas tran tqg when v(xpix.qg)=0.9*vddc rise=last from=10n to=12.5u
-  meas tran trst when v(xpix.rst)=0.1*vddc fall=last from=10n to=12.5u
+  meas tran tqg when v(xpix.qg)=0.9*vddc rise=last from=10n to=115u
+  meas tran trst when v(xpix.rst)=0.1*vddc fall=last from=10n to=115u
   let tarm = t90
   if tqg > tarm
     let tarm = tqg

@@ -234,7 +234,7 @@ def write_vm(cs, workdir):
             nw = [(r[0], r[2]) for r in rows]
             res[code] = (crossing(qg, c["vdd"] / 2), value_at(nw, 0.0),
                          c["vdd"] - value_at(qg, 0.0), c["vdd"] - value_at(qg, 0.02))
-        nw_ideal = c["vdd"] + 7 / 8 * (c["vb"] - c["vdd"])
+        nw_ideal = c["vdd"] + 7 / 9 * (c["vb"] - c["vdd"])
         if abs(res[7][1] - nw_ideal) > 0.01:
             raise TableError(f"{c['name']}: nw at code 7 is {res[7][1]:.4f} V, "
                              f"expected {nw_ideal:.4f} V")

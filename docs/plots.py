@@ -73,6 +73,15 @@ def quench():
     fig.savefig(IMG / "quench.png", dpi=80)
 
 
+def finish(fig, ax, level, level_label, title, name):
+    """A dotted line at the limit, the title and legend, and the PNG."""
+    ax.axhline(level, color="k", linestyle=":", label=level_label)
+    ax.set_title(title)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(IMG / name, dpi=80)
+
+
 def threshold():
     table = rows(ROOT / "design" / "tables" / "vm_corners.txt", 6)
     names = [r[0] for r in table]
@@ -82,13 +91,10 @@ def threshold():
     x = range(len(names))
     ax.bar([i - 0.2 for i in x], vm0, 0.4, label="code 0")
     ax.bar([i + 0.2 for i in x], vm7, 0.4, label="code 7")
-    ax.axhline(300, color="k", linestyle=":", label="limit 300 mV")
     ax.set_xticks(list(x), names)
     ax.set_ylabel("VM (mV)")
-    ax.set_title("Detection threshold over the corners (schematic, design/gmid.py)")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(IMG / "threshold.png", dpi=80)
+    finish(fig, ax, 300, "limit 300 mV", "Detection threshold over the corners (schematic, design/gmid.py)",
+           "threshold.png")
 
 
 def holdoff():
@@ -100,13 +106,9 @@ def holdoff():
         table = rows(path, 2)
         ax.semilogy([float(r[0]) for r in table], [float(r[1]) for r in table], "o-",
                     label=path.stem.removeprefix("delay_"))
-    ax.axhline(40, color="k", linestyle=":", label="40 ns")
     ax.set_xlabel("vctl (V)")
     ax.set_ylabel("hold-off (ns)")
-    ax.set_title("Monostable hold-off against vctl (schematic, design/delay.py)")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(IMG / "holdoff.png", dpi=80)
+    finish(fig, ax, 40, "40 ns", "Monostable hold-off against vctl (schematic, design/delay.py)", "holdoff.png")
 
 
 def main():

@@ -1,35 +1,40 @@
 * vq_nwbias: the n-well bias of the detector's MP1, trimmed by a 3-bit code.
 * Ports: t0 t1 t2 nw vb vdd vss
 *
-* Eight equal rhigh units in series from VDD (tap n0) to VB (n8); trim code k = t2 t1 t0
-* (t0 = LSB) selects tap nk, so nw = VDD + k/8 (VB - VDD): code 0 = VDD (no reverse bias),
-* code 7 = the highest tap (n7).
+* Nine equal rhigh units in series from VDD (tap n0) to VB (n9); trim code k = t2 t1 t0
+* (t0 = LSB) selects tap nk, so nw = VDD + k/9 (VB - VDD): code 0 = VDD (no reverse bias),
+* code 7 = the highest selectable tap (n7). The ninth unit (n7 to VB) is a guard: with eight
+* units code 7 sat at VDD + 7/8 (VB - VDD) = 1.4775 V at VDD = 1.32 V, and MP1's gate to well
+* (nw minus an anode ~16 mV below ground after a reset, plus nw's ~25 mV bump during an event)
+* reached 1.519 V at sf_cold (docs/failures.md). With nine, code 7 is 1.46 V at 1.32 V; the
+* trim's step shrinks by 1/8, which costs ~1 mV of its 2 to 7 mV (R6).
 * Selection: a binary tree of PMOS switches, three levels (t0 picks within each pair of taps,
 * t1 within each pair of pairs, t2 between the halves): 14 switches, and only three
 * 1.2 V -> 1.5 V level shifters (a one-hot decoder would need eight). Each shifter gives both
 * polarities in the VB domain, which is what a PMOS 2:1 selector needs. nw draws only well
 * leakage, so the three switches in series cost no accuracy.
 * Every PMOS here has its n-well, and the shifters their supply, on the string's top tap n7
-* (R9, gate-to-well row): n7 = VDD + 7/8 (VB - VDD) lies at or above every selectable tap and
+* (R9, gate-to-well row): n7 = VDD + 7/9 (VB - VDD) lies at or above every selectable tap and
 * at or above VDD whenever VB >= VDD, so no p+ junction is forward biased at any tap, and a
-* gate pulled to VSS sees at most n7 = 1.45 to 1.48 V, below the 1.5 V limit with margin.
+* gate pulled to VSS sees at most n7 = 1.41 to 1.46 V, below the 1.5 V limit with margin.
 * (With the wells on VB itself, every gate at VSS sat at exactly the 1.5 V limit, and any
 * undershoot crossed it: docs/failures.md.) n7 supplies only well leakage and the shifters'
 * switching charge. The only static current is the string's (cross-coupled shifters draw
 * none once settled).
 .subckt vq_nwbias t0 t1 t2 nw vb vdd vss
 
-* ---- Resistor string: 8 x rhigh, w 0.5 um, l 21 um (45.7 squares each, 365 in all;
-* ~546 kOhm at tt with the heads, >= 420 kOhm so that the string draws <= 1 uA: 0.55 uA at
-* tt, 0.88 uA at fs_hot (1.08 V, 85 C), the most over the corners; supply budget row, R8).
-XR1 vdd n1 vss rhigh w=0.5u l=21u
-XR2 n1  n2 vss rhigh w=0.5u l=21u
-XR3 n2  n3 vss rhigh w=0.5u l=21u
-XR4 n3  n4 vss rhigh w=0.5u l=21u
-XR5 n4  n5 vss rhigh w=0.5u l=21u
-XR6 n5  n6 vss rhigh w=0.5u l=21u
-XR7 n6  n7 vss rhigh w=0.5u l=21u
-XR8 n7  vb vss rhigh w=0.5u l=21u
+* ---- Resistor string: 9 x rhigh, w 0.5 um, l 19 um (41.3 squares each, 372 in all;
+* ~555 kOhm at tt with the heads, >= 420 kOhm so that the string draws <= 1 uA: ~0.54 uA at
+* tt, ~0.87 uA at fs_hot (1.08 V, 85 C); supply budget row, R8).
+XR1 vdd n1 vss rhigh w=0.5u l=19u
+XR2 n1  n2 vss rhigh w=0.5u l=19u
+XR3 n2  n3 vss rhigh w=0.5u l=19u
+XR4 n3  n4 vss rhigh w=0.5u l=19u
+XR5 n4  n5 vss rhigh w=0.5u l=19u
+XR6 n5  n6 vss rhigh w=0.5u l=19u
+XR7 n6  n7 vss rhigh w=0.5u l=19u
+XR8 n7  n8 vss rhigh w=0.5u l=19u
+XR9 n8  vb vss rhigh w=0.5u l=19u
 
 * ---- Level shifters, one per bit: sK = n7 when tK = 1 else 0; sKb is its complement.
 * Input inverter on VDD gives tKb. Cross-coupled PMOS on n7 (wells on n7, R9), NMOS
@@ -77,8 +82,9 @@ XS2D p1 s1b m3 n7 sg13_lv_pmos w=0.3u l=0.13u
 XS3A nw s2 p0 n7 sg13_lv_pmos w=0.3u l=0.13u
 XS3B nw s2b p1 n7 sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- Decoupling: kit MIM, 5 um x 5 um (~37 fF), nw to vss. nw sees up to ~130 kOhm of tap
-* resistance; this holds it while qg's full swing couples through MP1's drain junction into
-* the well during an event (gate-to-well row, R9), and sets a ~5 ns settling time.
-XCNW nw vss cap_cmim w=5u l=5u
+* ---- Decoupling: kit MIM, 7 um x 7 um (~72 fF), nw to vss. nw sees up to ~130 kOhm of tap
+* resistance; this holds it while the anode's and qg's full swings couple through MP1 into the
+* well during an event (gate-to-well row, R9; 5 x 5 um let it bump ~25 mV at sf_cold), and
+* sets a ~10 ns settling time.
+XCNW nw vss cap_cmim w=7u l=7u
 .ends vq_nwbias

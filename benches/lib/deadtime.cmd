@@ -56,10 +56,10 @@ let dt_runs = 0
 let dt_lo = 0.2e-9
 let dt_hi = dt_guess
 let dt_tail = 15e-9
-* longest step: 5 ns over a long hold-off (an 80 us run at ss_cold completed with it; the
-* 'timestep too small' seen earlier at larger steps came from the bench SPAD's denormal
-* latch state, since floored in benches/lib/spad.sp)
-let dt_tcap = 5e-9
+* longest step: 1 ns over a long hold-off (5 ns ran an 80 us hold-off at ss_cold but stopped
+* with 'timestep too small' at the reset edge after 12 us at sf_cold; 0.25 ns made the cold
+* corners' searches take hours)
+let dt_tcap = 1e-9
 * -- first the lower bound: the second photon at 0.2 ns must not count
 let dt_x = dt_lo
 let dt_xn = floor(dt_x * 1e9)

@@ -24,7 +24,7 @@ review table in `docs/review.md`, the design failures in `docs/failures.md`.
   qg ---> vq_buf   ---> det (to vq_mono), dout (pin, 20 fF)
   det, ar_en, vctl ---> vq_mono  hold-off, then reset until qg is restored ---> rst
   rst, aq_en, ar_en --> vq_gates sole driver of aqb, rsn, rstb, break-before-make
-  vb, t0..t2 ---------> vq_nwbias 8 rhigh units VB..VDD, PMOS tap tree, level shifters ---> nw
+  vb, t0..t2 ---------> vq_nwbias 9 rhigh units VB..VDD, PMOS tap tree, level shifters ---> nw
   vq_core = vq_det + vq_nwbias + vq_quench + vq_reset (the part to be drawn)
   vilqar_pixel = vq_core + vq_pq + vq_buf + vq_mono + vq_gates
 ```
@@ -33,7 +33,7 @@ Pins of `vilqar_pixel`: anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vs
 AQ+AR (aq_en = ar_en = 1, pq_en = 0); PQ comparison (aq_en = ar_en = 0, pq_en = 1, vpq set
 for >= 100 kOhm); held (ar_en = 0: the pixel stays quenched after one more detection; setting
 ar_en again runs one reset). vctl: 0.38 V (longest dead time) to VDD (shortest). Trim code
-k = t2 t1 t0 sets nw = VDD + k/8 (VB - VDD); the code nearest a 200 mV threshold is chosen.
+k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code nearest a 200 mV threshold is chosen.
 
 Datasheet rules: VB >= VDD at all times (VB up first, down last); the SPAD cathode up last
 and down first, at <= 1 V/us.

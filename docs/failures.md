@@ -71,8 +71,27 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   then gives 1.47 V at tt.
 - **Power-down at 10 V/us pushed the anode to -115 mV: 1.578 V gate to well on MP1 (startup,
   tt, code 7).** Cause: the falling cathode drives 100 fF x 10 V/us = 1 uA out of the anode, and
-  the keeper MNK, held to <= 5 uA saturated (R1), is only ~100 kOhm near 0 V. Fix: the
-  datasheet's cathode ramp is <= 1 V/us (0.1 uA): 1.474 V at tt.
+  the keeper MNK, held to <= 5 uA saturated (R1), is only ~100 kOhm near 0 V. First fix: the
+  datasheet's cathode ramp at <= 1 V/us (1.474 V at tt).
+- **At 1 V/us the pixel fired by itself every ~2 us during the cathode's ramp up at ff_hot**
+  (startup: armed only 10.1 us after VDD, limit 1 us). Cause: 0.1 uA of displacement current
+  into the anode against the keeper at 85 C: the anode crept from 37 to 55 mV, qg drooped, the
+  keeper (gate qg) weakened with it, and the loop ran away through VM (~120 mV). Fix: the
+  datasheet's cathode ramp at <= 0.1 V/us, which keeps the displacement current at 10 nA,
+  within what the keeper is sized to hold (>= 10 x 1 nA, R1).
+- **MP1's gate to well reached 1.522 V at sf_cold (aqar, code 7).** Causes: code 7 sat at
+  VDD + 7/8 (VB - VDD) = 1.4775 V at VDD = 1.32 V, nw bumped ~25 mV during an event, and the
+  anode went ~27 mV below ground when a reset ended (MN2's channel and overlap charge as rsn
+  falls). Fix: a ninth, guard unit in the bias string (code 7 = VDD + 7/9 (VB - VDD) = 1.46 V at
+  1.32 V) and a 7 x 7 um decoupling MIM on nw (from 5 x 5 um). A half-size dummy on the anode
+  driven by rstb took the undershoot from -27 to -16 mV in one run; it is not in this cut, since
+  the guard unit leaves the margin.
+- **The quench gate qg overshoots VDD when the avalanche starts: 1.515 V at sf_cold**, which
+  the NMOS gates on qg (the keeper MNK, the buffer's first inverter) see against the
+  substrate (aqar's vgw_max_v, gate_to_well row, open). Cause: the anode's rise couples into
+  qg through MN1's and MP2's gate-drain capacitance before MN1 conducts (qg peaks at 1.38 V at
+  tt, 1.2 V supply). A 1.5 um MPU changed it by 4 mV only. Open: the row stays in
+  signoff/pending with its figure.
 
 ## Benches and tools
 

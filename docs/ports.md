@@ -24,4 +24,4 @@ holds `xdet`, `xnw`, `xq`, `xr`. A bench that instantiates the pixel as `xpix` p
 Polarities: qg is high while the pixel is armed and falls on a detection; det and dout are high
 from a detection until qg is restored; rst is high during reset; aqb high opens the quench path
 (MP3 off); rsn high turns the reset NMOS on; rstb low turns the qg pull-up on. Logic pins
-(t0..t2, aq_en, ar_en, pq_en) are 0/VDD. Trim code k sets nw = VDD + k/8 (VB - VDD).
+(t0..t2, aq_en, ar_en, pq_en) are 0/VDD. Trim code k sets nw = VDD + k/9 (VB - VDD).
