@@ -36,7 +36,7 @@ ar_en again runs one reset). vctl: 0.38 V (longest dead time) to VDD (shortest).
 k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code nearest a 200 mV threshold is chosen.
 
 Datasheet rules: VB >= VDD at all times (VB up first, down last); the SPAD cathode up last
-and down first, at <= 1 V/us.
+and down first, at <= 0.1 V/us.
 
 ## Results
 
