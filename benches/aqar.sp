@@ -11,12 +11,15 @@ Vilqar aqar: one avalanche quenched actively, the same photon quenched passively
 * Writes aqar_aq.txt and aqar_pq.txt (wrdata: anode, qg, junction charge) in the run folder,
 * which docs/plots.py reads for the datasheet's figure.
 * The trim code is searched first on the replica core (benches/lib/trim.cmd, rule: VM nearest
-* 200 mV). Mode AQ+AR, vctl = VDD (shortest dead time).
+* 200 mV). Mode AQ+AR, vctl = VDD (shortest dead time). The AQ+AR photon comes at 40 ns, once the
+* bias string and the well have settled after power-up (at 35 ns the top tap was still ~6 mV
+* short at tt), so that the event runs at the trimmed well bias and the gate-to-well figure is
+* the settled one.
 .include lib/frame.sp
 .include lib/rails.sp
 .include lib/modes.sp
 .include lib/replica.sp
-.param tph=20n
+.param tph=40n
 VT trig 0 PULSE(0 1 {tph} 10p 10p 20p 1)
 .csparam tphc={tph}
 .csparam vddc={vdd}
@@ -25,7 +28,7 @@ VT trig 0 PULSE(0 1 {tph} 10p 10p 20p 1)
 set num_threads=1
 source benches/lib/trim.cmd
 * ---- AQ+AR mode at the trimmed code ----
-tran 1p 35n
+tran 1p 55n 0 5p
 source benches/lib/armed.cmd
 let t0 = tphc - 100p
 let ton = -1
@@ -65,7 +68,7 @@ alterparam c0=1
 alterparam c1=1
 alterparam c2=1
 reset
-tran 1p 35n
+tran 1p 55n 0 5p
 source benches/lib/armed.cmd
 source benches/lib/vgw.cmd
 set vgw_code7 = "$&vgw"

@@ -55,7 +55,7 @@ def quench():
     for name, style in (("aq", "-"), ("pq", "--")):
         data = read_wrdata(AQAR / f"aqar_{name}.txt", ("time", "anode", "qg", "q"))
         t, anode, qg, q = data["time"], data["anode"], data["qg"], data["q"]
-        start = 19.5e-9 if name == "aq" else 59.5e-9  # the photon: 20 ns (AQ+AR), 60 ns (PQ)
+        start = 39.5e-9 if name == "aq" else 59.5e-9  # the photon: 40 ns (AQ+AR), 60 ns (PQ)
         onset = t[(t > start) & (anode > 0.05)][0]
         keep = (t > onset - 0.2e-9) & (t < onset + 1.5e-9)
         x = (t[keep] - onset) * 1e9

@@ -82,9 +82,10 @@ XS2D p1 s1b m3 n7 sg13_lv_pmos w=0.3u l=0.13u
 XS3A nw s2 p0 n7 sg13_lv_pmos w=0.3u l=0.13u
 XS3B nw s2b p1 n7 sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- Decoupling: kit MIM, 7 um x 7 um (~72 fF), nw to vss. nw sees up to ~130 kOhm of tap
-* resistance; this holds it while the anode's and qg's full swings couple through MP1 into the
-* well during an event (gate-to-well row, R9; 5 x 5 um let it bump ~25 mV at sf_cold), and
-* sets a ~10 ns settling time.
-XCNW nw vss cap_cmim w=7u l=7u
+* ---- Decoupling: kit MIM, 5 um x 5 um (~37 fF), nw to vss. nw sees up to ~130 kOhm of tap
+* resistance; this holds it while qg's full swing couples through MP1's drain junction into
+* the well during an event (gate-to-well row, R9), and sets a ~5 ns settling time. (7 x 7 um
+* left nw and the top tap still ~50 mV short of their levels 30 ns after power-up, so the
+* benches' events ran at a well bias that the trim search had not chosen.)
+XCNW nw vss cap_cmim w=5u l=5u
 .ends vq_nwbias

@@ -83,9 +83,13 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   VDD + 7/8 (VB - VDD) = 1.4775 V at VDD = 1.32 V, nw bumped ~25 mV during an event, and the
   anode went ~27 mV below ground when a reset ended (MN2's channel and overlap charge as rsn
   falls). Fix: a ninth, guard unit in the bias string (code 7 = VDD + 7/9 (VB - VDD) = 1.46 V at
-  1.32 V) and a 7 x 7 um decoupling MIM on nw (from 5 x 5 um). A half-size dummy on the anode
-  driven by rstb took the undershoot from -27 to -16 mV in one run; it is not in this cut, since
-  the guard unit leaves the margin.
+  1.32 V). A half-size dummy on the anode driven by rstb took the undershoot from -27 to -16 mV
+  in one run, and a 7 x 7 um decoupling MIM on nw (from 5 x 5 um) cut the bump; neither is in
+  this cut: the guard unit leaves the margin, and with the larger MIM the well and the top tap
+  were still ~50 mV short of their levels 30 ns after power-up, so aqar's event ran at a well
+  bias that the trim search had not chosen and its gate-to-well figure read low.
+- **aqar's photon at 20 ns came before the bias string had settled after power-up** (top tap
+  ~6 mV short at 35 ns, tt). Fix: the AQ+AR photon at 40 ns.
 - **The quench gate qg overshoots VDD when the avalanche starts: 1.515 V at sf_cold**, which
   the NMOS gates on qg (the keeper MNK, the buffer's first inverter) see against the
   substrate (aqar's vgw_max_v, gate_to_well row, open). Cause: the anode's rise couples into
