@@ -8,7 +8,7 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 *   idd_vdd_ua_dmin, ivb_ua_dmin, idd_vdd_ua_dmax, ivb_ua_dmax
 *                   the mean current out of each rail alone, at each setting
 *   pulses_dmin, pulses_dmax   dout pulses in the window at each setting (the events paid for)
-*   idd_ua_held, pulses_held   held mode (ar_en = 0) over the stream's first 3 us (R4)
+*   idd_ua_held, pulses_held   held mode (ar_en = 0 from power-up) over the stream's first 3 us (R4)
 * Means are over the whole photon stream after the settle time: trig_start to trig_end of
 * benches/stim/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
@@ -89,9 +89,11 @@ while setting < 2
   destroy $curplot
   let setting = setting + 1
 end
-* ---- held mode (R4): ar_en = 0 at vctl = VDD over the stream's first 3 us: the first photon
-* quenches the pixel and it stays so, with no reset and no crowbar (MPU stays off). Printed,
-* not judged: idd_ua_held (same formula) and pulses_held (one dout pulse expected).
+* ---- held mode (R4): ar_en = 0 at vctl = VDD over the stream's first 3 us, from power-up.
+* Printed, not judged: idd_ua_held (same formula) and pulses_held. With ar_en low from
+* power-up no reset clears the quench loop, so the pixel powers up quenched and counts no
+* photon (pulses_held = 0 at tt; idd_ua_held is then the bias string's alone, no crowbar). The
+* case of a pixel armed first and then held is func's held segment.
 alterparam vctlv = $&vddc
 alterparam ar = 0
 reset

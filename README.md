@@ -36,11 +36,45 @@ ar_en again runs one reset). vctl: 0.38 V (longest dead time) to VDD (shortest).
 k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code nearest a 200 mV threshold is chosen.
 
 Datasheet rules: VB >= VDD at all times (VB up first, down last); the SPAD cathode up last
-and down first, at <= 0.1 V/us.
+and down first, at <= 0.1 V/us. A pixel held from power-up (ar_en = 0) may come up quenched and
+counts nothing until ar_en is set once (its power-up reset runs only with ar_en high).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the **schematic** (transistors with estimated wire loads; no layout is
+drawn yet), made by `signoff run signoff/vilqar.toml` in `.ci/run` on a clean clone of commit
+26acf9e (the design as it stands; later commits change documents and comments only), 2026-12-22;
+that run took 41 minutes on 8 cores, most of it the dead-time search at ss_cold, where the
+longest dead time is 67 us. "tt" is
+the typical corner; "worst" is the worst of the five corners (tt, ss_cold, ff_hot, sf_cold,
+fs_hot), or the only corner where the row names one. Rows marked open are in signoff/pending.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| detection_delay (onset to qg at VDD/2) | <= 200 ps | 256.7 ps | 300.8 ps (ss_cold) | open: missed at every corner |
+| anode_rise (onset to anode at 90% VDD) | <= 500 ps | 362.7 ps | 423.0 ps (ss_cold) | met |
+| charge_ratio (AQ / PQ junction charge) | <= 0.75 | 0.619 | 0.716 (ss_cold) | met |
+| charge_ratio_stretch | <= 0.60 (stretch) | 0.619 | 0.716 (ss_cold) | missed (stretch, gates nothing) |
+| gate_to_well (event, trimmed code and code 7) | <= 1.5 V | 1.452 V | 1.517 V (sf_cold) | open: missed at sf_cold |
+| gate_to_well_sequencing (power-up and -down, code 7) | <= 1.5 V | 1.434 V | 1.461 V (sf_cold) | met |
+| threshold (after trim) | <= 300 mV | 204 mV | 285 mV (sf_cold) | met |
+| threshold_sigma_code0 / code7 (30 samples) | <= 12 mV | 2.40 / 2.37 mV | (tt only) | met |
+| idle_output (droop, 1 nA leakage, 25 us) | <= 100 mV | 0.82 mV | 35.7 mV (ff_hot) | met |
+| dead_time_min (vctl = VDD) | <= 5 ns | 2.24 ns | 3.92 ns (ss_cold) | met |
+| dead_time_max (vctl = 0.38 V) | >= 40 ns | 986 ns | 57.5 ns (ff_hot; 66.6 us at ss_cold) | met |
+| function (fixed pattern, every mode) | 0 errors | 0 | 0 (every corner) | met |
+| function_stream (520 photons, 100 Mcps) | <= 3 % | 0.24 % (421 counted, rule 422) | (tt only) | met |
+| supply_current (10 Mcps, worst of both dead times) | <= 20 uA | 5.86 uA (1.71 uA at the longest dead time) | (tt only) | met |
+| startup (from supplies at 90% to armed) | <= 1000 ns | 9.5 ns | 26.1 ns (fs_hot) | met |
+| count_rate, model_dead_time (model) | <= 3 %, <= 10 % | | | open: the model is not built |
+| ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route (logic) | | | | open: vq_ctrl is not built |
+
+Figures in docs/img (schematic): `quench.png`, one avalanche at tt, active against passive
+quench (the aqar bench's run at tt, by `make plots`); `threshold.png`, VM at trim codes 0 and 7
+over the corners (design/gmid.py); `holdoff.png`, the monostable's hold-off against vctl
+(design/delay.py, at tt, ff_hot and fs_hot).
+
+![one avalanche at tt](docs/img/quench.png)
 
 ## Commands
 

@@ -61,6 +61,12 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   (design/delay.py points): gate-voltage starving near threshold. The rows hold (>= 40 ns),
   but the dead bench's bisection at the cold corners takes far longer than a CI run allows.
 
+- **A pixel held from power-up counts nothing** (supply's held segment: no dout pulse in 3 us
+  of 10 Mcps, tt). Cause: with ar_en low the monostable is idle, so its power-up reset never
+  runs and the quench loop may come up latched. Fix: a datasheet rule (set ar_en once after
+  power-up; the configuration register's reset state has it set); func's held segment covers
+  a pixel that is armed first and then held.
+
 ## Gate to well
 
 - **Every VB-well PMOS in vq_nwbias sat at exactly 1.5 V gate to well, and an undershoot of
@@ -90,7 +96,7 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   bias that the trim search had not chosen and its gate-to-well figure read low.
 - **aqar's photon at 20 ns came before the bias string had settled after power-up** (top tap
   ~6 mV short at 35 ns, tt). Fix: the AQ+AR photon at 40 ns.
-- **The quench gate qg overshoots VDD when the avalanche starts: 1.515 V at sf_cold**, which
+- **The quench gate qg overshoots VDD when the avalanche starts: 1.517 V at sf_cold**, which
   the NMOS gates on qg (the keeper MNK, the buffer's first inverter) see against the
   substrate (aqar's vgw_max_v, gate_to_well row, open). Cause: the anode's rise couples into
   qg through MN1's and MP2's gate-drain capacitance before MN1 conducts (qg peaks at 1.38 V at
