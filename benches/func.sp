@@ -29,7 +29,7 @@ VT x_pat 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} {dt_a} {dt_t1+20p} {dt_a} {dt_t1+30p} 0
 .param gsp={3*tau + 10n}
 .param o0={0.3*tau} o1={tau - 50p} o2={tau + 50p} o3={tau + 300p} o4={tau + 1n} o5={2*tau}
 .param tg0={t0p} tg1={t0p + gsp} tg2={t0p + 2*gsp} tg3={t0p + 3*gsp} tg4={t0p + 4*gsp} tg5={t0p + 5*gsp}
-.param th={t0p + 6*gsp} tp={th + 50n + gsp} tb={tp + 110n} tend={tb + 15n + gsp}
+.param th={t0p + 6*gsp} tp={th + 50n + gsp} tb={tp + 110n}
 Vpat trig x_pat PWL(0 0 {tg0} 0 {tg0+10p} {pa} {tg0+20p} {pa} {tg0+30p} 0 {tg0+o0} 0
 + {tg0+o0+10p} {pa} {tg0+o0+20p} {pa} {tg0+o0+30p} 0 {tg1} 0 {tg1+10p} {pa} {tg1+20p} {pa}
 + {tg1+30p} 0 {tg1+o1} 0 {tg1+o1+10p} {pa} {tg1+o1+20p} {pa} {tg1+o1+30p} 0 {tg2} 0
@@ -71,7 +71,7 @@ alterparam dt_a = 0
 alterparam pa = 1
 alterparam tau = $&func_tau
 reset
-* tend = t0p + 8 (3 tau + 10 ns) + 175 ns, and 5 ns more
+* the pattern ends at tb + 15 ns + (3 tau + 10 ns) = t0p + 8 (3 tau + 10 ns) + 175 ns; 5 ns more
 let func_tend = ceil((20n + 8 * (3 * func_tau + 10n) + 180n) * 1e9) * 1e-9
 tran 10p $&func_tend 0 100p
 let func_last = time[length(time) - 1]

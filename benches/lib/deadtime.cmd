@@ -46,9 +46,8 @@ let dt_m = vector(8)
 let dt_runs = 0
 * Edges are counted from the first photon's trigger on (td), so a start-up reset's pulse is
 * not counted; the first trial checks that the pixel is armed (dout and anode low) by then.
-* Each trial runs to dt_tail after the second photon, with steps of at most 0.25 ns (steps
-* of 0.5 to 1.35 ns over a slow hold-off made ngspice stop at the reset edge), and copies
-* its measures into dt_m:
+* Each trial runs to dt_tail after the second photon, with steps of at most dt_tcap (below),
+* and copies its measures into dt_m:
 * [0] onset, [1] first dout rise, [2] second dout rise, [3] first dout fall, [4] second dout
 * fall, [5] rst rise, [6] rst fall, [7] the run's last time point (a run that stops early,
 * e.g. on 'timestep too small', is an error, never a photon not counted); -1 (the sentinel)
