@@ -6,9 +6,9 @@
 .include vq_mono.sp
 .include vq_gates.sp
 .subckt vilqar_pixel anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss
-xcore anode qg aqb rsn rstb t0 t1 t2 nw vb vdd vss vq_core
+xcore anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss vq_core
 xpq anode vpq pq_en vdd vss vq_pq
-xbuf qg det dout vdd vss vq_buf
+xbuf qg det armed dout vdd vss vq_buf
 xmono det ar_en vctl rst vdd vss vq_mono
 xgates rst aq_en ar_en aqb rsn rstb vdd vss vq_gates
 * estimated wire loads between the blocks (schematic only)
@@ -17,4 +17,9 @@ Cw_rst rst vss 1f
 Cw_aqb aqb vss 2f
 Cw_rsn rsn vss 2f
 Cw_rstb rstb vss 1f
+Cw_armed armed vss 2f
+* the core's wire loads, until its extracted netlist replaces them
+Cw_anode anode vss 5f
+Cw_qg qg vss 2f
+Cw_nw nw vss 1f
 .ends vilqar_pixel

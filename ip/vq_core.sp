@@ -1,16 +1,12 @@
-* vq_core: the drawn core of the pixel: detector, n-well bias, quench and reset, wired.
-* Ports: anode qg aqb rsn rstb t0 t1 t2 nw vb vdd vss
+* vq_core: the drawn core: detector, n-well bias, quench and reset.
+* Ports: anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss
 .include vq_det.sp
 .include vq_nwbias.sp
 .include vq_quench.sp
 .include vq_reset.sp
-.subckt vq_core anode qg aqb rsn rstb t0 t1 t2 nw vb vdd vss
+.subckt vq_core anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss
 xdet anode qg rstb nw vdd vss vq_det
 xnw t0 t1 t2 nw vb vdd vss vq_nwbias
-xq anode qg aqb vdd vq_quench
-xr anode rsn qg vss vq_reset
-* estimated wire loads (schematic only; the extracted core replaces them)
-Cw_anode anode vss 5f
-Cw_qg qg vss 2f
-Cw_nw nw vss 1f
+xq anode qg armed aqb aq_en vdd vq_quench
+xr anode rsn armed vss vq_reset
 .ends vq_core
