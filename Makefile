@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel plots unit signoff test clean
+.PHONY: setup tables stimuli pixel plots unit signoff test crossings clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -37,6 +37,18 @@ unit: setup
 # the project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff: setup
 	signoff run $(CONFIG)
+
+# crossings, outside CI: each block's shortest bench at the six corners of design/crossings.toml,
+# three runs at once; the row lines of every run go to build/crossings/summary.txt (docs/crossings.md)
+CROSS_CORNERS := x_ss_cold_fastpass x_ff_hot_lowvdd x_sf_cold_lowvdd x_fs_hot_highvdd x_tt_slowpass x_tt_fastpass
+CROSS_BENCHES := thresh aqar idle dead func
+crossings: setup
+	mkdir -p build/crossings
+	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim design/crossings.toml $$1 --corner $$0 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
 
 # what CI runs (.ci/run)
 test: unit signoff

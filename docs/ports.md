@@ -7,21 +7,22 @@ subcircuit orders in `ip/`.
 |---|---|---|
 | vq_det | ip/vq_det.sp | anode qg rstb nw vdd vss |
 | vq_nwbias | ip/vq_nwbias.sp | t0 t1 t2 nw vb vdd vss |
-| vq_quench | ip/vq_quench.sp | anode qg aqb vdd |
-| vq_reset | ip/vq_reset.sp | anode rsn qg vss |
+| vq_quench | ip/vq_quench.sp | anode qg armed aqb aq_en vdd |
+| vq_reset | ip/vq_reset.sp | anode rsn armed vss |
 | vq_pq | ip/vq_pq.sp | anode vpq pq_en vdd vss |
-| vq_buf | ip/vq_buf.sp | qg det dout vdd vss |
+| vq_buf | ip/vq_buf.sp | qg det armed dout vdd vss |
 | vq_mono | ip/vq_mono.sp | det ar_en vctl rst vdd vss |
 | vq_gates | ip/vq_gates.sp | rst aq_en ar_en aqb rsn rstb vdd vss |
-| vq_core | ip/vq_core.sp | anode qg aqb rsn rstb t0 t1 t2 nw vb vdd vss |
+| vq_core | ip/vq_core.sp | anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss |
 | vilqar_pixel | ip/vilqar_pixel.sp | anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss |
 
 Instances: `vilqar_pixel` holds `xcore` (vq_core), `xpq`, `xbuf`, `xmono`, `xgates`; `vq_core`
 holds `xdet`, `xnw`, `xq`, `xr`. A bench that instantiates the pixel as `xpix` probes
-`v(xpix.qg)`, `v(xpix.det)`, `v(xpix.rst)`, `v(xpix.aqb)`, `v(xpix.rsn)`, `v(xpix.rstb)`,
+`v(xpix.qg)`, `v(xpix.det)`, `v(xpix.armed)`, `v(xpix.rst)`, `v(xpix.aqb)`, `v(xpix.rsn)`, `v(xpix.rstb)`,
 `v(xpix.nw)`.
 
 Polarities: qg is high while the pixel is armed and falls on a detection; det and dout are high
-from a detection until qg is restored; rst is high during reset; aqb high opens the quench path
+from a detection until qg is restored; armed has qg's polarity, one stage after det (MP4 and
+the keeper MNK); rst is high during reset; aqb high opens the quench path
 (MP3 off); rsn high turns the reset NMOS on; rstb low turns the qg pull-up on. Logic pins
 (t0..t2, aq_en, ar_en, pq_en) are 0/VDD. Trim code k sets nw = VDD + k/9 (VB - VDD).
