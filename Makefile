@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel plots unit signoff test clean
+.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -34,9 +34,25 @@ plots: setup
 unit: setup
 	python3 -m pytest -q tests
 
+# the drawn core: kit PCells through KLayout's Python ($$PYTHON_EXE), placed and wired by gdstk
+# (installed for that Python into build/pylayout); writes build/gds/vq_core.gds (never committed)
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_PY := build/pylayout
+$(LAYOUT_PY)/.done:
+	$(PYTHON_EXE) -m pip install -q --no-deps --target $(LAYOUT_PY) gdstk==1.0.2
+	touch $@
+
+layout: $(LAYOUT_PY)/.done
+	$(PYTHON_EXE) layout/vq_core.py
+
+# the committed picture docs/img/vq_core_layout.png, generated from the layout (KLayout, no window)
+layout-png: layout
+	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=docs/img/vq_core_layout.png
+
 # the project's sign-off; only a last line of SIGNOFF PASS is signed off
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/vilqar_core.toml
 
 # what CI runs (.ci/run)
 test: unit signoff

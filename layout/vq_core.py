@@ -1,0 +1,686 @@
+#!/usr/bin/env python3
+"""vq_core layout: the drawn analog core of the Vilqar pixel (IHP SG13G2, sg13_lv MOS).
+
+The kit's PCells (nmos, pmos, rhigh, cmim, ptap1, ntap1) come from KLayout's SG13_dev library;
+gdstk places them and draws the gate contacts, wells and wiring. `make layout` runs it with
+$PYTHON_EXE (KLayout's Python; gdstk from build/pylayout) into build/gds/vq_core.gds.
+LVS reference: ip/vq_core.sp.
+
+Floorplan: MPX along the bottom; the rhigh string (n0 at the lower left) with the MIM over it;
+the switch tree and shifter PMOS (n7 well) above the string; at the right, bottom up: MN1, MP1
+(nw well) with MN2, MNK, the quench block (vdd well), the trim-bit inverters and shifter NMOS.
+A substrate ring (ptap1) on vss around it all.
+"""
+import math
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+# ---- Device sizes (um), as in ip/vq_det.sp, vq_nwbias.sp, vq_quench.sp, vq_reset.sp ----
+MN1_W, MN1_L, MN1_NG = 12.0, 0.5, 4        # detector NMOS (total W), plus a dummy finger at each end
+MP1_W, MP1_L = 0.15, 2.0                   # detector PMOS, alone in its n-well nw
+MPU_W, MPU_L = 0.5, 0.13                   # reset pull-up of qg
+MP3_W, MP3_L, MP3_NG = 30.0, 0.13, 12      # quench series switch (gate aqb)
+MP2_W, MP2_L, MP2_NG = 4.5, 0.13, 3        # quench, gate qg
+MP4_W, MP4_L, MP4_NG = 9.0, 0.13, 6        # quench, gate armed
+MPX_W, MPX_L = 0.15, 20.0                  # holds x at VDD in PQ mode (gate aq_en)
+MN2_W, MN2_L, MN2_NG = 4.0, 0.13, 2        # active reset (gate rsn)
+MNK_W, MNK_L = 0.15, 6.0                   # keeper (gate armed)
+INV_NW, INV_PW, INV_L = 0.3, 0.6, 0.13     # trim-bit input inverters
+LSN_W, LSN_L = 1.0, 0.13                   # level shifter NMOS (each)
+LSP_W, LSP_L = 0.15, 0.5                   # level shifter PMOS (each, well and source on n7)
+SW_W, SW_L = 0.3, 0.13                     # switch tree PMOS (each, well on n7)
+R_W, R_L, R_UNITS = 0.5, 19.0, 9           # rhigh string, plus a dummy unit at each end
+C_W, C_L = 5.0, 5.0                        # nw decoupling MIM
+
+# ---- Drawing pitches (um) ----
+R_PITCH = 0.86          # rhigh units side by side (their nSD, pSD and EXTBlock merge)
+RING = 0.78             # substrate ring (ptap1) width
+MARGIN = 0.60           # from the ring's inner edge to the nearest device layer
+
+ROOT = Path(__file__).resolve().parent.parent
+OUT = ROOT / "build" / "gds" / "vq_core.gds"
+
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
+         "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+         "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+VIAS = ["v1", "v2", "v3", "v4"]
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+
+
+def um(value):
+    """A PCell parameter string: '0.15u'."""
+    return f"{value:.6g}u"
+
+
+# ---- Kit PCells through KLayout ----
+
+def kit_cells(specs, path):
+    """Write the static PCells {name: (pcell, {param: value})} to path, one cell each."""
+    tmp = Path(tempfile.mkdtemp(prefix="pcell-", dir=path.parent))
+    before = os.environ.get("TMPDIR")
+    os.environ["TMPDIR"] = str(tmp)   # the library writes and deletes modules in the temporary folder
+    tempfile.tempdir = None
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+    for folder in (kit / "pycell4klayout-api" / "source" / "python", kit):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import klayout.db as kdb
+    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    holder = layout.create_cell("pcells")
+    for name, (pcell, params) in specs.items():
+        proxy = layout.create_cell(pcell, "SG13_dev", params)
+        if proxy is None:
+            raise SystemExit(f"SG13_dev has no PCell {pcell}")
+        static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
+        static.name = name
+        holder.insert(kdb.CellInstArray(static.cell_index(), kdb.Trans()))
+    layout.write(str(path))
+    shutil.rmtree(tmp, ignore_errors=True)
+    if before is None:
+        os.environ.pop("TMPDIR")
+    else:
+        os.environ["TMPDIR"] = before
+    tempfile.tempdir = None
+    return path
+
+
+def mos(model, w, l, ng=1):
+    """A kit MOS PCell: w is the total width of its ng fingers."""
+    if abs(w / ng * 200 - round(w / ng * 200)) > 1e-6:
+        raise SystemExit(f"a finger of {w / ng:.6g} um is off the 5 nm grid: choose w and ng to suit")
+    return ("nmos" if model == "n" else "pmos", {"model": f"sg13_lv_{model}mos", "w": um(w), "l": um(l), "ng": str(ng)})
+
+
+MN1_FW = MN1_W / MN1_NG                   # finger width
+MN1_FINGERS = MN1_NG + 1 + (MN1_NG % 2 == 0)  # with an even ng both end regions are sources: a dummy
+DEVICES = {                                   # shares each; with an odd ng the drain end's dummy stands apart
+    "mn1": mos("n", MN1_FW * MN1_FINGERS, MN1_L, MN1_FINGERS),
+    "mn1d": mos("n", MN1_FW, MN1_L, 1),
+    "mp1": mos("p", MP1_W, MP1_L), "mpu": mos("p", MPU_W, MPU_L),
+    "mp3": mos("p", MP3_W, MP3_L, MP3_NG), "mp2": mos("p", MP2_W, MP2_L, MP2_NG),
+    "mp4": mos("p", MP4_W, MP4_L, MP4_NG), "mpx": mos("p", MPX_W, MPX_L),
+    "mn2": mos("n", MN2_W, MN2_L, MN2_NG), "mnk": mos("n", MNK_W, MNK_L),
+    "inv_n": mos("n", INV_NW, INV_L), "inv_p": mos("p", INV_PW, INV_L),
+    "ls_n": mos("n", 2 * LSN_W, LSN_L, 2), "ls_p": mos("p", 2 * LSP_W, LSP_L, 2),
+    "sw": mos("p", 2 * SW_W, SW_L, 2),
+    "rhigh": ("rhigh", {"w": um(R_W), "l": um(R_L), "b": "0"}),
+    "cmim": ("cmim", {"w": um(C_W), "l": um(C_L)}),
+    "ntap": ("ntap1", {"w": "1u", "l": "0.78u"}),
+}
+
+
+# ---- Drawing in gdstk ----
+GRID = 0.005
+TOP = None      # the top cell, vq_core
+KIT = {}        # static kit cells by name
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def bbox(boxes):
+    boxes = list(boxes)
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def mid(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def rect(layer, x0, y0, x1, y1, cell=None):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    number, datatype = LAYER[layer]
+    (cell or TOP).add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+    return (x0, y0, x1, y1)
+
+
+def wire(layer, *points, w=0.2, cell=None):
+    """A Manhattan path through points: each segment a rectangle reaching w/2 past its ends."""
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(layer, min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2, cell)
+
+
+VIA, PAD, BIG_PAD = 0.19, 0.29, 0.40   # via side; its pads (0.05 around); middle pads of a stack (area rules)
+
+
+def via(k, x, y, cell=None, lower=PAD, upper=PAD):
+    """Via k (1: Metal1 to Metal2, ... 4: Metal4 to Metal5) at (x, y), with a pad on each metal."""
+    rect(VIAS[k - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, cell)
+    if lower:      # no lower pad where the via lands on a bar that already encloses it
+        rect(METALS[k - 1], x - lower / 2, y - lower / 2, x + lower / 2, y + lower / 2, cell)
+    rect(METALS[k], x - upper / 2, y - upper / 2, x + upper / 2, y + upper / 2, cell)
+
+
+def stack(x, y, lo, hi, cell=None, bottom=PAD):
+    """Vias from Metal lo up to Metal hi at (x, y); bottom = 0 on a gate or bus bar."""
+    for k in range(lo, hi):
+        via(k, x, y, cell, bottom if k == lo else BIG_PAD, PAD if k + 1 == hi else BIG_PAD)
+
+
+def label(layer, text, x, y):
+    number, _ = TEXT[layer]
+    TOP.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=TEXT[layer][1]))
+
+
+def shapes(cell, layer):
+    number, datatype = LAYER[layer]
+    found = {tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+             for p in cell.get_polygons(layer=number, datatype=datatype)}
+    return sorted(found)
+
+
+class Dev:
+    """A kit MOS in a wrapper cell: gate contacts and straps are drawn in the device's own frame
+    (gates vertical, regions left to right), and the wrapper is placed turned by 0, 90, 180 or 270."""
+
+    def __init__(self, name, kit):
+        self.cell = gdstk.Cell("w_" + name)
+        self.cell.add(gdstk.Reference(KIT[kit]))
+        self.act = bbox(shapes(KIT[kit], "activ"))
+        self.sd = sorted((b for b in shapes(KIT[kit], "m1") if b[1] < self.act[3] and b[3] > self.act[1]), key=lambda b: b[0])
+        self.gates = sorted({b for b in shapes(KIT[kit], "poly")}, key=lambda b: b[0])
+        self.top, self.bottom = max(b[3] for b in self.sd), min(b[1] for b in self.sd)
+        self.rot, self.origin = 0, (0, 0)
+
+    def gate(self, index, side="n", bar=True, further=0.0, at=None):
+        """Contacts on the gates index at their top (n) or bottom (s) ends, with a poly and a Metal1 bar
+        joining them (bar) or a Metal1 pad each; a long gate's contact at x = at (local). Returns the
+        Metal1 shapes, local."""
+        yc = self.yc(side, further)
+        pads, xs = [], []
+        for i in index:
+            g = self.gates[i]
+            cx, half, reach = (g[0] + g[2]) / 2, max((g[2] - g[0]) / 2, 0.15), (g[2] - g[0]) / 2
+            if at is not None:
+                cx, half, reach = at, 0.15, 0.15
+            rect("poly", cx - reach, g[3] if side == "n" else g[1], cx + reach, yc, self.cell)
+            rect("poly", cx - half, yc - 0.15, cx + half, yc + 0.15, self.cell)
+            rect("cont", cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08, self.cell)
+            xs.append((cx, half))
+            if not bar:
+                pads.append(rect("m1", cx - 0.13, yc - 0.13, cx + 0.13, yc + 0.13, self.cell))
+        if bar:
+            rect("poly", xs[0][0] - xs[0][1], yc - 0.15, xs[-1][0] + xs[-1][1], yc + 0.15, self.cell)
+            pads.append(rect("m1", xs[0][0] - 0.13, yc - 0.13, xs[-1][0] + 0.13, yc + 0.13, self.cell))
+        return pads
+
+    def yc(self, side="n", further=0.0):
+        """Height (local) of gate contacts on side n or s: 0.14 from the activ, Metal1 0.18 from the regions'."""
+        if side == "n":
+            return max(self.act[3], self.top) + 0.31 + further
+        return min(self.act[1], self.bottom) - 0.31 - further
+
+    def bus(self, index, side="s", width=0.26):
+        """Join the regions index with a Metal1 bus past the activ on side s (below) or n (above)."""
+        if side == "s":
+            y1 = self.bottom - 0.18
+            y0 = y1 - width
+        else:
+            y0 = self.top + 0.18
+            y1 = y0 + width
+        for i in index:
+            r = self.sd[i]
+            rect("m1", r[0], y0 if side == "s" else r[3], r[2], r[1] if side == "s" else y1, self.cell)
+        return rect("m1", self.sd[index[0]][0], y0, self.sd[index[-1]][2], y1, self.cell)
+
+    def strap(self, index, y=None, lo=1, hi=2):
+        """A via stack on each region index at height y (default the activ's middle), and a bar on Metal hi."""
+        y = mid(self.act)[1] if y is None else y
+        xs = [mid(self.sd[i])[0] for i in index]
+        for x in xs:
+            rect("m1", x - 0.16, y - 0.15, x + 0.16, y + 0.15, self.cell)   # Metal1 area >= 0.09 um^2
+            stack(x, y, lo, hi, self.cell)
+        return rect(METALS[hi - 1], xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2, self.cell)
+
+    # -- placement; boxes in the top cell's frame
+    def _turn(self, x, y):
+        c, s = {0: (1, 0), 90: (0, 1), 180: (-1, 0), 270: (0, -1)}[self.rot]
+        return x * c - y * s, x * s + y * c
+
+    def at(self, box):
+        (xa, ya), (xb, yb) = self._turn(box[0], box[1]), self._turn(box[2], box[3])
+        ox, oy = self.origin
+        return (min(xa, xb) + ox, min(ya, yb) + oy, max(xa, xb) + ox, max(ya, yb) + oy)
+
+    def place(self, x, y, rotation=0):
+        """Put the activ's lower left corner (after turning) at (x, y)."""
+        self.rot, self.origin = rotation % 360, (0, 0)
+        b = self.at(self.act)
+        self.origin = (snap(x - b[0]), snap(y - b[1]))
+        TOP.add(gdstk.Reference(self.cell, self.origin, rotation=math.radians(self.rot)))
+        return self
+
+    def r(self, i):
+        """Region i's Metal1, placed."""
+        return self.at(self.sd[i])
+
+    def g(self, i):
+        return self.at(self.gates[i])
+
+    @property
+    def box(self):
+        return self.at(self.act)
+
+
+# ---- The core ----
+
+def string(x0, y0):
+    """The rhigh string: units 1..R_UNITS in series from vdd (n0) to vb, a dummy at each end
+    (both heads on vss). Units side by side, joined head to head in a serpentine. Returns
+    {node: [Metal1 head boxes]}, and the dummies' Metal1 strips."""
+    unit = KIT["rhigh"]
+    heads = sorted(shapes(unit, "m1"), key=lambda b: b[1])          # bottom head, top head
+    nodes, dummies = {}, []
+    for k in range(R_UNITS + 2):
+        x = x0 + k * R_PITCH
+        TOP.add(gdstk.Reference(unit, (snap(x), snap(y0))))
+        bottom, top = [(h[0] + x, h[1] + y0, h[2] + x, h[3] + y0) for h in heads]
+        if k in (0, R_UNITS + 1):
+            dummies.append(rect("m1", bottom[0], bottom[1], bottom[2], top[3]))
+            continue
+        # unit k joins n(k-1) and n(k); odd units run up from n(k-1), even ones down
+        low, high = (k - 1, k) if k % 2 else (k, k - 1)
+        nodes.setdefault(low, []).append(bottom)
+        nodes.setdefault(high, []).append(top)
+    for node, found in nodes.items():
+        if len(found) == 2:   # a tap between two units: a Metal1 bridge
+            rect("m1", found[0][0], found[0][1], found[1][2], found[1][3])
+    return nodes, dummies
+
+
+def ring(box):
+    """The substrate ring (ptap1 strips, on vss) around box; a gap at each corner keeps the kit's
+    contact arrays apart, and Metal1 closes the ring. Returns the outline."""
+    x0, y0, x1, y1 = box[0] - MARGIN - RING, box[1] - MARGIN - RING, box[2] + MARGIN + RING, box[3] + MARGIN + RING
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    gap = 0.5
+    specs = {"ring_h": ("ptap1", {"w": um(x1 - x0), "l": um(RING)}),
+             "ring_v": ("ptap1", {"w": um(RING), "l": um(y1 - y0 - 2 * RING - 2 * gap)})}
+    kit_cells(specs, OUT.with_name("vq_core_ring.gds"))
+    found = gdstk.read_gds(str(OUT.with_name("vq_core_ring.gds"))).cells
+    cells = {c.name: c for c in found if c.name in specs}
+    for name, (x, y) in (("ring_h", (x0, y0)), ("ring_h", (x0, y1 - RING)),
+                         ("ring_v", (x0, y0 + RING + gap)), ("ring_v", (x1 - RING, y0 + RING + gap))):
+        TOP.add(gdstk.Reference(cells[name], (x, y)))
+    for b in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+        rect("m1", b[0] + 0.08, b[1] + 0.08, b[2] - 0.08, b[3] - 0.08)
+    return (x0, y0, x1, y1)
+
+
+def ntap(x, y):
+    """An n-well tie (ntap1) with its activ's lower left at (x, y); returns its Metal1 box and its
+    nBuLay box (the kit's ntap1 draws nBuLay 0.24 around its activ)."""
+    x, y = snap(x), snap(y)
+    TOP.add(gdstk.Reference(KIT["ntap"], (x, y)))
+    m1, act = shapes(KIT["ntap"], "m1")[0], shapes(KIT["ntap"], "activ")[0]
+    return (m1[0] + x, m1[1] + y, m1[2] + x, m1[3] + y), grow((act[0] + x, act[1] + y, act[2] + x, act[3] + y), 0.24)
+
+
+def well(*boxes):
+    for b in boxes:
+        rect("nwell", *b)
+
+
+def grow(box, d):
+    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
+
+
+def main():
+    global TOP
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    kit_cells(DEVICES, OUT.with_name("vq_core_pcells.gds"))
+    for cell in gdstk.read_gds(str(OUT.with_name("vq_core_pcells.gds"))).cells:
+        if cell.name in DEVICES:
+            KIT[cell.name] = cell
+    TOP = gdstk.Cell("vq_core")
+    pins, drops = {}, []      # port: (layer, x, y) of its label; vss straps down to the ring
+
+    # ==== bottom band: MPX (gate aq_en, source vdd at the left, drain x at the right) on a vdd well
+    mpx = Dev("mpx", "mpx")
+    mpx.place(2.3, 1.5)
+    bx = mpx.box
+    well(grow(bx, 0.31))
+    mpx_tap, mpx_nbl = ntap(bx[0] + 19.9, bx[3] + 0.5)  # LU.a: all of MPX's activ within 20 um of its tie
+    well((mpx_nbl[0], bx[1] - 0.31, mpx_nbl[2], mpx_nbl[3]))
+
+    # ==== the rhigh string above it (its EXTBlock 0.31 from MPX's pSD)
+    sy0 = bx[3] + 0.225 + 0.31 + 0.61
+    nodes, dummies = string(1.61, sy0)
+    head = {k: bbox(v) for k, v in nodes.items()}          # 0 = vdd, 1..8 = n1..n8, 9 = vb
+    rect("m1", mid(mpx.r(0))[0] - 0.1, mpx.r(0)[1], head[0][2], head[0][3])   # MPX's source to n0
+    # MPX's gate under the string, between its feet (Metal1 0.3 from the heads)
+    aq = mpx.at(mpx.gate([0], "n", bar=False, at=(head[4][0] + head[4][2]) / 2 - mpx.origin[0])[0])
+    rect("m1", aq[0] - 0.12, aq[1], aq[2] + 0.12, aq[3])
+    xr = dummies[1][2] + 0.6                                # the right part's left edge (string's pSD + 0.31)
+
+    # ==== right part, bottom up. MN1: dummies g0 and g(last) on vss at the bottom with the
+    # sources; gates on anode at the top
+    mn1 = Dev("mn1", "mn1")
+    mn1.place(xr, 2.9)
+    fingers = len(mn1.gates)
+    real = list(range(1, MN1_NG + 1))
+    sources = [0] + list(range(1, MN1_NG + 2, 2)) + ([fingers] if MN1_NG % 2 == 0 else [])
+    drains = list(range(2, MN1_NG + 2, 2))
+    mn1.gate([0] + ([fingers - 1] if MN1_NG % 2 == 0 else []), "s", bar=False)
+    mn1.bus(sorted(set(sources)), "s")
+    anode_bar = mn1.at(mn1.gate(real, "n")[0])
+    anode_bar = rect("m1", anode_bar[0] - 0.5, anode_bar[1], anode_bar[2], anode_bar[3])   # room for the trunk
+    qg_strap = mn1.at(mn1.strap(drains))
+    right = mn1.box[2]
+    if MN1_NG % 2:                                          # odd ng: the drain end's dummy on its own activ
+        dum = Dev("mn1d", "mn1d")
+        dum.place(right + 0.3, 2.9)
+        dum.gate([0], "s", bar=False)
+        dum.bus([0, 1], "s")
+        right = dum.box[2]
+    assert right + 1.0 <= mpx_nbl[0], "MN1 reaches MPX's tie (NBL.e): move the tie or MN1"
+    drops.append((mn1.box[0], right, mn1.r(0)[1] - 0.3))
+    # MP1 (gate anode, drain qg, source vdd) alone in its n-well nw; its gate contact 0.48 above
+    # MN1's anode bar (poly apart), the two pads joined on Metal1
+    mp1 = Dev("mp1", "mp1")
+    mp1.place(mn1.box[0] + 0.4, anode_bar[1] + 0.13 + 0.48 + 0.31)
+    g = mp1.g(0)
+    at = min(max(mid(g)[0], anode_bar[0] + 0.13, g[0] + 0.15), anode_bar[2] - 0.13, g[2] - 0.15)
+    mp1_pad = mp1.at(mp1.gate([0], "s", bar=False, at=at - mp1.origin[0])[0])
+    rect("m1", mp1_pad[0], anode_bar[1], mp1_pad[2], mp1_pad[3])
+    nw_tap, nbl = ntap(mp1.box[2] + 0.45, max(mp1.box[1] + 0.35, mn1.box[3] + 1.25))   # NBL.e: 1 um from MN1
+    well(grow(mp1.box, 0.31), (mp1.box[2], mp1.box[1] - 0.31, nbl[2], nbl[3]))
+    # MN2 (gate rsn, drain anode) right of nw's tie, its sources to a vss strap on the right
+    mn2 = Dev("mn2", "mn2")
+    x2 = max(nbl[2] + 1.05, mp1.box[2] + 1.0)
+    mn2.place(x2, mn1.box[3] + (1.1 if x2 < anode_bar[2] + 0.4 else 0.65))  # its vss bus clear of the anode bar
+    mn2_vss = mn2.at(mn2.bus(list(range(0, MN2_NG + 1, 2)), "s"))
+    rsn_bar = mn2.at(mn2.gate(list(range(MN2_NG)), "n")[0])
+    mn2_anode = mn2.at(mn2.strap(list(range(1, MN2_NG + 1, 2)), y=mn2.act[3] - 0.15, lo=1, hi=4))
+
+    # ==== quench block in a vdd well: MP4 and MP2 (gates at the bottom, tops aligned), the x bus,
+    # MP3 above; MPU beside MP2. MNK lies under MP4, its gate pad joined to MP4's gate bar (armed).
+    yw = max(nbl[3] + 2.25, mn2.box[3] + 1.9, nbl[3] + 1.0 + 1.11)   # NBL.d; MNK over MN2 and nw's tie (NBL.e)
+    qx0 = mp1.box[0] - 0.2
+    mp4, mp2, mp3, mpu = Dev("mp4", "mp4"), Dev("mp2", "mp2"), Dev("mp3", "mp3"), Dev("mpu", "mpu")
+    top = yw + 0.31 + max(d.act[3] - d.act[1] for d in (mp4, mp2, mpu))
+    mp4.place(qx0, top - (mp4.act[3] - mp4.act[1]))
+    mp2.place(mp4.box[2] + 0.45, top - (mp2.act[3] - mp2.act[1]))
+    mpu.place(mp2.box[2] + 0.5, yw + 0.31)
+    x4 = list(range(0, MP4_NG + 1, 2))                      # MP4: ends on x, the rest on the anode
+    x2 = list(range(0, MP2_NG + 1, 2))                      # MP2: r0 r2 .. on x
+    armed_bar = mp4.at(mp4.gate(list(range(MP4_NG)), "s")[0])
+    qg_bar = mp2.at(mp2.gate(list(range(MP2_NG)), "s")[0])
+    xbus = [mp4.at(mp4.bus(x4, "n")), mp2.at(mp2.bus(x2, "n"))]
+    anode_strap = [mp4.at(mp4.strap([i for i in range(MP4_NG + 1) if i not in x4], y=mp4.act[3] - 0.4)),
+                   mp2.at(mp2.strap([i for i in range(MP2_NG + 1) if i not in x2], y=mp2.act[3] - 0.4))]
+    rect("m2", anode_strap[0][0], anode_strap[0][1], anode_strap[1][2], anode_strap[0][3])
+    rstb_pad = mpu.at(mpu.gate([0], "s", bar=False)[0])
+    rect("m1", rstb_pad[0], rstb_pad[1] - 0.2, rstb_pad[2], rstb_pad[3])
+    mpu_qg = mpu.at(mpu.strap([0]))
+    mp3.place(qx0, top + 0.62)
+    xb3 = mp3.at(mp3.bus(list(range(1, MP3_NG + 1, 2)), "s"))
+    rect("m1", min(xb3[0], xbus[0][0]), xb3[1], max(xb3[2], xbus[1][2]), xb3[3])
+    vdd_strap = mp3.at(mp3.strap(list(range(0, MP3_NG + 1, 2))))
+    aqb_bar = mp3.at(mp3.gate(list(range(MP3_NG)), "n")[0])
+    quench = bbox([mp4.box, mp2.box, mp3.box, mpu.box])
+    rect("psd", quench[0] - 0.18, quench[1] - 0.3, quench[2] + 0.18, quench[3] + 0.3)
+    qw = grow(quench, 0.31)
+    vx = max(mid(mpu.r(1))[0], mp3.box[2] + 0.45)            # vdd: Metal1 up the block's right side
+    vdd_tap, nbl = ntap(vx + 0.5, mid(xb3)[1] + 0.5)         # inside the derived nBuLay of the vdd well
+    well((qw[0], qw[1], nbl[2] + 1.05, max(qw[3], nbl[3] + 1.05)))
+    # MNK: r0 (anode) at the left, r1 (vss) at the right; its gate contact under MP4's bar
+    mnk = Dev("mnk", "mnk")
+    mnk.place(mp4.box[0], yw - 1.11)
+    g = mnk.g(0)
+    at = min(max(mid(armed_bar)[0], g[0] + 0.15), g[2] - 0.15) - mnk.origin[0]
+    armed_pad = mnk.at(mnk.gate([0], "n", bar=False, at=at)[0])
+    rect("poly", mid(armed_pad)[0] - 0.15, mid(armed_pad)[1], mid(armed_pad)[0] + 0.15, mid(armed_bar)[1])
+    rect("m1", armed_pad[0], armed_pad[1], armed_pad[2], armed_bar[3])
+    mnk_vss = mnk.r(1)
+    # ==== trim-bit cells above the quench block: IP (vdd well), IN, LN; k = 0, 1, 2 left to right.
+    # IP and IN share their gate (tK); LN: r0 = sK, g0 = tKb, r1 = vss, g1 = tK, r2 = sKb.
+    yi = snap(aqb_bar[3] + 0.18 + 0.44)
+    cells = []
+    for k in range(3):
+        x = mp3.box[0] + 0.2 + 2.7 * k
+        ip, inn, ln = Dev(f"ip{k}", "inv_p"), Dev(f"in{k}", "inv_n"), Dev(f"ln{k}", "ls_n")
+        ip.place(x + 0.51, yi)
+        inn.place(x + 0.51, yi + INV_PW + 0.62)
+        ln.place(x, inn.box[3] + 0.62)
+        tk = ip.at(ip.gate([0], "n", bar=False)[0])
+        inn.gate([0], "s", bar=False)
+        g = ln.g(1)
+        rect("poly", g[0], inn.g(0)[3], g[2], g[1])           # tK on up into LN's g1
+        rect("m1", tk[0], tk[1], tk[2] + 0.6, tk[3])          # tK pad (the port's label)
+        pad = ln.at(ln.gate([0], "s", bar=False)[0])          # tKb: IN's r0 up to LN's g0
+        r = inn.r(0)
+        rect("m1", r[0], r[3] - 0.05, r[2], pad[3])
+        rect("m1", pad[0], pad[1], r[2], pad[3])
+        a, b = ip.at(ip.strap([0])), inn.at(inn.strap([0]))  # tKb: IP's r0 to IN's r0 on Metal2
+        rect("m2", a[0], a[1], a[2], b[3])
+        ip.bus([1], "s")                                      # vdd
+        ln_top = ln.at(ln.bus([1], "n"))                      # vss: LN's r1 and IN's r1 to a rail
+        sx = ln.box[2] + 0.6
+        rect("m1", inn.r(1)[0], inn.r(1)[1], sx + 0.1, inn.r(1)[3])
+        rect("m1", sx - 0.1, inn.r(1)[1], sx + 0.1, ln_top[3])
+        rect("m1", ln_top[0], ln_top[1], sx + 0.1, ln_top[3])
+        cells.append((ip, inn, ln, tk))
+    ip_bus = cells[0][0].at((0, cells[0][0].bottom - 0.44, 0, cells[0][0].bottom - 0.18))
+    well((cells[0][0].box[0] - 0.31, qw[3] - 0.1, cells[2][0].box[2] + 0.31, yi + INV_PW + 0.31))
+    vss_top = cells[0][2].at((0, cells[0][2].top + 0.18, 0, cells[0][2].top + 0.44))
+
+    # ==== switch tree (n7 well) above the string, and above the trim cells' routing channel:
+    # row A = level 1 (t0), row B = levels 2 and 3
+    ya = snap(max(sy0 + R_L + 0.61 + 0.31 + 0.30, vss_top[3] + 2.0))
+    yb = ya + 2.5
+    row_a = []
+    for j in range(4):
+        d = Dev(f"s1{j}", "sw")
+        c = mid(head[2 * j + 1])[0]                           # its upper tap n(2j+1) straight below r2
+        d.place(c - (mid(d.sd[2])[0] - d.act[0]), ya)
+        d.lo = d.gate([0], "n", bar=False)                    # s0, then s0b half a track higher
+        d.hi = d.gate([1], "n", bar=False, further=0.5)
+        d.strap([1])                                          # m_j up on Metal2
+        row_a.append(d)
+        wire("m1", (c, head[2 * j + 1][3] - 0.1), (c, d.r(2)[1] + 0.1))     # upper tap straight up
+        fx, fy = mid(head[2 * j])                             # lower tap: Metal3 over the string
+        x0 = mid(d.r(0))[0]
+        stack(fx, fy, 1, 3)
+        stack(x0, ya - 0.48, 1, 3)
+        wire("m3", (fx, fy), (fx, ya - 0.48), (x0, ya - 0.48))
+        wire("m1", (x0, ya - 0.48), (x0, ya + 0.1), w=0.16)
+    l2 = [Dev("s2a", "sw"), Dev("s2b", "sw")]
+    l2[0].place(mid(row_a[0].r(1))[0] - mid(l2[0].sd[0])[0], yb)
+    l2[1].place(l2[0].box[2] + 0.5, yb)
+    l3 = Dev("s3", "sw")
+    l3.place(row_a[3].box[2] + 0.5, yb)
+    for d in l2:
+        d.lo = d.gate([0], "n", bar=False)
+        d.hi = d.gate([1], "n", bar=False, further=0.5)
+    l3.lo = l3.gate([0], "s", bar=False, further=0.5)         # s2 below the row, s2b nearer it
+    l3.hi = l3.gate([1], "s", bar=False)
+    for d in (*l2, l3):
+        for i in (0, 1, 2):
+            d.strap([i])
+    # m0..m3: row A's middles up into level 2 (m1 lowest jog, m3 highest)
+    legs = [(row_a[0], l2[0].r(0), None), (row_a[1], l2[0].r(2), ya + 0.8),
+            (row_a[2], l2[1].r(0), ya + 1.3), (row_a[3], l2[1].r(2), ya + 1.8)]
+    for d, target, jog in legs:
+        xa, xb = mid(d.r(1))[0], mid(target)[0]
+        if jog is None:
+            wire("m2", (xa, mid(d.r(1))[1]), (xb, mid(target)[1]))
+        else:
+            wire("m2", (xa, mid(d.r(1))[1]), (xa, jog), (xb, jog), (xb, mid(target)[1]))
+    # p0 (Metal3 across) and p1 (Metal2 across, higher) into level 3
+    yp0, yp1 = yb + 1.7, yb + 2.2
+    p0a, p0b = mid(l2[0].r(1)), mid(l3.r(0))
+    wire("m2", p0a, (p0a[0], yp0))
+    stack(p0a[0], yp0, 2, 3)
+    wire("m3", (p0a[0], yp0), (p0b[0], yp0))
+    stack(p0b[0], yp0, 2, 3)
+    wire("m2", (p0b[0], yp0), p0b)
+    p1a, p1b = mid(l2[1].r(1)), mid(l3.r(2))
+    wire("m2", p1a, (p1a[0], yp1), (p1b[0], yp1), p1b)
+    # nw: level 3's middle down under the row, then Metal3 down over the string
+    nw_x = mid(l3.r(1))[0]
+    nw_via = (nw_x, ya + 1.25)
+    wire("m2", mid(l3.r(1)), nw_via)
+    stack(*nw_via, 2, 3)
+
+    # ==== level shifter PMOS (n7 well): two columns right of the tree, each pair at the height of
+    # its select lines. Regions: r0 = sK, r1 = n7, r2 = sKb; gates: g0 = sKb (upper pad), g1 = sK
+    # (XLkPB: sK sKb n7; XLkPA: sKb sK n7). Column 1: bits 0 and 1 (lines s0/s0b, s1/s1b);
+    # column 2: bit 2 (s2/s2b pass column 1 between them).
+    trunk_x = l3.box[2] + 0.8                                # n7 on Metal3
+    col1 = trunk_x + 0.5
+    lows = {0: row_a[0].at(row_a[0].lo[0]), 1: l2[0].at(l2[0].lo[0]), 2: l3.at(l3.lo[0])}
+    highs = {0: row_a[0].at(row_a[0].hi[0]), 1: l2[0].at(l2[0].hi[0]), 2: l3.at(l3.hi[0])}
+    lp = {}
+    for k in (0, 1, 2):
+        d = Dev(f"lp{k}", "ls_p")
+        x = col1 if k < 2 else lp[0].box[2] + 0.6
+        d.place(x, mid(lows[k])[1] - (d.yc("n") - d.act[1]))
+        d.lo = d.at(d.gate([1], "n", bar=False)[0])
+        d.hi = d.at(d.gate([0], "n", bar=False, further=0.5)[0])
+        # sK line onto g1 and r0, sKb line onto g0 and r2
+        rect("m1", lows[k][0], lows[k][1], d.lo[2], lows[k][3])
+        rect("m1", highs[k][0], highs[k][1], mid(d.r(2))[0] + 0.1, highs[k][3])
+        rect("m1", mid(d.r(0))[0] - 0.1, d.r(0)[3] - 0.05, mid(d.r(0))[0] + 0.1, lows[k][3])
+        rect("m1", mid(d.r(2))[0] - 0.1, d.r(2)[3] - 0.05, mid(d.r(2))[0] + 0.1, highs[k][3])
+        d.strap([1], lo=1, hi=4)                             # n7 on Metal4 to the Metal3 trunk
+        wire("m4", (trunk_x, mid(d.r(1))[1]), mid(d.r(1)))
+        via(3, trunk_x, mid(d.r(1))[1])
+        lp[k] = d
+    # the n7 tie above column 1, and the trunk from the string's tap n7 (on row A's r2 wire) up to it
+    n7_tap, nbl = ntap(col1 + 0.4, lp[1].hi[3] + 0.25)
+    stack(trunk_x, mid(n7_tap)[1], 1, 3)
+    rect("m1", trunk_x - 0.15, n7_tap[1], n7_tap[2], n7_tap[3])
+    n7_x, n7_y = mid(head[7])
+    stack(n7_x, n7_y, 1, 2)
+    wire("m2", (n7_x, n7_y), (n7_x, n7_y - 0.45), w=PAD)
+    wire("m2", (n7_x, n7_y - 0.45), (trunk_x, n7_y - 0.45))
+    stack(trunk_x, n7_y - 0.45, 2, 3)
+    wire("m3", (trunk_x, n7_y - 0.45), (trunk_x, mid(n7_tap)[1]))
+    # the n7 well: row bands, column 1 (narrower than 3 um, so that no nBuLay is derived), column 2's band
+    c1 = (col1 - 0.31, lp[0].box[1] - 0.31, lp[0].box[2] + 0.31, nbl[3])
+    well((row_a[0].box[0] - 0.31, ya - 0.31, c1[0] + 0.1, ya + 0.3 + 0.31),
+         (l2[0].box[0] - 0.31, yb - 0.31, c1[0] + 0.1, yb + 0.3 + 0.31), c1,
+         (c1[2] - 0.1, lp[2].box[1] - 0.31, lp[2].box[2] + 0.31, lp[2].box[3] + 0.31))
+    for row in ((row_a[0].box[0], ya, row_a[3].box[2]), (l2[0].box[0], yb, l3.box[2])):
+        rect("psd", row[0] - 0.18, row[1] - 0.3, row[2] + 0.18, row[1] + 0.6)
+    # shifter outputs down to the LN pairs: bits 0 and 2 on Metal2, bit 1 on Metal3
+    base = vss_top[3] + 0.5
+    for k, jogs in ((0, (base, base)), (2, (base, base + 0.5)), (1, (base, base + 0.5))):
+        d, ln, top = lp[k], cells[k][2], 3 if k == 1 else 2
+        for region, jog in ((0, jogs[0]), (2, jogs[1])):
+            a = mid(d.r(region))
+            b = (mid(ln.r(region))[0], ln.r(region)[3] - 0.2)
+            stack(*a, 1, top)
+            stack(*b, 1, top)
+            wire(METALS[top - 1], a, (a[0], jog), (b[0], jog), b)
+
+    # ==== the MIM (nw to vss) over the string: bottom plate (Metal5) down onto the first dummy's
+    # Metal1, top plate (TopMetal1) to a Metal5 island, and down to nw's Metal3
+    mx, my = dummies[0][2] + 0.1, snap(sy0 + R_L / 2 - C_L / 2)
+    TOP.add(gdstk.Reference(KIT["cmim"], (snap(mx), my)))
+    yc = my + C_L / 2
+    for k in (1, 2, 3, 4):
+        via(k, mid(dummies[0])[0], yc, lower=PAD if k == 1 else BIG_PAD, upper=BIG_PAD)
+    rect("m5", nw_x - 0.5, yc - 0.5, nw_x + 0.5, yc + 0.5)
+    rect("tv1", nw_x - 0.21, yc - 0.21, nw_x + 0.21, yc + 0.21)
+    rect("tm1", mx + C_W - 0.5, yc - 0.82, nw_x + 0.8, yc + 0.82)
+    stack(nw_x, yc, 3, 5)
+
+    # ==== wiring of the right part
+    # qg: MN1's drains up a Metal2 trunk through MP1's drain to MP2's gates and MPU's drain
+    qx = mid(mp1.r(1))[0]
+    mp1.strap([1])
+    rect("m2", min(qg_strap[0], qx - 0.1), qg_strap[1], max(qg_strap[2], qx + 0.1), qg_strap[3])
+    qy = mid(qg_bar)[1]
+    qv = qx if qg_bar[0] + 0.15 <= qx <= qg_bar[2] - 0.15 else mid(qg_bar)[0]
+    wire("m2", (qx, mid(qg_strap)[1]), (qx, qy), (mid(mpu_qg)[0], qy), mid(mpu_qg))
+    wire("m2", (min(qx, qv), qy), (max(qx, qv), qy))
+    via(1, qv, qy, lower=0)
+    # anode: a Metal3 trunk from MN1's gate bar to the quench drains; MN2 on Metal4, MNK on Metal2
+    ax = max(anode_bar[0] + 0.15, mid(mp1.r(0))[0] + 0.56)     # clear of MP1's source stack
+    stack(ax, mid(anode_bar)[1], 1, 3, bottom=0)
+    stack(ax, mid(anode_strap[0])[1], 2, 3)
+    wire("m3", (ax, mid(anode_bar)[1]), (ax, mid(anode_strap[0])[1]))
+    wire("m4", mid(mn2_anode), (ax, mid(mn2_anode)[1]))
+    stack(ax, mid(mn2_anode)[1], 3, 4)
+    mk = mnk.at(mnk.strap([0]))
+    stack(ax, mid(mk)[1], 2, 3)
+    wire("m2", mid(mk), (ax, mid(mk)[1]))
+    # vss of MN2's sources and MNK's right end: Metal1 to the right ring
+    vss_right = [(mn2_vss[0], mn2_vss[1], mn2_vss[3]), (mnk_vss[0], mnk_vss[1], mnk_vss[3])]
+    # nw: MP1's tie on Metal4 to the nw Metal3 line, which runs from level 3 down past the MIM
+    stack(*mid(nw_tap), 1, 4)
+    wire("m4", mid(nw_tap), (nw_x, mid(nw_tap)[1]))
+    stack(nw_x, mid(nw_tap)[1], 3, 4)
+    wire("m3", (nw_x, mid(nw_tap)[1]), nw_via)
+    # x: the quench bus on Metal2 to the right, Metal3 down past MPX's tie, Metal2 into MPX's drain
+    xx = mpx.box[2] + 0.35
+    via(1, xb3[2] - 0.2, mid(xb3)[1], lower=0)
+    xa, xz = sorted((xb3[2] - 0.2, xx))
+    rect("m2", xa - PAD / 2, mid(xb3)[1] - PAD / 2, max(xz + PAD / 2, xa + 0.5), mid(xb3)[1] + PAD / 2)
+    stack(xx, mid(xb3)[1], 2, 3)
+    mpx.strap([1])
+    stack(xx, mid(mpx.r(1))[1], 2, 3)
+    wire("m3", (xx, mid(xb3)[1]), (xx, mid(mpx.r(1))[1]))
+    wire("m2", mid(mpx.r(1)), (xx, mid(mpx.r(1))[1]))
+    # vdd: MPU's source, the tie and MP3's sources on a Metal1 line up to the IP rail; from MP3's
+    # sources a Metal3 line down through MP1's source to a Metal4 rail at the bottom that joins the
+    # string's foot (n0) and MPX's tie
+    vt = mid(vdd_tap)[1]
+    rect("m1", mid(mpu.r(1))[0] - 0.1, mpu.r(1)[1], vx + 0.1, mpu.r(1)[1] + 0.2)
+    rect("m1", vx - 0.1, mpu.r(1)[1], vx + 0.1, ip_bus[3])
+    rect("m1", vx - 0.1, vt - 0.13, vdd_tap[2], vt + 0.13)
+    rect("m2", vdd_strap[0], vdd_strap[1], vx + 0.145, vdd_strap[3])
+    via(1, vx, mid(vdd_strap)[1])
+    rect("m1", cells[0][0].r(1)[0], ip_bus[1], max(vx, mid(cells[2][0].r(1))[0]) + 0.1, ip_bus[3])
+    rail = mid(head[0])[1]
+    stack(*mid(head[0]), 3, 4)
+    stack(*mid(mpx_tap), 1, 4)
+    wire("m4", mid(head[0]), (mid(mpx_tap)[0], rail))
+    wire("m4", (mid(mpx_tap)[0], rail), mid(mpx_tap))
+    mp1.strap([0], hi=3)
+    vl = mid(mp1.r(0))[0]
+    via(2, vl, mid(vdd_strap)[1], lower=0)
+    wire("m3", (vl, mid(vdd_strap)[1]), (vl, rail))
+    via(3, vl, rail)
+
+    pins.update(anode=("m2", *mid(anode_strap[0])), qg=("m2", qx, (mid(qg_strap)[1] + qy) / 2), armed=("m1", *mid(armed_bar)),
+                aqb=("m1", *mid(aqb_bar)), rsn=("m1", *mid(rsn_bar)), rstb=("m1", *mid(rstb_pad)), aq_en=("m1", *mid(aq)),
+                t0=("m1", *mid(cells[0][3])), t1=("m1", *mid(cells[1][3])), t2=("m1", *mid(cells[2][3])),
+                nw=("m3", nw_x, mid(nw_tap)[1] + 1.0), vb=("m1", *mid(head[9])), vdd=("m4", mid(head[0])[0] + 3.0, rail))
+
+    # ==== the substrate ring, and vss onto it
+    content = TOP.bounding_box()
+    outline = ring((*content[0], *content[1]))
+    for d in dummies:
+        rect("m1", d[0], outline[1] + 0.2, d[2], d[1] + 0.1)
+    for x0, x1, y1 in drops:
+        rect("m1", x0, outline[1] + 0.2, x1, y1)
+    for x0, y0, y1 in vss_right:
+        rect("m1", x0, y0, outline[2] - 0.2, y1)
+    rect("m1", cells[0][2].r(1)[0], vss_top[1], outline[2] - 0.2, vss_top[3])
+    pins["vss"] = ("m1", outline[0] + RING / 2, (outline[1] + outline[3]) / 2)
+    for port, (layer, x, y) in pins.items():
+        label(layer, port, x, y)
+
+    lib = gdstk.Library("vq_core", unit=1e-6, precision=1e-9)
+    lib.add(TOP, *TOP.dependencies(True))
+    lib.write_gds(str(OUT))
+    for scratch in ("vq_core_pcells.gds", "vq_core_ring.gds"):
+        OUT.with_name(scratch).unlink()
+    print(f"wrote {OUT.relative_to(ROOT)}: {outline[2] - outline[0]:.2f} x {outline[3] - outline[1]:.2f} um")
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, str(ROOT / "build" / "pylayout"))
+    import gdstk
+    main()
