@@ -134,3 +134,34 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   time point is checked against its stop time.
 - **A test input meant to be cut mid-line ended with a line end** and the reader accepted it:
   the case file now has no final line end, and the reader rejects a last line without one.
+
+## Layout
+
+The drawn core (layout/vq_core.py, `make layout`), checked with `signoff run
+signoff/vilqar_core.toml --only drc,lvs` (the kit's KLayout DRC, Magic and netgen LVS).
+
+- **pSD.b between the switch row and the rhigh string** (0.235 um). Cause: the string's pSD
+  and EXTBlock end at its heads, and each 0.3 um PMOS's pSD reaches 0.30 um past its activ.
+  Fix: the rows sit 0.31 um above the string's pSD; pSD drawn across each row, so that
+  neighbouring devices' pSD merge.
+- **M1.d on via pads of 0.3 um fingers.** The kit's Metal1 strip plus a 0.29 um pad is under
+  0.09 um^2. Fix: via landing pads on Metal1 are 0.32 x 0.30 um.
+- **M1.b between a via pad on a gate bar and the S/D strips** (0.165 um). Fix: vias land on
+  gate and bus bars without a pad of their own (the 0.26 um bar encloses them).
+- **Gate contacts on 0.15 um devices 0.16 um from their Metal1.** The kit's Metal1 on such a
+  device ends 0.02 um inside its activ. Fix: contact height from the higher of the two.
+- **nBuLay rules (NBL.c, NBL.d, NBL.e).** The kit's ntap1 draws nBuLay 0.24 um round its activ,
+  and the deck derives nBuLay inside any n-well wider than ~3 um. nw's tie sat 0.93 um from
+  MN1's activ and 2.13 um from the vdd well. Fix: nw's tie 1.25 um above MN1, the vdd well
+  2.25 um above nw's tie, the vdd tie inside the vdd well's own nBuLay, and the n7 well kept
+  narrower than 3 um.
+- **MP1's gate contact on MN1's anode bar**: Cnt.b and poly slivers (Gat.a). Fix: MP1's
+  contact 0.48 um above the bar, poly apart, the pads joined on Metal1.
+- **LVS: x shorted to vdd.** The x line's Metal3 ran over the via stack of MPX's tie. Fix: the
+  x line comes down past MPX's end and reaches its drain on Metal2.
+- **Other sizes broke the layout** (a sweep of MN1's W and ng, MP1's L, and MP2, MP3 and MP4's
+  W and ng, each 0.5x to 2x, 25 cases): MN2's vss bus on MN1's anode bar, MNK's gate pad over a
+  long MN1, MN1's last drain open at an odd ng, MP2's x bus off MP4's when their fingers differ,
+  the vdd trunk across MN2's anode. Fix: MNK under MP4 with its gate poly joined to MP4's gate
+  bar, MN2 placed clear of the bar, MP4 and MP2 aligned at their tops, vdd down through MP1's
+  source, and positions taken from the devices' own shapes; all 25 cases pass DRC and LVS.
