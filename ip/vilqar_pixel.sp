@@ -18,8 +18,4 @@ Cw_aqb aqb vss 2f
 Cw_rsn rsn vss 2f
 Cw_rstb rstb vss 1f
 Cw_armed armed vss 2f
-* the core's wire loads, until its extracted netlist replaces them
-Cw_anode anode vss 5f
-Cw_qg qg vss 2f
-Cw_nw nw vss 1f
 .ends vilqar_pixel

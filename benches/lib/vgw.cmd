@@ -5,38 +5,20 @@
 * It leaves the vector vgw (V) in the current plot: the largest |V(gate) - V(well)| over the
 * run, for each device's gate and the well or substrate it sits in:
 *   MP1 (vq_det)             gate anode, well nw (the trimmed well)
-*   tap switches and the     gates s0 s0b s1 s1b s2 s2b, wells on the top tap n7 (vq_nwbias)
-*   shifters' PMOS
+*   tap switches and the     gates s0 .. s2b at 0 or n7, wells on the top tap n7 (vq_nwbias):
+*   shifters' PMOS           |V(nw)| stands in; at code 7, nw is n7 through on switches
 *   VDD-well PMOS            gates qg (MP2), armed (MP4), aqb (MP3), rstb (MPU), t0..t2 and the logic nets
 *                            det, rst, rsn, dout: |V(vdd) - V(gate)|
 *   NMOS on the substrate    gates anode (MN1), armed (MNK), qg, rsn (MN2), aqb, rstb, det, rst, dout:
 *                            |V(gate)|
 * The logic blocks' inner gates swing between the same rails as the nets listed, so they add
 * no larger figure unless a rail is exceeded, which the listed nets would show.
+* Only pixel-level nets: signoff does not rename a probe of the drawn core's inner nets
+* (v(xpix.xcore.xnw.n7)) to its extracted name, so such a probe voids the run.
 let vgw_l = abs(v(xpix.nw) - v(anode))
 let vgw_l = vecmax(vgw_l)
 let vgw = vgw_l
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s0)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s0b)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s1)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s1b)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s2)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.xcore.xnw.n7) - v(xpix.xcore.xnw.s2b)))
+let vgw_l = vecmax(abs(v(xpix.nw)))
 if vgw_l > vgw
   let vgw = vgw_l
 end

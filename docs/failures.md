@@ -165,3 +165,8 @@ signoff/vilqar_core.toml --only drc,lvs` (the kit's KLayout DRC, Magic and netge
   the vdd trunk across MN2's anode. Fix: MNK under MP4 with its gate poly joined to MP4's gate
   bar, MN2 placed clear of the bar, MP4 and MP2 aligned at their tops, vdd down through MP1's
   source, and positions taken from the devices' own shapes; all 25 cases pass DRC and LVS.
+- **A probe of the drawn core's inner nets voided every aqar and startup run once the core was
+  extracted** (`v(xpix.xcore.xnw.n7)`: "RHS invalid"). Cause: the extracted core is flat
+  (`xnw_n7`), and signoff renames no probe inside the pixel's hierarchy or in a sourced command
+  file. Fix: benches/lib/vgw.cmd reads pixel-level nets only; |V(nw)| stands in for the bias
+  block's switch and shifter gates (0 or n7 against wells on n7; nw is n7 at code 7).
