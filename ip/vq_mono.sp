@@ -1,20 +1,25 @@
-* vq_mono: the hold-off and reset monostable (R2, R3, R4).
+* vq_mono: the hold-off and reset monostable (R2, R3, R4, R12, R13).
 *
 * Level-triggered and set-dominant: while det & ar_en is high and no reset runs, the hold-off
 * timer h discharges; when it has run down, the latch q (= rst) is set. The reset then ends
-* once det has fallen (qg restored) after a minimum width set by a short inverter chain, or at
-* the reset timer's timeout, whichever is first. If det is still high after a timeout, a new
-* hold-off and reset follow, so a pixel that powers up, or is re-enabled, with the anode high
-* is reset (R2, R4). ar_en = 0 clears the latch and stops the hold-off timer (idle, R4).
+* once det has fallen (qg restored, armed up) after a minimum width set by a short inverter
+* chain, or at the reset timer's timeout, whichever is first. If det is still high after a
+* timeout, a new hold-off and reset follow, so a pixel that powers up, or is re-enabled, with
+* the anode high is reset (R2, R4). ar_en = 0 clears the latch and stops the timers (idle, R4).
 *
-* Both timers are a kit MIM capacitor discharged through a switch and an NMOS whose gate is
-* vctl (current-starved); they are precharged to VDD between events and carry no current
-* then (static budget, R8). Each slow timer node is read by a current-starved stage (a PMOS
-* against a weak fixed NMOS, whose crowbar is bounded by that NMOS) and then a Schmitt
-* trigger (no crowbar on a slow node, R3). vctl drives gates only.
+* The hold-off timer h is a kit MIM capacitor discharged through a switch and an NMOS stack
+* whose gate is vctl (current-starved). A floor timer f bounds it (R12): a fixed PMOS current
+* charges a second MIM capacitor, and once f passes an NMOS threshold that NMOS discharges h
+* too, so the longest hold-off is set by f alone (vctl = 0 V) and no longer by subthreshold
+* starving. The reset timer r is discharged through a vctl-starved NMOS and a fixed floor leg.
+* All timers are reset between events and carry no current then (static budget, R8). Each
+* slow node is read by a current-starved stage (a PMOS against a weak fixed NMOS, whose
+* crowbar is bounded by that NMOS) and then a Schmitt trigger (no crowbar on a slow node, R4).
+* vctl drives gates only.
 *
-* vctl range: 0.38 V (longest dead time) to VDD (shortest); hold-off and timeout against vctl
-* at the five corners are in design/tables/delay_*.txt (design/delay.py).
+* vctl range: 0 V (longest dead time, the floor timer alone) to VDD (shortest); hold-off,
+* timeout and reset path against vctl at the five corners are in design/tables/delay_*.txt
+* (design/delay.py).
 *
 * Ports: det ar_en vctl rst vdd vss
 .subckt vq_mono det ar_en vctl rst vdd vss
@@ -29,22 +34,32 @@ XMNT3 nt2 qb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMPT4 en enb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMNT4 en enb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 *
-* ---- hold-off timer h: precharged by MPH while en is low, discharged through MNHS and the
-* starved MNHC while en is high. The range needs a large current ratio between vctl = VDD
-* and the low end at the fast, hot corners (dead-time budget row: min <= 4 ns at ss_cold, max
-* >= 50 ns at ff_hot, R3); what counts is the current at ss_cold, vctl = VDD, over the
-* current at ff_hot, vctl at the low end. MNHC1/MNHC2 are a stack of two short (0.3/0.13 um)
-* NMOS: the halo-raised threshold of L = 0.13 um and the stack effect in weak inversion give
-* I(ss_cold, 1.08 V) / I(ff_hot, 0.38 V) of about 70 at Vds 0.85 to 1.1 V (37 for one
-* 0.15/0.13 device at 0.36 V, about 20 for L >= 1 um). Ch then sets the ss_cold ramp at
-* vctl = VDD to about 2.2 ns and leaves about 55 ns at ff_hot, vctl = 0.38 V.
-* MPH: 2 um, so that Ch is back at VDD within the shortest reset (timeout about 0.5 ns).
+* ---- hold-off timer h: precharged by MPH while en is low; discharged through MNHS by the
+* vctl-starved stack and, once f has risen, by MNFT
+* MPH: recharges Ch within the shortest reset
 XMPH h en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XMNHS h en hx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* stack of two short NMOS: halo Vt and stack effect give the range; sets the shortest dead time
 XMNHC1 hx vctl hy vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMNHC2 hy vctl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* MNFT: floor leg, on once f passes its Vt; 0.6 um^2 for matching
+XMNFT hx f vss vss sg13_lv_nmos w=0.6u l=1u ng=1
 * Ch: kit MIM, 6.2 x 6.2 um = 58 fF
 XCH h vss cap_cmim w=6.2u l=6.2u
+*
+* ---- floor timer f (R12): cleared by MNFR while en is low; charged by MPF through MPFS while
+* en is high. Floor hold-off ~ Cf x Vt(MNFT) / I(MPF): 56 ns (ff_hot) to 178 ns (ss_cold).
+XMPFI enf en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMNFI enf en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMPFS sf enf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* MPF: strong inversion, gate on VSS: 0.6 to 1.8 uA over the corners (2.8x)
+* Hazard: a longer channel delays its current by its transit time (~4 ns at 5 um, ~L^2) and
+* trades charge with its node when switched (docs/failures.md): keep L <= 5 um.
+XMPF f vss sf vdd sg13_lv_pmos w=0.15u l=5u ng=1
+* MNFR: clears Cf within the shortest reset
+XMNFR f enf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* Cf: kit MIM, 13.5 x 13.5 um = 276 fF (sets the longest hold-off; may lie over the logic)
+XCF f vss cap_cmim w=13.5u l=13.5u
 *
 * ---- threshold on h -> hs (high once h has run down by about |Vtp| + 0.1 V, so the swing
 * does not follow VDD). A current-starved stage: MPHT (gate h) against MNHT, a weak fixed
@@ -103,17 +118,18 @@ XMPA2 a detb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNA1 a minw na vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMNA2 na detb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 *
-* ---- reset timeout timer r: precharged while q is low, discharged during a reset through
-* the starved MNRC (gate vctl) and the floor leg MNRF (gate VDD, long), so that the timeout
-* is <= 1 ns at vctl = VDD and stays <= 20% of the dead time at vctl's low end (R3).
+* ---- reset timeout timer r: precharged while q is low; discharged in a reset through the
+* vctl-starved MNRC and the floor leg MNRF. Timeout >= 1.5x the reset path (rst up to armed
+* up) at vctl = VDD (R13): 1.6 ns against 0.88 ns at tt, 2.6 against 1.37 ns at ss_cold;
+* 3 to 7 ns at vctl = 0 V (<= 20% of the longest dead time).
 XMPR r q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNRS r q rx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMNRC rx vctl vss vss sg13_lv_nmos w=0.3u l=1u ng=1
+* MNRC: minimum width, weak
+XMNRC rx vctl vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+* MNRF: floor, ~1/4 of MNRC at VDD
 XMNRF rx vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1
-* Cr: kit MIM, 2.6 x 2.6 um = 10 fF (plus about 3 fF of device load on r): the timeout
-* stays longer than the normal reset path (rsn up, anode down, qg restored by MPU, det down:
-* about 0.8 ns at tt, 1.3 ns at ss_cold), so a reset ends on det and not on the timeout
-XCR r vss cap_cmim w=2.6u l=2.6u
+* Cr: kit MIM, 4.4 x 4.4 um = 29 fF
+XCR r vss cap_cmim w=4.4u l=4.4u
 * threshold on r -> to (high at the timeout): current-starved stage as on h; MNUE pulls to
 * down hard while r is precharged (q low)
 XMPU to r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
