@@ -4,7 +4,7 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 *                   mean I(VDD) + 2 x mean I(VB): VDD's draw is lowered by the bias string's
 *                   return from VB into VDD, so VB is counted twice to take that credit back (R8)
 *   idd_ua_dmin     that figure at vctl = VDD (shortest dead time)
-*   idd_ua_dmax     that figure at vctl = 0.38 V (longest dead time; ip/vq_mono.sp's low end)
+*   idd_ua_dmax     that figure at vctl = 0 V (longest dead time; ip/vq_mono.sp's low end)
 *   idd_vdd_ua_dmin, ivb_ua_dmin, idd_vdd_ua_dmax, ivb_ua_dmax
 *                   the mean current out of each rail alone, at each setting
 *   pulses_dmin, pulses_dmax   dout pulses in the window at each setting (the events paid for)
@@ -40,7 +40,7 @@ while setting < 2
   if setting = 0
     alterparam vctlv = $&vddc
   else
-    alterparam vctlv = 0.38
+    alterparam vctlv = 0
   end
   reset
   * a whole ns: $& hands a value on with 6 digits only

@@ -32,8 +32,9 @@ review table in `docs/review.md`, the design failures in `docs/failures.md`.
 Pins of `vilqar_pixel`: anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss. Modes:
 AQ+AR (aq_en = ar_en = 1, pq_en = 0); PQ comparison (aq_en = ar_en = 0, pq_en = 1, vpq set
 for >= 100 kOhm); held (ar_en = 0: the pixel stays quenched after one more detection; setting
-ar_en again runs one reset). vctl: 0.38 V (longest dead time) to VDD (shortest). Trim code
-k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code nearest a 200 mV threshold is chosen.
+ar_en again runs one reset). vctl: 0 V (longest dead time, set by the monostable's floor
+timer alone) to VDD (shortest). Trim code k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code
+nearest a 200 mV threshold is chosen.
 
 Datasheet rules: VB >= VDD at all times (VB up first, down last); the SPAD cathode up last
 and down first, at <= 0.1 V/us. A pixel held from power-up (ar_en = 0) may come up quenched and
@@ -72,7 +73,7 @@ fs_hot), or the only corner where the row names one. Rows marked open are in sig
 Figures in docs/img (schematic): `quench.png`, one avalanche at tt, active against passive
 quench (the aqar bench's run at tt, by `make plots`); `threshold.png`, VM at trim codes 0 and 7
 over the corners (design/gmid.py); `holdoff.png`, the monostable's hold-off against vctl
-(design/delay.py, at tt, ff_hot and fs_hot).
+(design/delay.py, at the five corners).
 
 ![one avalanche at tt](docs/img/quench.png)
 
