@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay tables of the monostable's current-starved timers against vctl.
+"""Delay tables of the monostable's timers against vctl, and its reset path.
 
 For each of the five corners this runs ngspice (kit models, one thread) on vq_mono with its
 real neighbours: qg is driven from a pulse source through 1 kOhm into vq_buf, whose det output
@@ -12,10 +12,18 @@ records:
     timeout_ns   rst high width with det held high (the reset timeout)
     repeat_ns    rst rising to the next rst rising (hold-off + timeout + re-arm)
 
-It writes design/tables/delay_<corner>.txt (first line names this generator) and checks that
-the hold-off falls monotonically as vctl rises. `python3 design/delay.py` regenerates all five;
-`--corner tt` one. It exits non-zero if a simulation fails, a value can't be parsed, or the
-hold-off is not monotonic in vctl.
+At vctl = VDD it also runs the whole pixel (ip/vilqar_pixel.sp, trim code 0) on the bench SPAD
+(benches/lib/spad.sp) through one photon, and records the reset path: rst rising to armed
+(vq_buf's second stage) rising, both through VDD/2, in a reset that det ends. The plan wants
+the timeout >= 1.5x that path at every corner (R13) and, at vctl's low end (0 V), <= 20% of the
+hold-off.
+
+It writes design/tables/delay_<corner>.txt (first line names this generator), prints per corner
+the path, the timeout at vctl = VDD and their ratio, and checks that the hold-off falls as vctl
+rises (below about 0.3 V the floor timer sets it almost alone, so there it falls by ps only).
+`python3 design/delay.py` regenerates all five; `--corner tt` one. Each simulation is bounded by
+its stop time and each point by 4 tries; the script exits non-zero if a simulation fails, a value can't be parsed, or the hold-off is not
+monotonic in vctl.
 
 Figures are schematic (transistors, kit MIM capacitors, estimated wire loads).
 """
@@ -33,17 +41,18 @@ if not os.path.isdir(os.path.join(PDK, "libs.tech")):
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
 OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 
-# the lock's corners: name -> (MOS section, VDD, temperature, capacitor section)
+# the lock's corners: name -> (MOS section, VDD, temperature, capacitor section, resistor section)
 CORNERS = {
-    "tt": ("mos_tt", 1.2, 27, "cap_typ"),
-    "ss_cold": ("mos_ss", 1.08, -20, "cap_wcs"),
-    "ff_hot": ("mos_ff", 1.32, 85, "cap_bcs"),
-    "sf_cold": ("mos_sf", 1.32, -20, "cap_typ"),
-    "fs_hot": ("mos_fs", 1.08, 85, "cap_typ"),
+    "tt": ("mos_tt", 1.2, 27, "cap_typ", "res_typ"),
+    "ss_cold": ("mos_ss", 1.08, -20, "cap_wcs", "res_wcs"),
+    "ff_hot": ("mos_ff", 1.32, 85, "cap_bcs", "res_bcs"),
+    "sf_cold": ("mos_sf", 1.32, -20, "cap_typ", "res_typ"),
+    "fs_hot": ("mos_fs", 1.08, 85, "cap_typ", "res_typ"),
 }
+VB = 1.5
 
 # vctl points, V (values above a corner's VDD are skipped; VDD itself is always added)
-VCTL = [0.38, 0.40, 0.42, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
+VCTL = [0.0, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
 
 DECK = """vq_mono delay table point
 .lib {models}/cornerMOSlv.lib {mos}
@@ -60,11 +69,13 @@ Vaq aq_en 0 {vdd}
 * qg: high (armed), then falls at 2 ns with a 100 ps edge and stays low
 Vqg qgs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 Rqg qgs qg 1k
-xbuf qg det dout vdd 0 vq_buf
+xbuf qg det armed dout vdd 0 vq_buf
 xmono det ar_en vctl rst vdd 0 vq_mono
 xgates rst aq_en ar_en aqb rsn rstb vdd 0 vq_gates
-* estimated loads: dout 20 fF; MP3 gate about 30 fF; MN2 gate about 8 fF; wires 1-2 fF
+* estimated loads: dout 20 fF; MP3 gate about 30 fF; MN2 gate about 8 fF; armed (MP4, MNK)
+* about 35 fF; wires 1-2 fF
 Cdout dout 0 20f
+Carmed armed 0 35f
 Caqb aqb 0 30f
 Crsn rsn 0 10f
 Crst rst 0 1f
@@ -86,6 +97,44 @@ echo "RESULT $&th $&tr1 $&tf1 $&tr2"
 """
 
 
+PATH_DECK = """vq_mono reset path: the whole pixel through one photon at vctl = VDD
+.lib {models}/cornerMOSlv.lib {mos}
+.lib {models}/cornerCAP.lib {cap}
+.lib {models}/cornerRES.lib {res}
+.include {root}/ip/vilqar_pixel.sp
+.include {root}/benches/lib/spad.sp
+.temp {temp}
+.option method=gear reltol=1e-4
+* power-up in the datasheet's order (VB, then VDD), AQ+AR mode, trim code 0
+VB vb 0 PWL(0 0 2n {vb})
+VDD vdd 0 PWL(0 0 2n 0 4n {vdd})
+VK k 0 {vk}
+Vctl vctl 0 PWL(0 0 2n 0 4n {vdd})
+Ven en 0 PWL(0 0 2n 0 4n {vdd})
+Vlo lo 0 0
+* one photon at 20 ns
+VT trig 0 PWL(0 0 20n 0 20.01n 1 20.02n 1 20.03n 0)
+xspad k anode trig spad
+xpix anode dout vctl lo lo lo lo en en lo vdd vb 0 vilqar_pixel
+Cdout dout 0 20f
+.ic v(anode)=0 v(xpix.xmono.q)=0
+.control
+set num_threads=1
+tran 2p 40n 0 20p
+let tr = -1
+let ta = -1
+let td = -1
+let tf = -1
+meas tran tr when v(xpix.rst)={half} rise=1 td=20n
+meas tran ta when v(xpix.armed)={half} rise=1 td=20n
+meas tran td when v(xpix.det)={half} fall=1 td=20n
+meas tran tf when v(xpix.rst)={half} fall=1 td=20n
+echo "PATH $&tr $&ta $&td $&tf"
+.endc
+.end
+"""
+
+
 def spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -94,7 +143,7 @@ def spiceinit(folder):
 
 
 def run_point(folder, corner, vctl, tstop, tmax_ps=1000.0):
-    mos, vdd, temp, cap = CORNERS[corner]
+    mos, vdd, temp, cap, _ = CORNERS[corner]
     deck = DECK.format(models=MODELS, mos=mos, cap=cap, root=ROOT, temp=temp, vdd=vdd,
                        vctl=vctl, half=vdd / 2, tstop="%.6gn" % tstop,
                        tstep="%.3gp" % max(5.0, tstop * 1e3 / 2000),
@@ -102,8 +151,7 @@ def run_point(folder, corner, vctl, tstop, tmax_ps=1000.0):
     path = os.path.join(folder, "pt.sp")
     with open(path, "w") as f:
         f.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                       timeout=1800)
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     out = p.stdout + p.stderr
     m = re.search(r"^RESULT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", out, re.M)
     if p.returncode != 0 or not m:
@@ -118,8 +166,31 @@ def run_point(folder, corner, vctl, tstop, tmax_ps=1000.0):
     return th * 1e9, (tf1 - tr1) * 1e9, (tr2 - tr1) * 1e9
 
 
+def reset_path(folder, corner):
+    """rst up to armed up (ns) in the whole pixel's first reset at vctl = VDD."""
+    mos, vdd, temp, cap, res = CORNERS[corner]
+    deck = PATH_DECK.format(models=MODELS, mos=mos, cap=cap, res=res, root=ROOT, temp=temp,
+                            vdd=vdd, vb=VB, vk=10 + vdd, half=vdd / 2)
+    path = os.path.join(folder, "path.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    m = re.search(r"^PATH\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", out, re.M)
+    if p.returncode != 0 or not m:
+        raise RuntimeError("ngspice failed in the reset-path run at %s:\n%s" % (corner, out[-2000:]))
+    try:
+        tr, ta, td, tf = (float(x) for x in m.groups())
+    except ValueError:
+        raise RuntimeError("unparsable reset-path result at %s: %s" % (corner, m.group(0)))
+    if min(tr, ta, td, tf) <= 0 or not (tr < td < tf and tr < ta):
+        raise RuntimeError("reset-path edges missing or out of order at %s (the reset must end "
+                           "on det, after det falls): %s" % (corner, m.group(0)))
+    return (ta - tr) * 1e9
+
+
 def table(corner):
-    mos, vdd, temp, cap = CORNERS[corner]
+    mos, vdd, temp, cap, res = CORNERS[corner]
     points = sorted({v for v in VCTL if v < vdd - 1e-9} | {vdd}, reverse=True)
     rows = []
     tstop = 20.0
@@ -143,22 +214,31 @@ def table(corner):
                         tstop *= 6
             rows.append((v, th, tw, tp))
             tstop = max(20.0, 2.0 + 3.0 * tp)
+        path_ns = reset_path(folder, corner)
     rows.sort()
     for (v1, th1, _, _), (v2, th2, _, _) in zip(rows, rows[1:]):
         if not th2 < th1:
-            raise RuntimeError("hold-off not monotonic in vctl at %s: %.3f ns at %.2f V, "
-                               "%.3f ns at %.2f V" % (corner, th1, v1, th2, v2))
+            raise RuntimeError("hold-off not monotonic in vctl at %s: %.4f ns at %.2f V, "
+                               "%.4f ns at %.2f V" % (corner, th1, v1, th2, v2))
+    timeout_vdd = rows[-1][2]
+    ratio = timeout_vdd / path_ns
+    lo_share = rows[0][2] / rows[0][1]
     out = os.path.join(ROOT, "design", "tables", "delay_%s.txt" % corner)
     with open(out, "w") as f:
-        f.write("# generated by design/delay.py: vq_mono current-starved timers against vctl\n")
-        f.write("# corner %s: %s, VDD %.2f V, %d C, %s; schematic (transistors, kit MIM, "
-                "estimated wire loads)\n" % (corner, mos, vdd, temp, cap))
+        f.write("# generated by design/delay.py: vq_mono hold-off and reset timeout against vctl, and "
+                "the reset path\n")
+        f.write("# corner %s: %s, VDD %.2f V, %d C, %s, %s; schematic (transistors, kit MIM, "
+                "estimated wire loads)\n" % (corner, mos, vdd, temp, cap, res))
         f.write("# holdoff_ns: det up to rst up; timeout_ns: rst width with det held high; "
                 "repeat_ns: rst up to the next rst up\n")
+        f.write("# at vctl = VDD: reset path (rst up to armed up, whole pixel, one photon) %.4f ns; "
+                "timeout %.4f ns; timeout / path %.2f\n" % (path_ns, timeout_vdd, ratio))
+        f.write("# at vctl = %.2f V (low end): timeout / hold-off %.1f %%\n"
+                % (rows[0][0], 100 * lo_share))
         f.write("%8s %12s %12s %12s\n" % ("vctl_v", "holdoff_ns", "timeout_ns", "repeat_ns"))
         for v, th, tw, tp in rows:
             f.write("%8.3f %12.4f %12.4f %12.4f\n" % (v, th, tw, tp))
-    return out, rows
+    return out, rows, path_ns, ratio, lo_share
 
 
 def main():
@@ -169,13 +249,16 @@ def main():
     corners = args.corner or list(CORNERS)
     for c in corners:
         try:
-            out, rows = table(c)
-        except (RuntimeError, subprocess.TimeoutExpired, OSError) as e:
+            out, rows, path_ns, ratio, lo_share = table(c)
+        except (RuntimeError, OSError) as e:
             print("Error: %s" % e, file=sys.stderr)
             return 1
         lo, hi = rows[0], rows[-1]
-        print("%s: hold-off %.3f ns at vctl %.2f V, %.3f ns at %.2f V; timeout %.3f / %.3f ns -> %s"
-              % (c, hi[1], hi[0], lo[1], lo[0], hi[2], lo[2], os.path.relpath(out, ROOT)))
+        print("%s: hold-off %.3f ns at vctl %.2f V, %.3f ns at %.2f V; at vctl = VDD: reset path "
+              "(rst up to armed up) %.3f ns, timeout %.3f ns, ratio %.2f; at %.2f V: timeout %.3f ns "
+              "(%.1f %% of the hold-off) -> %s"
+              % (c, hi[1], hi[0], lo[1], lo[0], path_ns, hi[2], ratio, lo[0], lo[2],
+                 100 * lo_share, os.path.relpath(out, ROOT)))
     return 0
 
 

@@ -98,17 +98,22 @@ def threshold():
 
 
 def holdoff():
-    fig, ax = plt.subplots(figsize=(6, 3.2))
-    files = sorted((ROOT / "design" / "tables").glob("delay_*.txt"))
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    order = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+    files = {p.stem.removeprefix("delay_"): p for p in (ROOT / "design" / "tables").glob("delay_*.txt")}
     if not files:
         raise MeasError("design/tables/delay_*.txt: no tables")
-    for path in files:
-        table = rows(path, 2)
-        ax.semilogy([float(r[0]) for r in table], [float(r[1]) for r in table], "o-",
-                    label=path.stem.removeprefix("delay_"))
+    for corner in [c for c in order if c in files] + sorted(set(files) - set(order)):
+        table = rows(files[corner], 2)
+        ax.semilogy([float(r[0]) for r in table], [float(r[1]) for r in table], "o-", ms=3,
+                    label=corner)
+    ax.plot([0, 0], [50, 1000], color="0.6", linewidth=6, alpha=0.5, zorder=0,
+            label="budget at vctl = 0 V: 50 ns to 1 us")
+    ax.set_xlim(-0.05, 1.4)
     ax.set_xlabel("vctl (V)")
     ax.set_ylabel("hold-off (ns)")
-    finish(fig, ax, 40, "40 ns", "Monostable hold-off against vctl (schematic, design/delay.py)", "holdoff.png")
+    finish(fig, ax, 40, "limit 40 ns (longest dead time)",
+           "Monostable hold-off against vctl (schematic, design/delay.py)", "holdoff.png")
 
 
 def main():
