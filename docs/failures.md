@@ -53,13 +53,25 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   Fix: the stack, 58 fF, faster enable and aqb drivers: 3.92 ns (scratch run, vctl = VDD).
 - **The second hold-off came out shorter than the first**: the timing capacitor was not
   recharged within a short reset. Fix: a 2 um precharge PMOS.
-- **The reset timeout is 1.18 ns at ss_cold and 1.02 ns at fs_hot**, over the plan's 1 ns
-  budget, and ends a reset at about the moment det falls (reset ~0.8 ns at tt, 1.3 ns at
-  ss_cold: gates, then qg restored through the 0.5 um MPU). It works because qg is past
-  VDD/2 by then, but the margin is thin: open (a faster MPU or gates).
-- **The longest dead time spreads from 57 ns (ff_hot) to ~67 us (ss_cold) at vctl = 0.38 V**
-  (design/delay.py points): gate-voltage starving near threshold. The rows hold (>= 40 ns),
-  but the dead bench's bisection at the cold corners takes far longer than a CI run allows.
+- **The reset timeout (1.18 ns at ss_cold, 1.02 ns at fs_hot) ended a reset at about the moment
+  det fell**, before `armed` rose (the reset path, rst up to armed up: 1.37 ns at ss_cold, 0.88 ns
+  at tt), so MP3 could reopen with MP4 still on (R13). A 24 fF Cr alone gave only 1.75 ns (about
+  0.6 ns of the timeout is fixed logic). Fix: MNRC 0.15/1 um (from 0.3/1) and Cr 4.4 x 4.4 um
+  (29 fF, from 10 fF), no 1 ns cap: timeout 1.64 ns at tt, 2.65 ns at ss_cold, 1.76x (ff_hot)
+  to 1.93x the path (dead bench and design/delay.py); 3 to 7 ns at vctl = 0 V, 4 to 6 % of the
+  hold-off.
+- **The longest dead time spread from 57 ns (ff_hot) to ~67 us (ss_cold) at vctl = 0.38 V**
+  (design/delay.py points): gate-voltage starving near threshold; the dead bench's bisection
+  at ss_cold took 30 of CI's 31.6 minutes (R12). Fix: a floor timer bounds the hold-off, and
+  vctl's low end is 0 V, where the floor timer alone sets it: longest dead time 56.7 ns (ff_hot)
+  to 178.6 ns (ss_cold); the dead bench takes under 3 minutes at every corner.
+- **A long floor NMOS (0.15 um wide, gate VDD) beside the starved stack shortened the longest
+  hold-off instead of bounding it**: at vctl = 0 V, 34 ns (L = 40 um) and 10 ns (L = 80 um) at
+  tt, 8.9 and 1.3 ns at ff_hot. Cause: its channel (up to ~100 fF of gate) sits at VSS between
+  events and drew charge from Ch when the switch closed (h fell 0.55 V at once, L = 80 um at
+  ff_hot); a channel that long also takes ~100 ns to carry its current. Fix: a separate floor
+  timer: a 0.15/5 um PMOS (transit ~4 ns) charges a 276 fF MIM, and an NMOS with its gate on
+  that node joins h's discharge once it passes its threshold.
 
 - **A pixel held from power-up counts nothing** (supply's held segment: no dout pulse in 3 us
   of 10 Mcps, tt). Cause: with ar_en low the monostable is idle, so its power-up reset never
