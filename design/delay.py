@@ -19,11 +19,12 @@ the timeout >= 1.5x that path at every corner (R13) and, at vctl's low end (0 V)
 hold-off.
 
 It writes design/tables/delay_<corner>.txt (first line names this generator), prints per corner
-the path, the timeout at vctl = VDD and their ratio, and checks that the hold-off falls as vctl
-rises (below about 0.3 V the floor timer sets it almost alone, so there it falls by ps only).
+the path, the timeout at vctl = VDD and their ratio, and checks that the hold-off does not rise
+as vctl rises by more than 0.1% (below about 0.3 V the floor timer sets it almost alone; there
+the stack's share is ps, below the solver's noise: 12 ps in 75 ns at sf_cold).
 `python3 design/delay.py` regenerates all five; `--corner tt` one. Each simulation is bounded by
-its stop time and each point by 4 tries; the script exits non-zero if a simulation fails, a value can't be parsed, or the hold-off is not
-monotonic in vctl.
+its stop time and each point by 4 tries; the script exits non-zero if a simulation fails, a
+value can't be parsed, or the hold-off rises.
 
 Figures are schematic (transistors, kit MIM capacitors, estimated wire loads).
 """
@@ -53,6 +54,8 @@ VB = 1.5
 
 # vctl points, V (values above a corner's VDD are skipped; VDD itself is always added)
 VCTL = [0.0, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
+# the hold-off may rise with vctl by this fraction at most (solver noise where the floor acts alone)
+MONO_TOL = 1e-3
 
 DECK = """vq_mono delay table point
 .lib {models}/cornerMOSlv.lib {mos}
@@ -217,8 +220,8 @@ def table(corner):
         path_ns = reset_path(folder, corner)
     rows.sort()
     for (v1, th1, _, _), (v2, th2, _, _) in zip(rows, rows[1:]):
-        if not th2 < th1:
-            raise RuntimeError("hold-off not monotonic in vctl at %s: %.4f ns at %.2f V, "
+        if th2 > th1 * (1 + MONO_TOL):
+            raise RuntimeError("hold-off rises with vctl at %s: %.4f ns at %.2f V, "
                                "%.4f ns at %.2f V" % (corner, th1, v1, th2, v2))
     timeout_vdd = rows[-1][2]
     ratio = timeout_vdd / path_ns
