@@ -24,6 +24,36 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 - **A positive-feedback NMOS stronger than MPU locked the detector up** (scratch, two-stage
   variant): it started in the fired state and could not be reset. Rule kept for later
   variants: any feedback device on the detector node is weaker than MPU.
+- **Detection delay 243 ps at ss_cold, 197 to 198 ps at tt and fs_hot (attempt 2 of the
+  detection_delay row).** Changed (R11): the keeper MNK and the bulk of the quench width (MP4,
+  9 um) on `armed`, vq_buf's second stage; a light MP2 (4.5 um) on qg; MN1 12/0.5 um, MP1
+  0.15/2 um. Onset to qg at VDD/2 (aqar, schematic, commit bc97986): tt 197.4, ss_cold 243.3,
+  ff_hot 162.9, sf_cold 194.6, fs_hot 197.9 ps. Analysis (`python3 design/detect.py --aqar` on
+  those runs; Cp = the junction's charge up to the crossing over the anode voltage, less the
+  100 fF junction; ramp = the bench SPAD's own ramp to that voltage at that Cp, from
+  design/tables/detect_*.txt), per corner in the order above: anode at qg's crossing 0.537,
+  0.569, 0.511, 0.589, 0.479 V; Cp 61, 56, 62, 59, 64 fF; ramp 192, 235, 160, 189, 193 ps. All
+  but 3 to 9 ps of the delay is the anode's own ramp: once MN1 carries 100 to 200 uA, qg swings
+  in a few ps. The delay is set by the anode voltage at which MN1 carries that current and by
+  the anode's capacitance, of which MN1's gate is a large part (27 fF at 0.35 V, 46 fF at
+  0.5 V, design/tables/detect_ss_cold.txt).
+- **Detection delay 233 ps at ss_cold (attempt 3 of the detection_delay row; met at the other
+  four corners).** Changed, from design/tables/detect_*.txt: MN1 at L 0.4 um, 16 um, ng 4 (at
+  ss_cold and 0.5 V, 2.83 uA per fF of gate against 2.30 at L 0.5 um; VM 279 mV at sf_cold,
+  code 7, with MP1 unchanged); MP2 3 um, MP4 10.5 um; vq_buf's first stage 0.3/2 um and
+  second-stage NMOS 4 um (Quench and charge, below). Onset to qg at VDD/2 (aqar, schematic,
+  commit 66793a2): tt 185.1, ss_cold 233.3, ff_hot 147.2, sf_cold 185.0, fs_hot 181.2 ps.
+  Analysis as in attempt 2: anode at qg's crossing 0.503, 0.544, 0.462, 0.557, 0.441 V; Cp 65,
+  60, 67, 63, 68 fF; ramp 180, 225, 144, 180, 177 ps; qg's own swing 3 to 8 ps. At ss_cold,
+  200 ps needs the crossing at <= 0.50 V with this Cp, or Cp <= 43 fF at 0.544 V, while MN1's
+  gate alone is 28 to 50 fF between 0.35 and 0.5 V (same table): more MN1 current costs about
+  as much ramp as it saves. Scratch variants (aqar's AQ+AR event alone at ss_cold, schematic,
+  on sizes near these): MN1 20/0.3 um with MP1 L 2.35 um, 233.2 ps, but idle droop 71.5 mV at
+  ff_hot; MN1 20/0.4 um with MP1 L 1.35 um, 232.6 ps, anode rise +14 ps and 5 fC more junction
+  charge; MP2 2 um with MP4 12 um, 230.8 ps, anode rise +5 ps; a 6 um second-stage NMOS, no
+  gain. Out of reach at
+  ss_cold with this detection principle on this SPAD: best figure 233.3 ps there; met at tt,
+  ff_hot, sf_cold and fs_hot.
 
 ## Quench and charge
 
@@ -35,6 +65,23 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   0.92 V and the anode at 26 mV (tt), so Q_PQ came out low and the ratio high (0.753 at
   ss_cold). Fix: aqar's PQ photon comes at 60 ns and the bench checks that the pixel is armed
   (qg above 0.9 VDD, anode below 10 mV) before it; ratio 0.721 at ss_cold, 0.648 at tt.
+- **MP4, two thirds of the quench width, joined the quench only after the anode was at 90%
+  (ss_cold, attempt-2 sizes).** armed crossed VDD/2 246 ps after qg and the anode reached 90%
+  at 480 ps, 20 ps inside the limit, on MP2 alone. Cause: vq_buf's first stage (0.3/0.6 um)
+  lifted det only once qg was below ~0.2 V (its PMOS threshold at 1.08 V, -20 C), and slowly;
+  then the 2 um second-stage NMOS pulled armed down against MP4's gate, the keeper and the
+  anode's rise coupled through MP4. Fix: first stage 0.3/2 um, second-stage NMOS 4 um: armed
+  122 ps after qg, anode at 90% at 441 ps (ss_cold; aqar, schematic, commit 66793a2; the armed
+  timing from a scratch deck of aqar's event); ~2 fF more on qg cost ~3 ps of detection there.
+- **The PQ reference still takes ~20 fC into MP2 and MP4 (R14), open.** In PQ mode MP3 is off
+  and MPX holds x at VDD, but qg and armed still fall when the detector fires, so MP2 and MP4
+  turn on and the junction charges their channels and overlaps. Q_PQ (aqar, schematic, commit
+  66793a2): 237.9 fC at tt, 199.5 fC at ss_cold; in a scratch copy with MP2's and MP4's gates
+  held at VDD, 214.0 and 181.4 fC (the real reference 11% and 10% larger); with MP4's gate alone
+  held, 219.8 and 184.7 fC (2.7% and 1.8% over the clean copy). Against the clean reference
+  the ratio is 0.564 at tt and 0.683 at ss_cold (the row's figures 0.508 and 0.621). Fix
+  foreseen by the plan: armed held high while aq_en is low (vq_buf gets aq_en), which also
+  keeps the keeper on through the PQ event; not built.
 
 ## Monostable and gates
 
