@@ -19,12 +19,12 @@ import tempfile
 from pathlib import Path
 
 # ---- Device sizes (um), as in ip/vq_det.sp, vq_nwbias.sp, vq_quench.sp, vq_reset.sp ----
-MN1_W, MN1_L, MN1_NG = 12.0, 0.5, 4        # detector NMOS (total W), plus a dummy finger at each end
+MN1_W, MN1_L, MN1_NG = 16.0, 0.4, 4        # detector NMOS (total W), plus a dummy finger at each end
 MP1_W, MP1_L = 0.15, 2.0                   # detector PMOS, alone in its n-well nw
 MPU_W, MPU_L = 0.5, 0.13                   # reset pull-up of qg
 MP3_W, MP3_L, MP3_NG = 30.0, 0.13, 12      # quench series switch (gate aqb)
-MP2_W, MP2_L, MP2_NG = 4.5, 0.13, 3        # quench, gate qg
-MP4_W, MP4_L, MP4_NG = 9.0, 0.13, 6        # quench, gate armed
+MP2_W, MP2_L, MP2_NG = 3.0, 0.13, 2        # quench, gate qg
+MP4_W, MP4_L, MP4_NG = 10.5, 0.13, 6       # quench, gate armed
 MPX_W, MPX_L = 0.15, 20.0                  # holds x at VDD in PQ mode (gate aq_en)
 MN2_W, MN2_L, MN2_NG = 4.0, 0.13, 2        # active reset (gate rsn)
 MNK_W, MNK_L = 0.15, 6.0                   # keeper (gate armed)
@@ -603,6 +603,8 @@ def main():
     qy = mid(qg_bar)[1]
     qv = qx if qg_bar[0] + 0.15 <= qx <= qg_bar[2] - 0.15 else mid(qg_bar)[0]
     wire("m2", (qx, mid(qg_strap)[1]), (qx, qy), (mid(mpu_qg)[0], qy), mid(mpu_qg))
+    # the last leg at pad width: a short leg left an M2.b notch under MPU's pad
+    rect("m2", mid(mpu_qg)[0] - PAD / 2, qy - 0.1, mid(mpu_qg)[0] + PAD / 2, mid(mpu_qg)[1])
     wire("m2", (min(qx, qv), qy), (max(qx, qv), qy))
     via(1, qv, qy, lower=0)
     # anode: a Metal3 trunk from MN1's gate bar to the quench drains; MN2 on Metal4, MNK on Metal2

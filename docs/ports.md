@@ -10,7 +10,7 @@ subcircuit orders in `ip/`.
 | vq_quench | ip/vq_quench.sp | anode qg armed aqb aq_en vdd |
 | vq_reset | ip/vq_reset.sp | anode rsn armed vss |
 | vq_pq | ip/vq_pq.sp | anode vpq pq_en vdd vss |
-| vq_buf | ip/vq_buf.sp | qg det armed dout vdd vss |
+| vq_buf | ip/vq_buf.sp | qg aq_en det armed dout vdd vss |
 | vq_mono | ip/vq_mono.sp | det ar_en vctl rst vdd vss |
 | vq_gates | ip/vq_gates.sp | rst aq_en ar_en aqb rsn rstb vdd vss |
 | vq_core | ip/vq_core.sp | anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss |
