@@ -4,7 +4,7 @@ Vilqar aqar: one avalanche quenched actively, the same photon quenched passively
 *   t_anode90_ps   avalanche onset to the anode rising through 0.9 VDD
 *   t_quench_ps    qg at VDD/2 to the anode at VDD - 0.1 V (the quench edge of R7's joint budget)
 *   q_aq_fc        junction charge of the event in AQ+AR mode, onset - 50 ps to onset + 3 ns
-*   q_pq_fc        the same photon in PQ mode (aq_en = ar_en = 0, pq_en = 1, vpq = 0.6 V), at 60 ns
+*   q_pq_fc        the same photon in PQ mode (aq_en = ar_en = 0, pq_en = 1, vpq = 0.6 V), at 500 ns
 *   charge_ratio   q_aq_fc / q_pq_fc
 *   vgw_max_v      largest gate-to-well voltage of any device over the AQ+AR cycle (photon,
 *                  hold-off, reset, re-arm) at the trimmed code and again at code 7
@@ -79,13 +79,13 @@ alterparam c2=$&trim_b2
 alterparam aq=0
 alterparam ar=0
 alterparam pq=1
-* in PQ mode the detector recovers through MP1 alone (~1 uA) after power-up, so the photon comes
-* at 60 ns, once qg is up and the anode is back near 0 V (at 20 ns qg was still at 0.92 V and
-* the anode at 26 mV, tt)
-alterparam tph=60n
+* PQ photon at 500 ns: the quench node x has charged to VDD through MPX (~0.1 uA, R14),
+* so the quench path takes no net charge from the anode (at 60 ns x was at ~0.25 V and the
+* reference read 6% high at tt); steps of at most 20 ps (the reference moved by < 0.1 fC)
+alterparam tph=500n
 reset
-tran 1p 75n 0 5p
-let t0 = 60n - 100p
+tran 1p 515n 0 20p
+let t0 = 500n - 100p
 let pq_qg = -1
 let pq_a = -1
 meas tran pq_qg find v(xpix.qg) at=$&t0
