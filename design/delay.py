@@ -72,7 +72,7 @@ Vaq aq_en 0 {vdd}
 * qg: high (armed), then falls at 2 ns with a 100 ps edge and stays low
 Vqg qgs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 Rqg qgs qg 1k
-xbuf qg aq_en det armed dout vdd 0 vq_buf
+xbuf qg aq_en det armed keep dout vdd 0 vq_buf
 xmono det ar_en vctl rst vdd 0 vq_mono
 xgates rst aq_en ar_en aqb rsn rstb vdd 0 vq_gates
 * estimated loads: dout 20 fF; MP3 gate about 30 fF; MN2 gate about 8 fF; armed (MP4, MNK)

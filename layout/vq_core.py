@@ -27,7 +27,7 @@ MP2_W, MP2_L, MP2_NG = 3.0, 0.13, 2        # quench, gate qg
 MP4_W, MP4_L, MP4_NG = 10.5, 0.13, 6       # quench, gate armed
 MPX_W, MPX_L = 0.15, 20.0                  # holds x at VDD in PQ mode (gate aq_en)
 MN2_W, MN2_L, MN2_NG = 4.0, 0.13, 2        # active reset (gate rsn)
-MNK_W, MNK_L = 0.15, 6.0                   # keeper (gate armed)
+MNK_W, MNK_L = 0.15, 6.0                   # keeper (gate keep)
 INV_NW, INV_PW, INV_L = 0.3, 0.6, 0.13     # trim-bit input inverters
 LSN_W, LSN_L = 1.0, 0.13                   # level shifter NMOS (each)
 LSP_W, LSP_L = 0.15, 0.5                   # level shifter PMOS (each, well and source on n7)
@@ -402,7 +402,7 @@ def main():
     mn2_anode = mn2.at(mn2.strap(list(range(1, MN2_NG + 1, 2)), y=mn2.act[3] - 0.15, lo=1, hi=4))
 
     # ==== quench block in a vdd well: MP4 and MP2 (gates at the bottom, tops aligned), the x bus,
-    # MP3 above; MPU beside MP2. MNK lies under MP4, its gate pad joined to MP4's gate bar (armed).
+    # MP3 above; MPU beside MP2. MNK lies under MP4, its gate pad (keep) under MP4's gate bar (armed).
     yw = max(nbl[3] + 2.25, mn2.box[3] + 1.9, nbl[3] + 1.0 + 1.11)   # NBL.d; MNK over MN2 and nw's tie (NBL.e)
     qx0 = mp1.box[0] - 0.2
     mp4, mp2, mp3, mpu = Dev("mp4", "mp4"), Dev("mp2", "mp2"), Dev("mp3", "mp3"), Dev("mpu", "mpu")
@@ -437,9 +437,8 @@ def main():
     mnk.place(mp4.box[0], yw - 1.11)
     g = mnk.g(0)
     at = min(max(mid(armed_bar)[0], g[0] + 0.15), g[2] - 0.15) - mnk.origin[0]
-    armed_pad = mnk.at(mnk.gate([0], "n", bar=False, at=at)[0])
-    rect("poly", mid(armed_pad)[0] - 0.15, mid(armed_pad)[1], mid(armed_pad)[0] + 0.15, mid(armed_bar)[1])
-    rect("m1", armed_pad[0], armed_pad[1], armed_pad[2], armed_bar[3])
+    keep_pad = mnk.at(mnk.gate([0], "n", bar=False, at=at)[0])
+    keep_pad = rect("m1", keep_pad[0] - 0.11, keep_pad[1], keep_pad[2] + 0.11, keep_pad[3])   # M1.d area
     mnk_vss = mnk.r(1)
     # ==== trim-bit cells above the quench block: IP (vdd well), IN, LN; k = 0, 1, 2 left to right.
     # IP and IN share their gate (tK); LN: r0 = sK, g0 = tKb, r1 = vss, g1 = tK, r2 = sKb.
@@ -655,7 +654,7 @@ def main():
     wire("m3", (vl, mid(vdd_strap)[1]), (vl, rail))
     via(3, vl, rail)
 
-    pins.update(anode=("m2", *mid(anode_strap[0])), qg=("m2", qx, (mid(qg_strap)[1] + qy) / 2), armed=("m1", *mid(armed_bar)),
+    pins.update(anode=("m2", *mid(anode_strap[0])), qg=("m2", qx, (mid(qg_strap)[1] + qy) / 2), armed=("m1", *mid(armed_bar)), keep=("m1", *mid(keep_pad)),
                 aqb=("m1", *mid(aqb_bar)), rsn=("m1", *mid(rsn_bar)), rstb=("m1", *mid(rstb_pad)), aq_en=("m1", *mid(aq)),
                 t0=("m1", *mid(cells[0][3])), t1=("m1", *mid(cells[1][3])), t2=("m1", *mid(cells[2][3])),
                 nw=("m3", nw_x, mid(nw_tap)[1] + 1.0), vb=("m1", *mid(head[9])), vdd=("m4", mid(head[0])[0] + 3.0, rail))

@@ -7,9 +7,9 @@
 *   MP1 (vq_det)             gate anode, well nw (the trimmed well)
 *   tap switches and the     gates s0 .. s2b at 0 or n7, wells on the top tap n7 (vq_nwbias):
 *   shifters' PMOS           |V(nw)| stands in; at code 7, nw is n7 through on switches
-*   VDD-well PMOS            gates qg (MP2), armed (MP4), aqb (MP3), rstb (MPU), t0..t2 and the logic nets
+*   VDD-well PMOS            gates qg (MP2), armed (MP4), keep, aqb (MP3), rstb (MPU), t0..t2 and the logic nets
 *                            det, rst, rsn, dout: |V(vdd) - V(gate)|
-*   NMOS on the substrate    gates anode (MN1), armed (MNK), qg, rsn (MN2), aqb, rstb, det, rst, dout:
+*   NMOS on the substrate    gates anode (MN1), keep (MNK), armed, qg, rsn (MN2), aqb, rstb, det, rst, dout:
 *                            |V(gate)|
 * The logic blocks' inner gates swing between the same rails as the nets listed, so they add
 * no larger figure unless a rail is exceeded, which the listed nets would show.
@@ -87,6 +87,14 @@ if vgw_l > vgw
   let vgw = vgw_l
 end
 let vgw_l = vecmax(abs(v(xpix.armed)))
+if vgw_l > vgw
+  let vgw = vgw_l
+end
+let vgw_l = vecmax(abs(v(xpix.keep)))
+if vgw_l > vgw
+  let vgw = vgw_l
+end
+let vgw_l = vecmax(abs(v(vdd) - v(xpix.keep)))
 if vgw_l > vgw
   let vgw = vgw_l
 end

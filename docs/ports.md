@@ -8,12 +8,12 @@ subcircuit orders in `ip/`.
 | vq_det | ip/vq_det.sp | anode qg rstb nw vdd vss |
 | vq_nwbias | ip/vq_nwbias.sp | t0 t1 t2 nw vb vdd vss |
 | vq_quench | ip/vq_quench.sp | anode qg armed aqb aq_en vdd |
-| vq_reset | ip/vq_reset.sp | anode rsn armed vss |
+| vq_reset | ip/vq_reset.sp | anode rsn keep vss |
 | vq_pq | ip/vq_pq.sp | anode vpq pq_en vdd vss |
-| vq_buf | ip/vq_buf.sp | qg aq_en det armed dout vdd vss |
+| vq_buf | ip/vq_buf.sp | qg aq_en det armed keep dout vdd vss |
 | vq_mono | ip/vq_mono.sp | det ar_en vctl rst vdd vss |
 | vq_gates | ip/vq_gates.sp | rst aq_en ar_en aqb rsn rstb vdd vss |
-| vq_core | ip/vq_core.sp | anode qg armed aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss |
+| vq_core | ip/vq_core.sp | anode qg armed keep aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss |
 | vilqar_pixel | ip/vilqar_pixel.sp | anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss |
 
 Instances: `vilqar_pixel` holds `xcore` (vq_core), `xpq`, `xbuf`, `xmono`, `xgates`; `vq_core`
