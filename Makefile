@@ -12,21 +12,22 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# gm/ID, VM-over-corners and current-starved delay tables (design/tables/, committed)
+# gm/ID, VM-over-corners, current-starved delay and detection tables (design/tables/, committed)
 tables: setup
 	python3 design/gmid.py
 	python3 design/delay.py
+	python3 design/detect.py
 
 # fixed-seed Poisson photon stimuli (benches/stim/, committed)
 stimuli: setup
 	python3 model/photons.py
 
 # main job: the whole pixel at the typical corner, through the functional pattern
-pixel: setup
+pixel: setup layout
 	signoff sim $(CONFIG) func --corner tt --samples 0
 
 # the datasheet's figures (docs/img/), from the aqar run at tt and the design tables
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) aqar --corner tt --samples 0
 	python3 docs/plots.py
 
@@ -55,13 +56,14 @@ signoff: setup layout
 	signoff run signoff/vilqar_core.toml
 
 # crossings, outside CI: each block's shortest bench at the six corners of design/crossings.toml,
-# three runs at once; the row lines of every run go to build/crossings/summary.txt (docs/crossings.md)
+# CROSS_JOBS runs at once (3); the row lines of every run go to build/crossings/summary.txt (docs/crossings.md)
 CROSS_CORNERS := x_ss_cold_fastpass x_ff_hot_lowvdd x_sf_cold_lowvdd x_fs_hot_highvdd x_tt_slowpass x_tt_fastpass
 CROSS_BENCHES := thresh aqar idle dead func
+CROSS_JOBS ?= 3
 crossings: setup
 	mkdir -p build/crossings
 	for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do echo "$$c $$b"; done; done | \
-	  xargs -P 3 -n 2 sh -c 'signoff sim design/crossings.toml $$1 --corner $$0 --samples 0 \
+	  xargs -P $(CROSS_JOBS) -n 2 sh -c 'signoff sim design/crossings.toml $$1 --corner $$0 --samples 0 \
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt

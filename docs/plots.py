@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""The datasheet's figures (docs/img/*.png), from schematic runs and the committed design tables.
+"""The datasheet's figures (docs/img/*.png), from bench runs and the committed design tables.
 
   python3 docs/plots.py
 
 - quench.png: one avalanche at tt, active quench against passive quench on the same bench SPAD
-  and parasitics (anode, quench gate qg, junction charge). Source: schematic, the aqar bench's
-  run at tt, read from build/signoff/vilqar.sim.aqar/spec/aqar/tt/aqar_{aq,pq}.txt, so run
+  and parasitics (anode, quench gate qg, junction charge). Source: vq_core extracted (C only),
+  the other blocks schematic; the aqar bench's run at tt, read from build/signoff/vilqar.sim.aqar/spec/aqar/tt/aqar_{aq,pq}.txt, so run
   `signoff sim signoff/vilqar.toml aqar --corner tt --samples 0` first.
 - threshold.png: detection threshold VM at trim codes 0 and 7 over the five corners. Source:
   schematic, design/tables/vm_corners.txt (design/gmid.py).
@@ -55,7 +55,7 @@ def quench():
     for name, style in (("aq", "-"), ("pq", "--")):
         data = read_wrdata(AQAR / f"aqar_{name}.txt", ("time", "anode", "qg", "q"))
         t, anode, qg, q = data["time"], data["anode"], data["qg"], data["q"]
-        start = 39.5e-9 if name == "aq" else 59.5e-9  # the photon: 40 ns (AQ+AR), 60 ns (PQ)
+        start = 39.5e-9 if name == "aq" else 499.5e-9  # the photon: 40 ns (AQ+AR), 500 ns (PQ)
         onset = t[(t > start) & (anode > 0.05)][0]
         keep = (t > onset - 0.2e-9) & (t < onset + 1.5e-9)
         x = (t[keep] - onset) * 1e9
@@ -68,7 +68,7 @@ def quench():
     axes[2].set_ylabel("junction charge (fC)")
     axes[2].set_xlabel("time from the anode passing 50 mV (ns)")
     axes[0].legend()
-    axes[0].set_title("One avalanche at tt (schematic, aqar bench)")
+    axes[0].set_title("One avalanche at tt (extracted core, aqar bench)")
     fig.tight_layout()
     fig.savefig(IMG / "quench.png", dpi=80)
 

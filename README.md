@@ -7,7 +7,9 @@ inverter with a low switching point (a wide NMOS sized by gm/ID against a long, 
 whose own n-well is trimmed above VDD by a 3-bit rhigh string) catches the avalanche early and
 turns on a quench PMOS that lifts the anode with charge from the supply, so the junction
 carries less charge than under passive quench. A current-starved monostable sets the hold-off
-(the dead time, 5 to 40 ns and beyond, from one control pin) and the reset.
+(the dead time, from under 4 ns to 57 ns and more, from one control pin) and the reset. The
+detector, its bias string and the quench and reset devices (vq_core) are drawn, checked (DRC,
+LVS) and simulated extracted inside the whole pixel.
 
 The requirement is the specification's (its limits are locked in
 `signoff/vilqar.limits.toml`); the blocks, ports and node names are in `docs/ports.md`, the
@@ -18,16 +20,22 @@ review table in `docs/review.md`, the design failures in `docs/failures.md`.
 ```
   cathode = Vbd + VDD --[ SPAD ]-- anode (pin)
   anode --+-- vq_det    MN1 wide / MP1 long in its own n-well nw; MPU restores qg (rstb low)
-          +-- vq_quench MP2 (gate qg) in series with MP3 (gate aqb), to VDD
-          +-- vq_reset  MN2 (gate rsn) to VSS; keeper MNK (gate qg) while armed
+          +-- vq_quench MP2 (gate qg) and MP4 (gate armed) from x; MP3 (gate aqb) x to VDD
+          +-- vq_reset  MN2 (gate rsn) to VSS; keeper MNK (gate keep) while armed
           +-- vq_pq     MN4, gate = vpq through a transmission gate when pq_en
-  qg ---> vq_buf   ---> det (to vq_mono), dout (pin, 20 fF)
-  det, ar_en, vctl ---> vq_mono  hold-off, then reset until qg is restored ---> rst
+  qg ---> vq_buf   ---> det (vq_mono); armed = !(det & aq_en) (MP4); keep = !det (MNK); dout
+  det, ar_en, vctl ---> vq_mono  hold-off (floor timer at vctl = 0), reset until armed ---> rst
   rst, aq_en, ar_en --> vq_gates sole driver of aqb, rsn, rstb, break-before-make
-  vb, t0..t2 ---------> vq_nwbias 9 rhigh units VB..VDD, PMOS tap tree, level shifters ---> nw
-  vq_core = vq_det + vq_nwbias + vq_quench + vq_reset (the part to be drawn)
+  vb, t0..t2 ---------> vq_nwbias 9 rhigh units VDD..VB, PMOS tap tree, level shifters ---> nw
+  vq_core = vq_det + vq_nwbias + vq_quench + vq_reset: drawn (layout/vq_core.py), extracted
   vilqar_pixel = vq_core + vq_pq + vq_buf + vq_mono + vq_gates
 ```
+
+![vq_core layout, 24.9 x 30.0 um](docs/img/vq_core_layout.png)
+
+The drawn core (`make layout-png`, from build/gds/vq_core.gds): the rhigh string with the nw
+MIM over it at the left, the switch tree and shifters above it, MN1, MP1, MN2, the keeper and
+the quench block at the right, a substrate ring round it all.
 
 Pins of `vilqar_pixel`: anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss. Modes:
 AQ+AR (aq_en = ar_en = 1, pq_en = 0); PQ comparison (aq_en = ar_en = 0, pq_en = 1, vpq set
@@ -79,24 +87,33 @@ over the corners (design/gmid.py); `holdoff.png`, the monostable's hold-off agai
 
 ## Commands
 
-Two commands do all set-up on a fresh machine of this kind (ngspice 45, the IHP SG13G2 kit
-under $PDK_ROOT and `signoff` installed; Python packages go into build/venv):
+Two commands do all set-up on a fresh machine of this kind (ngspice 45, Magic, Netgen, KLayout
+with its Python ($PYTHON_EXE), the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed;
+Python packages go into build/venv, gdstk for the layout into build/pylayout):
 
     make pixel    # main job: the whole pixel at the typical corner, through the func pattern
-    make test     # the tests: pytest on the measurement code, then signoff run (what .ci/run calls)
+    make test     # the tests: pytest, then signoff run on both configurations (what .ci/run calls)
 
-Others: `make tables` (design/gmid.py, design/delay.py: gm/ID, VM over corners, starved
-delays, into design/tables/), `make stimuli` (model/photons.py: the committed Poisson photon
-stimuli in benches/stim/), `make unit`, `make signoff`. One bench at one corner while
-designing: `signoff sim signoff/vilqar.toml BENCH --corner tt --samples 0`.
+Others: `make layout` (layout/vq_core.py into build/gds/vq_core.gds), `make layout-png`,
+`make tables` (design/gmid.py, design/delay.py, design/detect.py into design/tables/),
+`make stimuli` (model/photons.py: the committed Poisson photon stimuli in benches/stim/),
+`make plots`, `make unit`, `make signoff`, `make crossings` (outside CI: docs/crossings.md).
+One bench at one corner while designing: `signoff sim signoff/vilqar.toml BENCH --corner tt
+--samples 0` (`--schematic` for the core's schematic in place of its extraction).
 
 ## Sign-off
 
 The project needs the `signoff` tool (installed on this machine kind; `signoff help`). It
-judges every row of the locked limits over the five corners and mismatch; the project writes
-no runner, parser or judge of its own for what it checks. Only a last line of
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`, each with its figure and reason; the list prints in every CI run.
+judges every row of the locked limits over the five corners and mismatch, and the drawn core's
+DRC, LVS and extraction; the project writes no runner, parser or judge of its own for what it
+checks. Two configurations: `signoff/vilqar.toml` (kind models: the whole pixel, vq_core
+extracted) and `signoff/vilqar_core.toml` (kind analog: vq_core alone, row core_threshold).
+Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, each with its figure and reason; the list prints in every
+CI run. Planted faults (each a patch applied to a copy, whose first lines say it is a deliberate
+test bug): `tests/faults/buf_armed_pulldown.patch` (vq_buf's armed pull-down at a tenth of its
+width; caught by anode_rise) and `tests/faults/core_nw_tie_via.patch` (MP1's well tie without
+its via; caught by LVS).
 
 ## Layout of the repository
 
@@ -105,7 +122,10 @@ no runner, parser or judge of its own for what it checks. Only a last line of
   `benches/lib/`: the bench SPAD, the bench frame, and the shared command files (trim search,
   dead-time bisection, gate-to-well, armed check); `benches/stim/`: generated photon stimuli;
   `benches/post/`: the stream's post script.
-- `design/`: the gm/ID and delay table generators and their tables.
+- `design/`: the gm/ID, delay and detection table generators and their tables;
+  `design/crossings.toml`: the crossing corners (outside CI).
+- `layout/`: the core's gdstk script and its picture generator.
 - `model/photons.py`: fixed-seed Poisson photon streams. `meas/`: measurement code (edges,
   pulses, the non-paralysable rule, charge, wrdata reading), tested in `tests/`.
-- `signoff/`: the configuration, the locked limits' copy, the pending list.
+- `signoff/`: the two configurations, the locked limits' copies, the pending list.
+- `tests/faults/`: the planted faults (patches).

@@ -73,15 +73,19 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   anode's rise coupled through MP4. Fix: first stage 0.3/2 um, second-stage NMOS 4 um: armed
   122 ps after qg, anode at 90% at 441 ps (ss_cold; aqar, schematic, commit 66793a2; the armed
   timing from a scratch deck of aqar's event); ~2 fF more on qg cost ~3 ps of detection there.
-- **The PQ reference still takes ~20 fC into MP2 and MP4 (R14), open.** In PQ mode MP3 is off
-  and MPX holds x at VDD, but qg and armed still fall when the detector fires, so MP2 and MP4
-  turn on and the junction charges their channels and overlaps. Q_PQ (aqar, schematic, commit
-  66793a2): 237.9 fC at tt, 199.5 fC at ss_cold; in a scratch copy with MP2's and MP4's gates
-  held at VDD, 214.0 and 181.4 fC (the real reference 11% and 10% larger); with MP4's gate alone
-  held, 219.8 and 184.7 fC (2.7% and 1.8% over the clean copy). Against the clean reference
-  the ratio is 0.564 at tt and 0.683 at ss_cold (the row's figures 0.508 and 0.621). Fix
-  foreseen by the plan: armed held high while aq_en is low (vq_buf gets aq_en), which also
-  keeps the keeper on through the PQ event; not built.
+- **The PQ reference took ~20 fC into MP2 and MP4 (R14).** In PQ mode MP3 is off, but qg and
+  armed fell when the detector fired, so MP2 and MP4 turned on and the junction charged x,
+  their channels and overlaps. Q_PQ (aqar, schematic, commit 66793a2): 237.9 fC at tt, 199.5 fC
+  at ss_cold; 214.0 and 181.4 fC in a scratch copy with MP2's and MP4's gates held at VDD (the
+  real reference 11% and 10% larger). Fixes: armed = !(det & aq_en), so MP4 stays off in PQ
+  mode; the keeper on a net of its own, keep = !det (armed held high would have kept it on
+  through the PQ event); MPX holds x at VDD, and aqar's PQ photon comes at 500 ns, once x is
+  there (at 60 ns x was at ~0.25 V: still +5.9% at tt). Against a scratch copy with MP2's and
+  MP4's gates at VDD (keeper as drawn), Q_PQ 208.41 against 208.04 fC at tt (+0.2%) and 175.90
+  against 176.48 fC at ss_cold (-0.3%) (aqar, schematic, commit with the keep net).
+- **A clean copy with the keeper off too read 201.7 fC at tt**: the keeper, linear while armed,
+  adds its gate-channel charge (~7 fC) to the anode in both modes until keep falls. It is part
+  of the anode's load in the AQ event too, so the reference keeps it.
 
 ## Monostable and gates
 
@@ -155,12 +159,11 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   bias that the trim search had not chosen and its gate-to-well figure read low.
 - **aqar's photon at 20 ns came before the bias string had settled after power-up** (top tap
   ~6 mV short at 35 ns, tt). Fix: the AQ+AR photon at 40 ns.
-- **The quench gate qg overshoots VDD when the avalanche starts: 1.517 V at sf_cold**, which
-  the NMOS gates on qg (the keeper MNK, the buffer's first inverter) see against the
-  substrate (aqar's vgw_max_v, gate_to_well row, open). Cause: the anode's rise couples into
-  qg through MN1's and MP2's gate-drain capacitance before MN1 conducts (qg peaks at 1.38 V at
-  tt, 1.2 V supply). A 1.5 um MPU changed it by 4 mV only. Open: the row stays in
-  signoff/pending with its figure.
+- **The quench gate qg overshot VDD when the avalanche started: 1.517 V at sf_cold** (first
+  cut), seen by the NMOS gates on qg against the substrate. Cause: the anode's rise coupled into
+  qg through MN1's and MP2's gate-drain charge and the keeper's channel, before MN1 conducted.
+  Fix (R11): the keeper and the bulk of the quench width off qg, MP2 3 um: 1.497 V at sf_cold
+  on the extracted core (aqar), 1.4835 V on the schematic.
 
 ## Benches and tools
 
