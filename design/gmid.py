@@ -82,8 +82,7 @@ def run_ngspice(deck, workdir, tag):
     path = os.path.join(workdir, tag + ".sp")
     with open(path, "w") as f:
         f.write(deck)
-    r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True,
-                       text=True, timeout=600)
+    r = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
     text = r.stdout + r.stderr
     bad = [l for l in text.splitlines()
            if l.lstrip().lower().startswith(("error", "fatal")) or "failed" in l.lower()]

@@ -53,7 +53,10 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   charge; MP2 2 um with MP4 12 um, 230.8 ps, anode rise +5 ps; a 6 um second-stage NMOS, no
   gain. Out of reach at
   ss_cold with this detection principle on this SPAD: best figure 233.3 ps there; met at tt,
-  ff_hot, sf_cold and fs_hot.
+  ff_hot, sf_cold and fs_hot. With the later vq_buf (armed gated by aq_en, the keeper and
+  dout on keep, so armed carries MP4 alone) the same sizes give 223.3 ps at ss_cold on the
+  schematic and 238.7 ps with vq_core extracted (aqar, commit a3bd223): the drawn core adds
+  ~15 ps there (its wiring: 7.5 fF on the anode, 3.0 fF on qg, from the extracted netlist).
 
 ## Quench and charge
 
