@@ -50,38 +50,45 @@ counts nothing until ar_en is set once (its power-up reset runs only with ar_en 
 
 ## Results
 
-All figures are from the **schematic** (transistors with estimated wire loads; no layout is
-drawn yet), made by `signoff run signoff/vilqar.toml` in `.ci/run` on a clean clone of commit
-26acf9e (the design as it stands; later commits change documents and comments only), 2026-12-22;
-that run took 41 minutes on 8 cores, most of it the dead-time search at ss_cold, where the
-longest dead time is 67 us. "tt" is
-the typical corner; "worst" is the worst of the five corners (tt, ss_cold, ff_hot, sf_cold,
-fs_hot), or the only corner where the row names one. Rows marked open are in signoff/pending.
+Source of every figure below: **extracted core** — vq_core drawn (layout/vq_core.py), extracted
+by signoff (Magic, C only) and simulated inside the whole pixel, whose other blocks (vq_pq,
+vq_buf, vq_mono, vq_gates) are schematics with estimated wire loads; nothing here is from the
+model (not built yet). Run: `.ci/run` (`make test`: `signoff run` on both configurations) on a
+clean clone of commit 172d147, 2026-12-23, empty HOME, 8 cores, 35.8 minutes (over the 30-minute
+aim: the supply bench's two 20 us transients alone take ~30 minutes, then the planted faults
+run). "worst" is the worst of the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) or the
+only corner that the row names. Rows marked open are in signoff/pending.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
-| detection_delay (onset to qg at VDD/2) | <= 200 ps | 256.7 ps | 300.8 ps (ss_cold) | open: missed at every corner |
-| anode_rise (onset to anode at 90% VDD) | <= 500 ps | 362.7 ps | 423.0 ps (ss_cold) | met |
-| charge_ratio (AQ / PQ junction charge) | <= 0.75 | 0.619 | 0.716 (ss_cold) | met |
-| charge_ratio_stretch | <= 0.60 (stretch) | 0.619 | 0.716 (ss_cold) | missed (stretch, gates nothing) |
-| gate_to_well (event, trimmed code and code 7) | <= 1.5 V | 1.452 V | 1.517 V (sf_cold) | open: missed at sf_cold |
-| gate_to_well_sequencing (power-up and -down, code 7) | <= 1.5 V | 1.434 V | 1.461 V (sf_cold) | met |
-| threshold (after trim) | <= 300 mV | 204 mV | 285 mV (sf_cold) | met |
-| threshold_sigma_code0 / code7 (30 samples) | <= 12 mV | 2.40 / 2.37 mV | (tt only) | met |
-| idle_output (droop, 1 nA leakage, 25 us) | <= 100 mV | 0.82 mV | 35.7 mV (ff_hot) | met |
-| dead_time_min (vctl = VDD) | <= 5 ns | 2.24 ns | 3.92 ns (ss_cold) | met |
-| dead_time_max (vctl = 0.38 V) | >= 40 ns | 986 ns | 57.5 ns (ff_hot; 66.6 us at ss_cold) | met |
+| detection_delay (onset to qg at VDD/2) | <= 200 ps | 189.1 ps | 238.7 ps (ss_cold) | open: missed at ss_cold only, after three recorded attempts |
+| anode_rise (onset to anode at 90% VDD) | <= 500 ps | 351.0 ps | 446.0 ps (ss_cold) | met |
+| charge_ratio (AQ / PQ junction charge) | <= 0.75 | 0.574 | 0.699 (ss_cold) | met |
+| charge_ratio_stretch | <= 0.60 (stretch) | 0.574 | 0.699 (ss_cold) | missed at ss_cold and fs_hot (stretch, gates nothing) |
+| gate_to_well (event, trimmed code and code 7) | <= 1.5 V | 1.446 V | 1.497 V (sf_cold) | met |
+| gate_to_well_sequencing (power-up and -down, code 7) | <= 1.5 V | 1.437 V | 1.477 V (ff_hot) | met |
+| threshold (after trim) | <= 300 mV | 200.2 mV | 279.4 mV (sf_cold) | met |
+| threshold_sigma_code0 / code7 (30 samples) | <= 12 mV | 1.58 / 1.57 mV | (tt only) | met |
+| idle_output (droop, 1 nA leakage, 25 us) | <= 100 mV | 0.73 mV | 46.1 mV (ff_hot) | met |
+| dead_time_min (vctl = VDD) | <= 5 ns | 2.14 ns | 3.81 ns (ss_cold) | met |
+| dead_time_max (vctl = 0 V) | >= 40 ns | 99.3 ns | 56.7 ns (ff_hot; 178.5 ns at ss_cold) | met |
 | function (fixed pattern, every mode) | 0 errors | 0 | 0 (every corner) | met |
-| function_stream (520 photons, 100 Mcps) | <= 3 % | 0.24 % (421 counted, rule 422) | (tt only) | met |
-| supply_current (10 Mcps, worst of both dead times) | <= 20 uA | 5.86 uA (1.71 uA at the longest dead time) | (tt only) | met |
-| startup (from supplies at 90% to armed) | <= 1000 ns | 9.5 ns | 26.1 ns (fs_hot) | met |
+| function_stream (520 photons, 100 Mcps) | <= 3 % | 0.70 % | (tt only) | met |
+| supply_current (10 Mcps, worst of both dead times) | <= 20 uA | 6.85 uA (4.05 uA at vctl = 0 V) | (tt only) | met |
+| startup (from supplies at 90% to armed) | <= 1000 ns | 3.2 ns | 20.3 ns (ff_hot) | met |
+| core_threshold (vq_core alone, extracted; vilqar_core.toml) | <= 300 mV | 200.2 mV | 279.4 mV (sf_cold) | met; DRC 0 errors, LVS match (SIGNOFF PASS) |
 | count_rate, model_dead_time (model) | <= 3 %, <= 10 % | | | open: the model is not built |
 | ctrl_bench, ctrl_reset, ctrl_setup, ctrl_hold, ctrl_route (logic) | | | | open: vq_ctrl is not built |
 
-Figures in docs/img (schematic): `quench.png`, one avalanche at tt, active against passive
-quench (the aqar bench's run at tt, by `make plots`); `threshold.png`, VM at trim codes 0 and 7
-over the corners (design/gmid.py); `holdoff.png`, the monostable's hold-off against vctl
-(design/delay.py, at the five corners).
+Both planted faults were caught in that run (anode_rise by the vq_buf slip; LVS by the core's
+missing via). Crossings outside CI (six more corners, docs/crossings.md): every figure met but
+detection_delay at ss/1.08 V/-20 C with fast passives (238.7 ps) and sf/1.08 V/-20 C (226.8 ps).
+
+Figures in docs/img: `quench.png`, one avalanche at tt, active against passive quench (extracted
+core; the aqar bench's run at tt, by `make plots`); `threshold.png`, VM at trim codes 0 and 7
+over the corners (schematic, design/gmid.py); `holdoff.png`, the monostable's hold-off and
+reset against vctl at the five corners (schematic, design/delay.py); `vq_core_layout.png`, the
+drawn core (`make layout-png`).
 
 ![one avalanche at tt](docs/img/quench.png)
 

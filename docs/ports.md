@@ -18,11 +18,13 @@ subcircuit orders in `ip/`.
 
 Instances: `vilqar_pixel` holds `xcore` (vq_core), `xpq`, `xbuf`, `xmono`, `xgates`; `vq_core`
 holds `xdet`, `xnw`, `xq`, `xr`. A bench that instantiates the pixel as `xpix` probes
-`v(xpix.qg)`, `v(xpix.det)`, `v(xpix.armed)`, `v(xpix.rst)`, `v(xpix.aqb)`, `v(xpix.rsn)`, `v(xpix.rstb)`,
-`v(xpix.nw)`.
+`v(xpix.qg)`, `v(xpix.det)`, `v(xpix.armed)`, `v(xpix.keep)`, `v(xpix.rst)`, `v(xpix.aqb)`,
+`v(xpix.rsn)`, `v(xpix.rstb)`, `v(xpix.nw)`. vq_core is simulated extracted (flat): a bench
+probes only the pixel-level nets above, never the core's inner nets (`xcore.xnw.n7`).
 
 Polarities: qg is high while the pixel is armed and falls on a detection; det and dout are high
-from a detection until qg is restored; armed has qg's polarity, one stage after det (MP4 and
-the keeper MNK); rst is high during reset; aqb high opens the quench path
+from a detection until qg is restored; armed = !(det & aq_en) has qg's polarity in AQ+AR
+mode and stays high in PQ mode (MP4's gate); keep = !det has qg's polarity in every mode
+(the keeper MNK's gate); rst is high during reset; aqb high opens the quench path
 (MP3 off); rsn high turns the reset NMOS on; rstb low turns the qg pull-up on. Logic pins
 (t0..t2, aq_en, ar_en, pq_en) are 0/VDD. Trim code k sets nw = VDD + k/9 (VB - VDD).
