@@ -120,7 +120,7 @@ XMNA2 na detb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 *
 * ---- reset timeout timer r: precharged while q is low; discharged in a reset through the
 * vctl-starved MNRC and the floor leg MNRF. Timeout >= 1.5x the reset path (rst up to armed
-* up) at vctl = VDD (R13): 1.6 ns against 0.88 ns at tt, 2.6 against 1.37 ns at ss_cold;
+* up) at vctl = VDD (R13): 1.64 ns against 0.95 ns at tt, 2.65 against 1.48 ns at ss_cold;
 * 3 to 7 ns at vctl = 0 V (<= 20% of the longest dead time).
 XMPR r q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNRS r q rx vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -111,9 +111,9 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   det fell**, before `armed` rose (the reset path, rst up to armed up: 1.37 ns at ss_cold, 0.88 ns
   at tt), so MP3 could reopen with MP4 still on (R13). A 24 fF Cr alone gave only 1.75 ns (about
   0.6 ns of the timeout is fixed logic). Fix: MNRC 0.15/1 um (from 0.3/1) and Cr 4.4 x 4.4 um
-  (29 fF, from 10 fF), no 1 ns cap: timeout 1.64 ns at tt, 2.65 ns at ss_cold, 1.76x (ff_hot)
-  to 1.93x the path (dead bench and design/delay.py); 3 to 7 ns at vctl = 0 V, 4 to 6 % of the
-  hold-off.
+  (29 fF, from 10 fF), no 1 ns cap: timeout 1.64 ns at tt, 2.65 ns at ss_cold, 1.66x (ff_hot)
+  to 1.80x the path with the final vq_buf (design/delay.py; the dead bench: 1.68x at tt); 3 to
+  7 ns at vctl = 0 V, 4 to 6 % of the hold-off.
 - **The longest dead time spread from 57 ns (ff_hot) to ~67 us (ss_cold) at vctl = 0.38 V**
   (design/delay.py points): gate-voltage starving near threshold; the dead bench's bisection
   at ss_cold took 30 of CI's 31.6 minutes (R12). Fix: a floor timer bounds the hold-off, and

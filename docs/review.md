@@ -19,7 +19,7 @@ through `signoff run`; its rows are met or listed in signoff/pending with their 
 | R10 | dout is a faster clock than the logic was timed for | benches/func.sp prints dout_min_interval_ns and benches/lib/deadtime.cmd dout's high and low widths; the SDC of vq_ctrl and ctrl_flow | runs for the measurement; the logic part is planned |
 | R11 | the static threshold is not where the quench gate moves: qg loaded and kicked through the keeper and the quench gate | qg carries MN1, MP1, MPU, a light MP2 (3 um) and vq_buf's first gate; MP4 (10.5 um) on `armed` and the keeper on `keep`, both one or two stages after qg (ip/vq_quench.sp, ip/vq_reset.sp, ip/vq_buf.sp); sizes from design/detect.py's tables; attempts 1 to 3 with the per-corner analysis in docs/failures.md; benches/aqar.sp at every corner | runs: detection_delay met at tt, ff_hot, sf_cold and fs_hot, missed at ss_cold (238.7 ps extracted; the anode's own ramp sets it: signoff/pending); the qg kick at sf_cold 1.497 V (gate_to_well met) |
 | R12 | the dead-time control spread 1000x over corners and overran CI | floor timer in ip/vq_mono.sp (vctl's low end 0 V); benches/dead.sp at every corner; design/delay.py's tables at all five corners | runs: longest dead time 56.7 (ff_hot) to 178.5 ns (ss_cold); each dead run under 3 minutes |
-| R13 | the reset could time out into a re-latch | reset path = rst up to armed up; timeout >= 1.5x that path at vctl = VDD (ip/vq_mono.sp); design/delay.py prints path, timeout and ratio per corner; benches/dead.sp echoes both (the timeout from a run with the anode held high); func's photons at reset end, every corner | runs: timeout / path 1.68 at tt (dead), 1.76 to 1.91 over the corners (design/delay.py); func 0 errors at every corner |
+| R13 | the reset could time out into a re-latch | reset path = rst up to armed up; timeout >= 1.5x that path at vctl = VDD (ip/vq_mono.sp); design/delay.py prints path, timeout and ratio per corner; benches/dead.sp echoes both (the timeout from a run with the anode held high); func's photons at reset end, every corner | runs: timeout / path 1.68 at tt (dead), 1.66 to 1.80 over the corners (design/delay.py); func 0 errors at every corner |
 | R14 | the passive-quench reference was inflated by charge into the quench path | armed = !(det & aq_en) keeps MP4 off in PQ mode; the keeper on keep = !det; MPX holds x at VDD and aqar's PQ photon comes once x is there (benches/aqar.sp); checked against scratch copies with MP2's and MP4's gates at VDD (docs/failures.md, Quench and charge) | runs: the PQ reference is within +0.2% (tt) and -0.3% (ss_cold) of the copy's; charge_ratio met at every corner (0.699 at ss_cold, extracted) |
 | R15 | `armed` undershoots at reset start, and nothing measured it | vq_buf's armed pull-down 4 um (>= 2 um); benches/lib/vgw.cmd adds |VDD - armed|, |armed|, |VDD - keep| and |keep|; aqar's and startup's gate_to_well at every corner | runs (gate_to_well and gate_to_well_sequencing met at every corner) |
 | C1 | freezing the counter while photons arrive can corrupt the whole count: cnt_en has no timing relation to dout, the clock gate can pass a runt clock, and 12 flops taking the step 0x7FF -> 0x800 unequally leave an error of thousands | rule in docs/vq_ctrl.md: the toggle first stage is mandatory and the only flop on the gated dout, the other bits clocked from it, so a marginal edge costs at most one count; the logic bench freezes with photons arriving | planned (signoff/pending: vq_ctrl_freeze) |
