@@ -14,8 +14,9 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
 * negative: the figures are -i(VDD) and -i(VB). The replica core of the trim search has rails of
 * its own (benches/lib/replica.sp), so VDD and VB here feed the pixel alone.
-* Step: at most 100 ps between points (tran's fourth argument; at 1 ns the run stopped with
-* 'timestep too small' on the anode at tt).
+* Step: at most 150 ps between points (tran's fourth argument). 100 ps gave the same idd_ua
+* (6.8501 against 6.8504 uA at tt) in half again the time; 250 ps and 1 ns stopped with
+* 'timestep too small' on the anode at tt.
 * Mode AQ+AR (aq_en = ar_en = VDD, pq_en = 0, vpq = 0), trimmed code (benches/lib/trim.cmd).
 .include lib/frame.sp
 .include lib/rails.sp
@@ -45,7 +46,7 @@ while setting < 2
   reset
   * a whole ns: $& hands a value on with 6 digits only
   let tstop = ceil((t1c + 10n) * 1e9) * 1e-9
-  tran 100p $&tstop 0 100p
+  tran 150p $&tstop 0 150p
   let tend = time[length(time) - 1]
   if tend < tstop - 1p
     echo "Error: supply: the transient stopped at $&tend s, before $&tstop s (setting $&setting)"
@@ -99,7 +100,7 @@ alterparam ar = 0
 reset
 let tstop = ceil((t0c + 3u) * 1e9) * 1e-9
 let t3c = t0c + 3u
-tran 100p $&tstop 0 100p
+tran 150p $&tstop 0 150p
 let tend = time[length(time) - 1]
 if tend < tstop - 1p
   echo "Error: supply: the held-mode transient stopped at $&tend s, before $&tstop s"

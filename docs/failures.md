@@ -200,6 +200,12 @@ Each failure met while designing, with its cause and its fix. Figures are from s
 - **A test input meant to be cut mid-line ended with a line end** and the reader accepted it:
   the case file now has no final line end, and the reader rejects a last line without one.
 
+- **CI took 35.8 minutes with the core extracted**, over its 30-minute aim: the supply bench's
+  two 20 us transients at <= 100 ps steps ran ~30 minutes beside the other runs (the extracted
+  core and its replica make each step dearer), and the planted faults run after every row.
+  Fix: supply's step limit 150 ps (idd_ua 6.8504 against 6.8501 uA at tt, 20.5 against ~30
+  minutes); 250 ps stopped with 'timestep too small' at 4.6 us.
+
 ## Layout
 
 The drawn core (layout/vq_core.py, `make layout`), checked with `signoff run
