@@ -10,6 +10,7 @@ XMP1 det qg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 XMN2 armed det na vss sg13_lv_nmos w=4u l=0.13u ng=2
 * aq_en NMOS: static gate, wide so the stack stays near one 4 um device
 XMN2E na aq_en vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* det PMOS: armed back up within the reset path (R13)
 XMP2 armed det vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 * aq_en PMOS: static, holds armed high in PQ mode
 XMP2E armed aq_en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -9,7 +9,7 @@ XMP3 x aqb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=12
 XMP2 anode qg x vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * MP4: bulk of the quench width, off qg
 XMP4 anode armed x vdd sg13_lv_pmos w=10.5u l=0.13u ng=6
-* MPX: holds x at VDD in PQ mode (aq_en low), so x gives the anode back
-* what it takes (R14); ~0.1 uA, a small offset on MN4's recovery.
+* MPX: x at VDD in PQ mode (aq_en low): no net charge from the anode (R14).
+* ~0.1 uA: a small offset on MN4's recovery; x charges in ~300 ns.
 XMPX x aq_en vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
 .ends vq_quench
