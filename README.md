@@ -53,11 +53,11 @@ counts nothing until ar_en is set once (its power-up reset runs only with ar_en 
 Source of every figure below: **extracted core** — vq_core drawn (layout/vq_core.py), extracted
 by signoff (Magic, C only) and simulated inside the whole pixel, whose other blocks (vq_pq,
 vq_buf, vq_mono, vq_gates) are schematics with estimated wire loads; nothing here is from the
-model (not built yet). Run: `.ci/run` (`make test`: `signoff run` on both configurations) on a
-clean clone of commit 172d147, 2026-12-23, empty HOME, 8 cores, 35.8 minutes (over the 30-minute
-aim: the supply bench's two 20 us transients alone take ~30 minutes, then the planted faults
-run). "worst" is the worst of the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) or the
-only corner that the row names. Rows marked open are in signoff/pending.
+model (not built yet). Run: `.ci/run` (`make test`: pytest, then `signoff run` on both
+configurations) on a clean clone of commit 0c85c15, 2026-12-23, empty HOME, 8 cores, 26.9
+minutes, exit 0 (an earlier run on 172d147, before supply's step limit went from 100 to 150 ps,
+gave the same figures, supply 6.8501 uA, in 35.8 minutes). "worst" is the worst of the five
+corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) or the only corner that the row names. Rows marked open are in signoff/pending.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
