@@ -57,7 +57,8 @@ model (not built yet). Run: `.ci/run` (`make test`: pytest, then `signoff run` o
 configurations) on a clean clone of commit 0c85c15, 2026-12-23, empty HOME, 8 cores, 26.9
 minutes, exit 0 (an earlier run on 172d147, before supply's step limit went from 100 to 150 ps,
 gave the same figures, supply 6.8501 uA, in 35.8 minutes). "worst" is the worst of the five
-corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) or the only corner that the row names. Rows marked open are in signoff/pending.
+corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) or the only corner that the row names. Rows
+marked open are in signoff/pending.
 
 | row | limit | tt | worst (corner) | status |
 |---|---|---|---|---|
