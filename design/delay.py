@@ -145,24 +145,31 @@ def spiceinit(folder):
         f.write("set num_threads=1\n")
 
 
+def four_times(folder, name, deck, tag, where):
+    """Run one deck; return the four numbers of its line 'TAG t1 t2 t3 t4' and the match."""
+    path = os.path.join(folder, name)
+    with open(path, "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    out = p.stdout + p.stderr
+    m = re.search(r"^%s\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$" % tag, out, re.M)
+    if p.returncode != 0 or not m:
+        raise RuntimeError("ngspice failed %s:\n%s" % (where, out[-2000:]))
+    try:
+        values = [float(x) for x in m.groups()]
+    except ValueError:
+        raise RuntimeError("unparsable result %s: %s" % (where, m.group(0)))
+    return (*values, m)
+
+
 def run_point(folder, corner, vctl, tstop, tmax_ps=1000.0):
     mos, vdd, temp, cap, _ = CORNERS[corner]
     deck = DECK.format(models=MODELS, mos=mos, cap=cap, root=ROOT, temp=temp, vdd=vdd,
                        vctl=vctl, half=vdd / 2, tstop="%.6gn" % tstop,
                        tstep="%.3gp" % max(5.0, tstop * 1e3 / 2000),
                        tmax="%.3gp" % min(tmax_ps, max(5.0, tstop * 1e3 / 2000)))
-    path = os.path.join(folder, "pt.sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    m = re.search(r"^RESULT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", out, re.M)
-    if p.returncode != 0 or not m:
-        raise RuntimeError("ngspice failed at %s vctl=%.3f:\n%s" % (corner, vctl, out[-2000:]))
-    try:
-        th, tr1, tf1, tr2 = (float(x) for x in m.groups())
-    except ValueError:
-        raise RuntimeError("unparsable result at %s vctl=%.3f: %s" % (corner, vctl, m.group(0)))
+    where = "at %s vctl=%.3f" % (corner, vctl)
+    th, tr1, tf1, tr2, m = four_times(folder, "pt.sp", deck, "RESULT", where)
     if min(th, tr1, tf1, tr2) <= 0 or not (tr1 < tf1 < tr2):
         raise RuntimeError("a timing edge was not found at %s vctl=%.3f: %s"
                            % (corner, vctl, m.group(0)))
@@ -174,18 +181,8 @@ def reset_path(folder, corner):
     mos, vdd, temp, cap, res = CORNERS[corner]
     deck = PATH_DECK.format(models=MODELS, mos=mos, cap=cap, res=res, root=ROOT, temp=temp,
                             vdd=vdd, vb=VB, vk=10 + vdd, half=vdd / 2)
-    path = os.path.join(folder, "path.sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    p = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    out = p.stdout + p.stderr
-    m = re.search(r"^PATH\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", out, re.M)
-    if p.returncode != 0 or not m:
-        raise RuntimeError("ngspice failed in the reset-path run at %s:\n%s" % (corner, out[-2000:]))
-    try:
-        tr, ta, td, tf = (float(x) for x in m.groups())
-    except ValueError:
-        raise RuntimeError("unparsable reset-path result at %s: %s" % (corner, m.group(0)))
+    tr, ta, td, tf, m = four_times(folder, "path.sp", deck, "PATH",
+                                   "in the reset-path run at %s" % corner)
     if min(tr, ta, td, tf) <= 0 or not (tr < td < tf and tr < ta):
         raise RuntimeError("reset-path edges missing or out of order at %s (the reset must end "
                            "on det, after det falls): %s" % (corner, m.group(0)))
