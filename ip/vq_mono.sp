@@ -61,18 +61,14 @@ XMNFR f enf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * Cf: kit MIM, 13.5 x 13.5 um = 276 fF (sets the longest hold-off; may lie over the logic)
 XCF f vss cap_cmim w=13.5u l=13.5u
 *
-* ---- threshold on h -> hs (high once h has run down by about |Vtp| + 0.1 V, so the swing
-* does not follow VDD). A current-starved stage: MPHT (gate h) against MNHT, a weak fixed
-* NMOS (0.15/10 um, about 1 uA), so the crowbar while h crosses stays at that current (no
-* crowbar on a slow node, R3; per-event charge, R8). MNHT's gate is VDD, not vctl: a
-* vctl-starved pull-down made the stage trip early at the low end and shortened the longest
-* hold-off. MNHE pulls hs down hard while h is precharged (en low), so the latch's set lets
-* go as soon as a reset has started.
+* ---- threshold on h -> hs: starved stage, trips ~|Vtp| + 0.1 V below VDD
+* MNHT: weak fixed pull-down, ~1 uA crowbar bound (R3, R8)
+* Hazard: a vctl-gated pull-down here tripped early at the low end (docs/failures.md).
+* MNHE: hs down hard while h is precharged
 XMPHT hs h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNHT hs vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMNHE hs enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* Schmitt trigger hs -> sb (the latch's active-low set): hs can ramp over a few ns at vctl's
-* low end, so it gets hysteresis and a narrow (minimum-width) input stack.
+* Schmitt trigger hs -> sb (the latch's set, active low): hs ramps slowly at vctl's low end
 XMPS1 hsp hs vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMPS2 sb hs hsp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMNS2 sb hs hsn vss sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -100,8 +96,7 @@ XMNQ1 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMPQ2 rst qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 XMNQ2 rst qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 *
-* ---- minimum reset width: minw = q delayed by four long-channel inverters (about 0.3 ns at
-* tt), so that an early det fall can't end a reset before rsn has pulled the anode down (R3)
+* ---- minimum reset width: q through four long inverters, ~0.3 ns at tt (R3)
 XMPW1 w1 q vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
 XMNW1 w1 q vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1
 XMPW2 w2 w1 vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1
@@ -130,8 +125,7 @@ XMNRC rx vctl vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMNRF rx vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 * Cr: kit MIM, 4.4 x 4.4 um = 29 fF
 XCR r vss cap_cmim w=4.4u l=4.4u
-* threshold on r -> to (high at the timeout): current-starved stage as on h; MNUE pulls to
-* down hard while r is precharged (q low)
+* threshold on r -> to (high at the timeout): starved stage as on h; MNUE: to down while q low
 XMPU to r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNUC to vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 XMNUE to qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
