@@ -6,9 +6,10 @@
 *   .param c0 c1 c2        the trim code's bits (t0 = LSB), 0 or 1; trim.cmd sets them
 *   Vt0 Vt1 Vt2            nets t0 t1 t2 at {cK*vdd}: wire the pixel's trim pins to these nets,
 *                          so the pixel and the replica share the code (the trim is global)
-*   xrep (vq_core)         the replica: anode rep_a forced by Vrep (DC), armed = keep = aqb = VDD (quench
-*                          path open, keeper on), rsn = 0 (reset off), rstb = VDD (pull-up off), aq_en = VDD; its
-*                          output is rep_qg, its well rep_nw
+*   xrep (vq_core)         the replica: anode rep_a forced by Vrep (DC), armed = keep =
+*                          aqb = aq_en = VDD (quench path open, keeper on), rsn = 0 (reset
+*                          off), rstb = VDD (pull-up off); its output is rep_qg, its well
+*                          rep_nw
 *   Vrepdd, Vrepvb         the replica's own VDD and VB sources (rep_vdd, rep_vb), so that a
 *                          deck measuring the pixel's rail currents does not see the replica's
 *                          string current
