@@ -1,0 +1,96 @@
+// vq_ctrl: the pixel's configuration register and photon counter (docs/vq_ctrl.md).
+//
+// Serial configuration: on each sclk rise, sload = 0 shifts sdi into an 8-bit register (most
+// significant bit first); sload = 1 loads that register into the configuration. sdo is the
+// register's top bit, so the word shifted out during a write is the configuration in force.
+// Word: {cnt_clr, cnt_en, pq_en, ar_en, aq_en, t[2:0]}; reset: code 0, AQ+AR on, PQ off,
+// counting off, count clear off.
+//
+// Counter: 12 bits, saturating at 4095, counting dout's rising edges while cnt_en = 1. dout
+// passes the kit's clock gate (cnt_en); the gated clock reaches one flop only, the toggle
+// first stage q0, and the upper 11 bits count q0's falls (C1). cnt_en has no timing relation
+// to dout, so a gate edge that closes on a dout edge can pass a runt: it reaches q0 alone and
+// costs at most one count. count is read only while frozen (cnt_en = 0, R5). cnt_clr = 1
+// holds the count at zero.
+
+`timescale 1ns / 1ps
+
+module vq_ctrl (
+    input  logic        rst_n,   // asynchronous reset, active low
+    input  logic        sclk,    // serial clock
+    input  logic        sdi,     // serial data in
+    input  logic        sload,   // 1: the next sclk rise loads the word
+    input  logic        dout,    // the pixel's output pulse
+    output logic        sdo,     // serial data out
+    output logic [2:0]  t,       // trim code
+    output logic        aq_en,   // active quench
+    output logic        ar_en,   // active reset
+    output logic        pq_en,   // passive quench
+    output logic [11:0] count    // photon count; valid while frozen
+);
+
+  localparam logic [7:0] CFG_RESET = 8'b0001_1000;  // cnt_clr 0, cnt_en 0, pq 0, ar 1, aq 1, t 0
+
+  // ---- serial configuration (sclk) ----
+  logic [7:0] sr;
+  logic [7:0] cfg;
+
+  always_ff @(posedge sclk or negedge rst_n) begin
+    if (!rst_n) begin
+      sr  <= CFG_RESET;
+      cfg <= CFG_RESET;
+    end else if (sload) begin
+      cfg <= sr;
+    end else begin
+      sr <= {sr[6:0], sdi};
+    end
+  end
+
+  assign sdo   = sr[7];
+  assign t     = cfg[2:0];
+  assign aq_en = cfg[3];
+  assign ar_en = cfg[4];
+  assign pq_en = cfg[5];
+
+  logic cnt_en, cnt_clr, clr_n;
+  assign cnt_en  = cfg[6];
+  assign cnt_clr = cfg[7];
+  // Hazard: an asynchronous clear; cnt_clr is a flop output, so it does not glitch.
+  assign clr_n   = rst_n & ~cnt_clr;
+
+  // ---- counter (gated dout) ----
+  logic gclk;
+  // kit clock gate: its latch holds cnt_en while dout is high
+  sg13g2_lgcp_1 u_cg (
+      .GCLK(gclk),
+      .CLK (dout),
+      .GATE(cnt_en)
+  );
+
+  logic        q0;
+  logic [10:0] q_hi;
+  logic        sat;
+  assign sat = q0 & (&q_hi);
+
+  // toggle first stage: the only flop on the gated clock (C1)
+  always_ff @(posedge gclk or negedge clr_n) begin
+    if (!clr_n) q0 <= 1'b0;
+    else if (!sat) q0 <= ~q0;
+  end
+
+  // the upper bits count q0's falls; an explicit inverter carries their clock (a generated
+  // clock at its output)
+  logic q0_n;
+  sg13g2_inv_1 u_div (
+      .Y(q0_n),
+      .A(q0)
+  );
+
+  always_ff @(posedge q0_n or negedge clr_n) begin
+    if (!clr_n) q_hi <= '0;
+    else q_hi <= q_hi + 11'd1;
+  end
+
+  assign count = {q_hi, q0};
+
+endmodule
