@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test crossings clean
+.PHONY: setup tables stimuli cosim pixel plots unit layout layout-png signoff test crossings clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -22,8 +22,19 @@ tables: setup
 stimuli: setup
 	python3 model/photons.py
 
+# vq_ctrl for d_cosim in func and stream (Icarus 13: a .vvp from another version does not load)
+IVERILOG ?= /usr/local/bin/iverilog
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+build/cosim/vq_ctrl.vvp: rtl/vq_ctrl.sv benches/cosim/vq_ctrl_cosim.sv
+	mkdir -p build/cosim
+	$(IVERILOG) -g2012 -s vq_ctrl_cosim -o $@ benches/cosim/vq_ctrl_cosim.sv rtl/vq_ctrl.sv \
+	  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v 2> build/cosim/iverilog.log || \
+	  { cat build/cosim/iverilog.log; exit 1; }
+
+cosim: build/cosim/vq_ctrl.vvp
+
 # main job: the whole pixel at the typical corner, through the functional pattern
-pixel: setup layout
+pixel: setup layout cosim
 	signoff sim $(CONFIG) func --corner tt --samples 0
 
 # the datasheet's figures (docs/img/), from the aqar run at tt and the design tables
@@ -32,7 +43,7 @@ plots: setup layout
 	python3 docs/plots.py
 
 # measurement code and generators against known answers
-unit: setup
+unit: setup cosim
 	python3 -m pytest -q tests
 
 # the drawn core: kit PCells through KLayout's Python ($$PYTHON_EXE), placed and wired by gdstk
@@ -51,7 +62,7 @@ layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=docs/img/vq_core_layout.png
 
 # the project's sign-off; only a last line of SIGNOFF PASS is signed off
-signoff: setup layout
+signoff: setup layout cosim
 	signoff run $(CONFIG)
 	signoff run signoff/vilqar_core.toml
 

@@ -14,10 +14,14 @@ Vilqar func: a fixed photon pattern through every mode, counted on dout against 
 * A photon's window runs from its own arrival to the next photon's (the last: to the end); the
 * dout rising edges (VDD/2) in it are its count. Also printed, not judged: tau_ns, photons,
 * dout_edges, and dout_min_interval_ns (the shortest time between dout rising edges, R10).
+* vq_ctrl counts dout in the pattern's run (benches/lib/ctrl.sp, d_cosim): enabled before the
+* first photon, frozen 5 ns after the pattern, its count must equal dout's rising edges counted
+* directly between its two load edges (benches/lib/ctrl_read.cmd; a mismatch fails the run).
 * Mode pins switch with 100 ps edges through 1 kOhm; trim code from benches/lib/trim.cmd.
 .include lib/frame.sp
 .include lib/rails.sp
 .include lib/replica.sp
+.include lib/ctrl.sp
 .param vpqv={vdd}
 * ---- the dead-time pair (benches/lib/deadtime.cmd), amplitude dt_a, in series with the pattern
 .param dt_t1=20n dt_d2n=1 dt_d2p=0 dt_a=1
@@ -70,9 +74,13 @@ let func_tau = dt_ns * 1e-9
 alterparam dt_a = 0
 alterparam pa = 1
 alterparam tau = $&func_tau
+* the pattern ends at tb + 15 ns + (3 tau + 10 ns) = t0p + 8 (3 tau + 10 ns) + 175 ns; 5 ns
+* more, then vq_ctrl's freeze (9 ns) and 3 ns
+let func_tfz = ceil((20n + 8 * (3 * func_tau + 10n) + 180n) * 1e9) * 1e-9
+let func_tend = func_tfz + 12n
+alterparam ctrl_tf = $&func_tfz
+alterparam cosim = 1
 reset
-* the pattern ends at tb + 15 ns + (3 tau + 10 ns) = t0p + 8 (3 tau + 10 ns) + 175 ns; 5 ns more
-let func_tend = ceil((20n + 8 * (3 * func_tau + 10n) + 180n) * 1e9) * 1e-9
 tran 10p $&func_tend 0 100p
 let func_last = time[length(time) - 1]
 if func_last < func_tend - 1p
@@ -137,9 +145,10 @@ while k <= dout_edges
   let tprev = te
   let k = k + 1
 end
+source benches/lib/ctrl_read.cmd
 let tau_ns = func_tau * 1e9
 let photons = nph
 let dout_min_interval_ns = dmin * 1e9
-print tau_ns photons dout_edges dout_min_interval_ns count_errors
+print tau_ns photons dout_edges ctrl_count dout_min_interval_ns count_errors
 .endc
 .end

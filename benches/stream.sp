@@ -16,10 +16,14 @@ Vilqar stream: a 100 Mcps Poisson photon stream at the shortest dead time, again
 * and the stream's run sets the pair's amplitude to 0). It is measured from the first photon's
 * avalanche onset, a few ps after the trigger's mid-rise that the arrival list holds.
 * The stream's run steps at most 50 ps between points.
+* vq_ctrl counts dout in the stream's run (benches/lib/ctrl.sp, d_cosim): enabled before the
+* stream, frozen 5 ns after its window; its count must equal dout's rising edges counted
+* directly between its two load edges (benches/lib/ctrl_read.cmd; a mismatch fails the run).
 .include lib/frame.sp
 .include lib/rails.sp
 .include lib/modes.sp
 .include lib/replica.sp
+.include lib/ctrl.sp
 .include stim/stream.inc
 .param vpqv=0
 * ---- the dead-time pair (benches/lib/deadtime.cmd), amplitude dt_a, in series with the stream
@@ -43,9 +47,12 @@ let tau_ns = dt_ns
 echo "tau_ns = $&tau_ns" > stream_tau.txt
 * ---- the stream: pair off, whole run from power-up to 20 ns after the window ----
 alterparam dt_a = 0
+* whole ns ($& hands a value on with 6 digits only); vq_ctrl frozen from 5 ns after the window
+let tfz = ceil((t1c + 5n) * 1e9) * 1e-9
+let tstop = tfz + 15n
+alterparam ctrl_tf = $&tfz
+alterparam cosim = 1
 reset
-* a whole ns: $& hands a value on with 6 digits only
-let tstop = ceil((t1c + 20n) * 1e9) * 1e-9
 save v(dout) v(trig)
 tran 10p $&tstop 0 50p
 let tend = time[length(time) - 1]
@@ -57,6 +64,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata stream_wave.txt v(dout) v(trig)
-print tau_ns
+source benches/lib/ctrl_read.cmd
+print tau_ns ctrl_count
 .endc
 .end

@@ -1,0 +1,15 @@
+ctrl_read case: 5000 dout pulses; vq_ctrl saturates at 4095, so the count and the edges differ
+* Test input of tests/test_ctrl_read.py (must fail); the test puts benches/lib/ctrl.sp beside it, $ROOT replaced by the project root.
+.param vdd=1.2
+.csparam dt_vdd={vdd}
+Vd dout 0 PULSE(0 1.2 30n 50p 50p 1.6n 2.3n 5000)
+.include ctrl.sp
+.control
+alterparam ctrl_tf = 11.6u
+alterparam cosim = 1
+reset
+tran 10p 11.62u 0 100p
+source $ROOT/benches/lib/ctrl_read.cmd
+print ctrl_count ctrl_edges
+.endc
+.end

@@ -206,6 +206,13 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   Fix: supply's step limit 150 ps (idd_ua 6.8504 against 6.8501 uA at tt, 20.5 against ~30
   minutes); 250 ps stopped with 'timestep too small' at 4.6 us.
 
+- **vq_ctrl through d_cosim hung func's second run.** Icarus under d_cosim serves one
+  analysis per ngspice process: a second op or tran, or a reset, prints "mismatched
+  XSPICE/co-simulator input counts: 5/0" and hangs (seen in a four-line trial deck; func and
+  stream run a trim search and a dead-time bisection before their main run). Fix: the
+  instance sits in an `.if (cosim == 1)` block (benches/lib/ctrl.sp); alterparam cosim = 1 and
+  reset before the last run build it there alone.
+
 ## Layout
 
 The drawn core (layout/vq_core.py, `make layout`), checked with `signoff run
