@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""The table of results in README.md and docs/datasheet.md, from one signoff run.
+
+    python3 docs/results.py RUN_FOLDER CORE_RUN_FOLDER "run description"
+
+RUN_FOLDER is a `signoff run signoff/vilqar.toml` output folder (build/signoff/vilqar: its
+spec/values.csv and report.json), CORE_RUN_FOLDER that of signoff/vilqar_core.toml. The table
+goes between the lines '<!-- results: begin -->' and '<!-- results: end -->' of both files, so
+that the two agree; its first line names this generator and the run. For each row: the limit
+(signoff/vilqar.limits.toml), the tt figure, the worst figure and its corner (the highest for a
+'max' row, the lowest for a 'min' row), the source and the status that signoff gave. A missing
+file, row or value stops the script with a message and a non-zero exit.
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "vilqar.limits.toml"
+CORE_LIMITS = ROOT / "signoff" / "vilqar_core.limits.toml"
+TARGETS = (ROOT / "README.md", ROOT / "docs" / "datasheet.md")
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+# where a bench's figures come from (signoff's netlist column says which cells were drawn)
+SOURCE = {
+    "configured": "extracted",
+    "layout": "extracted (vq_core alone)",
+    "schematic": "extracted core, schematic blocks",
+}
+SOURCE_BY_BENCH = {
+    "model": "model (fitted per corner to the pixel, extracted core)",
+    "ctrl_tb": "RTL (Icarus)",
+    "ctrl_flow": "routed (OpenROAD)",
+}
+
+
+class ResultsError(Exception):
+    pass
+
+
+def read_limits(path):
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    return {r["name"]: r for r in tomllib.loads(path.read_text()).get("spec", [])}
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    out = {}
+    with path.open() as f:
+        reader = csv.DictReader(f)
+        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            raise ResultsError(f"{path}: not signoff's values table (columns {reader.fieldnames})")
+        for rec in reader:
+            try:
+                value = float(rec["value"])
+            except ValueError:
+                raise ResultsError(f"{path}: row {rec['row']} at {rec['where']}: value {rec['value']!r}") from None
+            out.setdefault(rec["row"], []).append((rec["where"], value, rec["netlist"]))
+    return out
+
+
+def read_status(folder):
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such file")
+    try:
+        items = json.loads(path.read_text())["checks"]["spec"]["items"]
+    except (ValueError, KeyError, TypeError):
+        raise ResultsError(f"{path}: no spec check in the report") from None
+    return {i["name"]: i for i in items}
+
+
+def worst(limit, values):
+    """(where, value) of the worst figure: the highest against a max, the lowest against a min."""
+    if not values:
+        raise ResultsError(f"{limit['name']}: no values")
+    if "max" in limit:
+        return max(values, key=lambda v: v[1])[:2]
+    if "min" in limit:
+        return min(values, key=lambda v: v[1])[:2]
+    raise ResultsError(f"{limit['name']}: neither max nor min")
+
+
+def fmt(x):
+    return f"{x:.4g}"
+
+
+def limit_text(limit):
+    unit = f" {limit['unit']}" if limit.get("unit") else ""
+    parts = []
+    if "max" in limit:
+        parts.append(f"<= {fmt(limit['max'])}{unit}")
+    if "min" in limit:
+        parts.append(f">= {fmt(limit['min'])}{unit}")
+    return ", ".join(parts) + (" (stretch)" if limit.get("stretch") else "")
+
+
+def status_text(item, limit, value):
+    if limit.get("stretch"):
+        # signoff prints a stretch row and judges nothing: this is the table's own word
+        ok = ("max" not in limit or value <= limit["max"]) and ("min" not in limit or value >= limit["min"])
+        return "met (stretch)" if ok else "missed (stretch, gates nothing)"
+    if item is None:
+        raise ResultsError(f"{limit['name']}: not in the report")
+    if item["status"] == "pass":
+        return "met"
+    if "pending" in item:
+        return "open (signoff/pending)"
+    return "missed"
+
+
+def table_rows(limits, values, status):
+    lines = []
+    for name, limit in limits.items():
+        vals = values.get(name, [])
+        unit = f" {limit['unit']}" if limit.get("unit") else ""
+        bench = limit["figure"].split(".")[0]
+        if not vals:
+            # a row that the run did not measure: signoff failed it; say so
+            item = status.get(name)
+            if item is None or item["status"] == "pass":
+                raise ResultsError(f"{name}: no values in the run, yet not failed in the report")
+            state = "open (signoff/pending)" if "pending" in item else "missed"
+            lines.append(f"| {name} | {limit_text(limit)} | - | not measured | "
+                         f"{SOURCE_BY_BENCH.get(bench, '-')} | {state} |")
+            continue
+        where, value = worst(limit, vals)
+        if len(vals) > 1 and len({v for _, v, _ in vals}) == 1:
+            where = "every corner"
+        typ = [v for w, v, _ in vals if w == "tt" or w.startswith("tt,")]
+        source = SOURCE_BY_BENCH.get(bench) or SOURCE.get(vals[0][2])
+        if source is None:
+            raise ResultsError(f"{name}: unknown netlist {vals[0][2]!r}")
+        lines.append(f"| {name} | {limit_text(limit)} | {fmt(typ[0]) + unit if typ else '-'} | "
+                     f"{fmt(value)}{unit} ({where}) | {source} | {status_text(status.get(name), limit, value)} |")
+    return lines
+
+
+def table(run, core_run, description):
+    lines = [f"Generated by docs/results.py from {description}. Worst: the highest figure against",
+             "an upper limit, the lowest against a lower one, over the corners that the row names.",
+             "",
+             "| row | limit | tt | worst (corner) | source | status |",
+             "|---|---|---|---|---|---|"]
+    lines += table_rows(read_limits(LIMITS), read_values(run), read_status(run))
+    lines += table_rows(read_limits(CORE_LIMITS), read_values(core_run), read_status(core_run))
+    return "\n".join(lines) + "\n"
+
+
+def splice(text, block, name):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise ResultsError(f"{name}: needs one '{BEGIN}' line before one '{END}' line")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    return f"{head}{BEGIN}\n{block}{END}{tail}"
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        block = table(argv[1], argv[2], argv[3])
+        for path in TARGETS:
+            path.write_text(splice(path.read_text(), block, path))
+    except (ResultsError, OSError) as e:
+        print(f"Error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
