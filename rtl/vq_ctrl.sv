@@ -69,13 +69,12 @@ module vq_ctrl (
 
   logic        q0;
   logic [10:0] q_hi;
-  logic        sat;
-  assign sat = q0 & (&q_hi);
+  logic        full;  // q_hi = 0x7FF, registered beside it: the only upper bit that q0 reads
 
-  // toggle first stage: the only flop on the gated clock (C1)
+  // toggle first stage: the only flop on the gated clock (C1); holds at 1 once full (4095)
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) q0 <= 1'b0;
-    else if (!sat) q0 <= ~q0;
+    else q0 <= ~q0 | full;
   end
 
   // the upper bits count q0's falls; an explicit inverter carries their clock (a generated
@@ -87,8 +86,13 @@ module vq_ctrl (
   );
 
   always_ff @(posedge q0_n or negedge clr_n) begin
-    if (!clr_n) q_hi <= '0;
-    else q_hi <= q_hi + 11'd1;
+    if (!clr_n) begin
+      q_hi <= '0;
+      full <= 1'b0;
+    end else begin
+      q_hi <= q_hi + 11'd1;
+      full <= (q_hi == 11'h7FE);
+    end
   end
 
   assign count = {q_hi, q0};
