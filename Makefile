@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test crossings clean
+.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test crossings ctrl-tb ctrl-flow clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -67,6 +67,14 @@ crossings: setup
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
+
+# the logic vq_ctrl (docs/vq_ctrl.md): its Icarus bench, and its run through the stock OpenROAD
+# flow with both corners timed; the same commands as the benches ctrl_tb and ctrl_flow
+ctrl-tb:
+	SIGNOFF_DIR=$(abspath build/ctrl_tb) bash benches/ctrl/run.sh
+
+ctrl-flow:
+	SIGNOFF_DIR=$(abspath build/ctrl_flow) python3 flow/run.py
 
 # what CI runs (.ci/run)
 test: unit signoff
