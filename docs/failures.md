@@ -241,3 +241,20 @@ signoff/vilqar_core.toml --only drc,lvs` (the kit's KLayout DRC, Magic and netge
   (`xnw_n7`), and signoff renames no probe inside the pixel's hierarchy or in a sourced command
   file. Fix: benches/lib/vgw.cmd reads pixel-level nets only; |V(nw)| stands in for the bias
   block's switch and shifter gates (0 or n7 against wells on n7; nw is n7 at code 7).
+
+## Logic (vq_ctrl)
+
+- **Saturation path over the period.** The 11-input AND of the upper bits fed q0's enable;
+  that path starts at q0's own clock (through q0, u_div and the divided clock's tree) and took
+  1.95 ns at the slow corner against the 2.0 ns dout period: setup slack -0.21 ns (ORFS, first
+  run). Fix: a flag `full` registered beside the upper bits, q0 takes ~q0 | full; 0.53 ns of
+  slack on that path, the same count and saturation in ctrl_tb.
+- **The tree builder stopped on signal 11** (clock_tree_synthesis, in the flow's CTS step).
+  Cause: the flow's repair_clock_inverters replaces u_div, the inverter that carries the
+  generated clock dout_div2. Fix: flow/pre_cts.tcl sets u_div dont_touch (PRE_CTS_TCL).
+- **PDN-0185 with a 50 um core.** The stock grid's TopMetal1 straps (offset 13.6 um, pitch
+  75.6 um) need more width. Fix: a 75 um core (die 110 um).
+- **rst_n in the sclk crossing's bound**: timed from the sclk fall, its 2 ns input delay used
+  the whole 2 ns bound (slack -0.74 ns into the counter's clears). Fix: rst_n as an
+  asynchronous reset, bounded from its port (2 ns, no removal check); the bound from sclk keeps
+  cnt_en and cnt_clr.
