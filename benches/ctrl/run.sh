@@ -10,7 +10,7 @@ cd "$DIR"
 
 IVERILOG=/usr/local/bin/iverilog  # Icarus 13 (Debian's 12 is also on the PATH)
 VVP=/usr/local/bin/vvp
-CELLS="${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELLS="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 "$IVERILOG" -V 2>/dev/null | head -n 1 | grep -q "version 13\." || {
   echo "Error: ctrl_tb: $IVERILOG is not Icarus 13" >&2; exit 1; }
