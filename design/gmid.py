@@ -10,6 +10,7 @@ Runs ngspice (one thread, the kit's models) and writes, in design/tables/:
                         corners for the sizes in ip/vq_det.sp and ip/vq_nwbias.sp, with the
                         idle droop of qg at the anode at 0 and 20 mV (architecture, VM budget
                         row; R6's first output)
+  vm_codes.txt          VM at each of the eight trim codes over the five corners
 
 Usage: python3 design/gmid.py        (from the project's root or anywhere; regenerates all)
 Exits non-zero if a simulation fails or a value can't be read.
@@ -177,7 +178,7 @@ def write_gmid(cs, workdir):
 
 
 def vm_deck(c, out):
-    """VM and idle droop of ip/vq_det.sp with ip/vq_nwbias.sp at codes 0 and 7."""
+    """VM and idle droop of ip/vq_det.sp with ip/vq_nwbias.sp at codes 0 to 7."""
     vdd, vb = c["vdd"], c["vb"]
     return "\n".join([
         f"* VM at {c['name']}", lib_lines(c),
@@ -191,10 +192,11 @@ def vm_deck(c, out):
         ".control",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         "save v(qg) v(nw)",
-        "foreach code 0 7",
-        "  if $code = 7",
-        "    alterparam c0 = 1", "    alterparam c1 = 1", "    alterparam c2 = 1", "    reset",
-        "  end",
+        "foreach code 0 1 2 3 4 5 6 7",
+        "  let k = $code",
+        "  let b0 = k - 2 * floor(k / 2)", "  let b1 = floor(k / 2) - 2 * floor(k / 4)",
+        "  let b2 = floor(k / 4)",
+        "  alterparam c0 = $&b0", "  alterparam c1 = $&b1", "  alterparam c2 = $&b2", "  reset",
         "  dc Va 0 0.8 0.5m",
         f"  wrdata {out}_$code v(qg) v(nw)",
         "end",
@@ -223,11 +225,15 @@ def write_vm(cs, workdir):
              "# droop: VDD - v(qg) with the anode at 0 and at 20 mV (idle budget <= 50 mV).",
              "# Budget (architecture, R6): VM <= 285 mV at sf_cold code 7, >= ~80 mV at fs_hot code 0.",
              "# corner   vdd   temp  vm0_mV  vm7_mV  trim_mV  nw7_V   droop0_mV  droop20_mV  droop20_c7_mV"]
+    codes = [HEADER,
+             "# VM (mV) of ip/vq_det.sp with its well on ip/vq_nwbias.sp at each trim code, as in",
+             "# vm_corners.txt (DC sweep, rstb = VDD); code k = 4 t2 + 2 t1 + t0.",
+             "# corner   code0   code1   code2   code3   code4   code5   code6   code7"]
     for c in cs:
         out = os.path.join(workdir, f"vm_{c['name']}")
         run_ngspice(vm_deck(c, out), workdir, f"vm_{c['name']}")
         res = {}
-        for code in (0, 7):
+        for code in range(8):
             rows = read_wrdata(f"{out}_{code}", 3)
             qg = [(r[0], r[1]) for r in rows]
             nw = [(r[0], r[2]) for r in rows]
@@ -241,9 +247,12 @@ def write_vm(cs, workdir):
                      f"{res[0][0] * 1e3:7.1f} {res[7][0] * 1e3:7.1f} "
                      f"{(res[0][0] - res[7][0]) * 1e3:8.1f} {res[7][1]:7.4f} "
                      f"{res[0][2] * 1e3:10.2f} {res[0][3] * 1e3:11.2f} {res[7][3] * 1e3:14.2f}")
+        codes.append(f"{c['name']:9s} " + " ".join(f"{res[k][0] * 1e3:7.1f}" for k in range(8)))
     with open(os.path.join(TABLES, "vm_corners.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")
-    return ["vm_corners.txt"]
+    with open(os.path.join(TABLES, "vm_codes.txt"), "w") as f:
+        f.write("\n".join(codes) + "\n")
+    return ["vm_corners.txt", "vm_codes.txt"]
 
 
 def main(argv):

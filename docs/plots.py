@@ -7,8 +7,8 @@
   and parasitics (anode, quench gate qg, junction charge). Source: vq_core extracted (C only),
   the other blocks schematic; the aqar bench's run at tt, read from build/signoff/vilqar.sim.aqar/spec/aqar/tt/aqar_{aq,pq}.txt, so run
   `signoff sim signoff/vilqar.toml aqar --corner tt --samples 0` first.
-- threshold.png: detection threshold VM at trim codes 0 and 7 over the five corners. Source:
-  schematic, design/tables/vm_corners.txt (design/gmid.py).
+- threshold.png: detection threshold VM at the eight trim codes over the five corners. Source:
+  schematic, design/tables/vm_codes.txt (design/gmid.py).
 - holdoff.png: the monostable's hold-off against vctl. Source: schematic,
   design/tables/delay_*.txt (design/delay.py).
 A missing or garbled input stops the script with a message and a non-zero exit.
@@ -83,17 +83,14 @@ def finish(fig, ax, level, level_label, title, name):
 
 
 def threshold():
-    table = rows(ROOT / "design" / "tables" / "vm_corners.txt", 6)
-    names = [r[0] for r in table]
-    vm0 = [float(r[3]) for r in table]
-    vm7 = [float(r[4]) for r in table]
+    table = rows(ROOT / "design" / "tables" / "vm_codes.txt", 9)
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    x = range(len(names))
-    ax.bar([i - 0.2 for i in x], vm0, 0.4, label="code 0")
-    ax.bar([i + 0.2 for i in x], vm7, 0.4, label="code 7")
-    ax.set_xticks(list(x), names)
+    for r in table:
+        ax.plot(range(8), [float(v) for v in r[1:9]], "o-", ms=3, label=r[0])
+    ax.set_xlabel("trim code k (nw = VDD + k/9 (VB - VDD))")
     ax.set_ylabel("VM (mV)")
-    finish(fig, ax, 300, "limit 300 mV", "Detection threshold over the corners (schematic, design/gmid.py)",
+    ax.set_ylim(0, 320)
+    finish(fig, ax, 300, "limit 300 mV", "VM over corners and trim codes (schematic, design/gmid.py)",
            "threshold.png")
 
 
