@@ -3,7 +3,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test crossings clean
+.PHONY: setup tables stimuli pixel plots unit layout layout-png signoff test crossings model-curve dead-vctl model-plots clean
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
@@ -67,6 +67,28 @@ crossings: setup
 	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
 	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
+
+# long sweeps of the model and the dead time, outside CI (design/sweeps.toml; docs/model.md):
+# model-curve: the model's count rate at both dead-time ends, tt (model_curve.txt in its run)
+# dead-vctl: the dead time against vctl on the transistors at the five corners, SWEEP_JOBS at once
+SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+SWEEP_JOBS ?= 2
+model-curve: setup layout
+	mkdir -p build/sweeps
+	signoff sim design/sweeps.toml model_curve --corner tt --samples 0 --out build/sweeps/model_curve \
+	  > build/sweeps/model_curve.log 2>&1; echo "model_curve exit $$?"
+	grep -h "= " build/sweeps/model_curve/spec/model_curve/tt/command.log
+
+dead-vctl: setup layout
+	mkdir -p build/sweeps
+	for c in $(SWEEP_CORNERS); do echo "$$c"; done | \
+	  xargs -P $(SWEEP_JOBS) -n 1 sh -c 'signoff sim design/sweeps.toml dead_vctl --corner $$0 --samples 0 \
+	    --out build/sweeps/dead_vctl.$$0 > build/sweeps/dead_vctl.$$0.log 2>&1; echo "$$0 exit $$?"'
+	grep -H "^dead_v" build/sweeps/dead_vctl.*/spec/dead_vctl/*/run.log
+
+# the model's two figures (docs/img/count_rate.png, dead_vctl.png) from the two sweeps' runs
+model-plots: setup
+	python3 docs/model_plots.py
 
 # what CI runs (.ci/run)
 test: unit signoff

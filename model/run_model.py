@@ -17,8 +17,8 @@ SIGNOFF_CORNER); works in SIGNOFF_DIR only, and caches nothing.
        - the pixel's dead time at vctl = VDD by its one definition (benches/lib/deadtime.cmd).
      The model's parameters are these figures as measured; the pixel's dead time is not one.
   3. Model: its own dead time by the same definition (a pair of photons, bisected to <= 10 ps),
-     then the count test at vctl = VDD: at 1, 3, 10, 30 and 100 Mcps, twenty fixed-seed
-     Poisson streams of 1,000 photons each (model/photons.py), dout rises against n / (1 + n tau)
+     then the count test at vctl = VDD: at 1, 3, 10, 30 and 100 Mcps, forty fixed-seed
+     Poisson streams of 500 photons each (shorter sources step faster) (model/photons.py), dout rises against n / (1 + n tau)
      with tau the model's own dead time.
 
 Prints (rows model_dead_time, count_rate):
@@ -55,8 +55,8 @@ VCTL_POINTS = (0.0, 0.4, 0.5, 0.6, 0.7, 0.85)
 HELD_AT = 0.75
 # count test: rates (1/s), streams per rate, photons per stream, first seed
 RATES = (1e6, 3e6, 10e6, 30e6, 100e6)
-STREAMS = 20
-STREAM_PHOTONS = 1000
+STREAMS = 40
+STREAM_PHOTONS = 500
 SEED0 = 3000  # stream k of rate i: SEED0 + 100 i + k
 SETTLE_NS = 100.0
 TAIL = 20e-9  # run past the window's end
@@ -182,7 +182,8 @@ def pixel_deck(env):
     ]
     for k, vctl in enumerate(VCTL_POINTS):
         out += [
-            f"* ---- one photon at vctl = {vctl} V: stop doubled from 60 ns until rst has fallen",
+            f"* ---- one photon at vctl = {vctl} V: stop doubled from 60 ns until rst has fallen;",
+            "* longest step as in deadtime.cmd (1 ns stopped with 'timestep too small' at sf_cold)",
             f"alterparam vctlv = {vctl}",
             "reset",
             "setplot const",
@@ -190,14 +191,23 @@ def pixel_deck(env):
             "let pm_stop = 60e-9",
             "let pm_k = 0",
             "while pm_k < 6",
-            "  tran 2p $&pm_stop 0 1n",
+            "  let pm_tmax = 50e-12 + pm_stop / 2000",
+            "  if pm_tmax > 1e-9",
+            "    let pm_tmax = 1e-9",
+            "  end",
+            "  tran 2p $&pm_stop 0 $&pm_tmax",
             f"  wrdata px_vctl{k}.txt {PIXEL_SAVE}",
             "  let pm_e = -1",
             f"  meas tran pm_e when v(xpix.rst)={half} fall=1 td=20n",
             "  let pm_m[0] = pm_e",
+            "  let pm_m[1] = time[length(time)-1]",
             "  set pm_plot = $curplot",
             "  setplot const",
             "  destroy $pm_plot",
+            "  if pm_m[1] < pm_stop * 0.99999",
+            f"    echo \"Error: model bench: the run at vctl = {vctl} V stopped early\"",
+            "    quit 1",
+            "  end",
             "  if pm_m[0] > 0",
             "    let pm_k = 9",
             "  else",

@@ -1,6 +1,8 @@
 // vq_pixel: behavioural model of the Vilqar pixel with its bench SPAD, for counting.
 //
-// Continuous time only (OpenVAF): each state is an internal node with ddt, every switch a tanh.
+// Continuous time only (OpenVAF): each state is an internal node with ddt; switches are tanh
+// or cubic steps. Run it with backward Euler (.option method=gear maxord=1): a latch's set and
+// reset then stay within 0..1 at any step, where the trapezoidal rule overshoots.
 // Latches, 0 (idle) to 1, each set and reset by other states:
 //   aval    avalanche (onset: aval through 0.5)
 //   quench  anode held at VDD: no photon can latch (cleared t_arm into the reset)
@@ -61,7 +63,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
   real fire_d, fire_h, fire_r, arm, dfall;
   real p_det, lnth, t_hold;
   real run_d, pre_d, clr_d, run_h, clr_h, run_r, clr_r;
-  real step, next, k_av, k_q, k_det, k_rst;
+  real step, next, k_av, k_q, k_det, k_rst, set_av, res_av;
 
   // smooth step: 0 below x = 0, 1 above
   analog function real sw;
@@ -137,7 +139,9 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
   endfunction
 
   analog begin
-    cn = 1e-15;     // normalising capacitance: a state's current is cn x (rate of its 0..1 swing)
+    // normalising capacitance: a state's current is cn x (rate of its 0..1 swing); its charge
+    // lies far below chgtol, so that the step bounds below, not truncation error, set the steps
+    cn = 1e-18;
     wl = 0.05;      // logic threshold width
     wf = 0.01;      // full and empty threshold width
     // timer thresholds: a band tw wide in time, with no tail, so that no latch moves before
@@ -184,7 +188,9 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     fire_h = rise01(V(hold) - 1, wh);                   // end of hold-off
 
     // avalanche: set by a photon while the anode is low, reset by the quench
-    I(aval) <+ cn * (tau_av * ddt(V(aval)) - s_trig * (1 - s_q) * (1 - V(aval)) + q_full * V(aval) + k_av);
+    set_av = s_trig * (1 - s_q);
+    res_av = q_full;
+    I(aval) <+ cn * (tau_av * ddt(V(aval)) - set_av * (1 - V(aval)) + res_av * V(aval) + k_av);
 
     // detection timer: runs on an avalanche outside the reset. An avalanche held in the reset
     // presets it, so that dout rises t_det_rst after rst falls. Clear without an avalanche.

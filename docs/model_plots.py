@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""The model's figures (docs/img/count_rate.png, docs/img/dead_vctl.png), from the long sweeps.
+
+  python3 docs/model_plots.py        after `make model-curve` and `make dead-vctl`
+
+- count_rate.png: the model's counted rate against the incident rate at both dead-time ends
+  (vctl = VDD and 0 V), at tt, with n / (1 + n tau) for the model's own dead time at each end.
+  Source: the model (model/vq_pixel.va) with its parameters from the pixel (extracted core) at
+  tt; the run of `make model-curve`, read from
+  build/sweeps/model_curve/spec/model_curve/tt/model_curve.txt.
+- dead_vctl.png: the pixel's dead time against vctl at the five corners. Source: transistors
+  (extracted core); the runs of `make dead-vctl`, read from
+  build/sweeps/dead_vctl.CORNER/spec/dead_vctl/CORNER/run.log.
+A missing or garbled input stops the script with a message and a non-zero exit.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from meas import MeasError, nonparalysable_rate  # noqa: E402
+
+IMG = ROOT / "docs" / "img"
+SWEEPS = ROOT / "build" / "sweeps"
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+# dead_vNNN_ns: vctl in hundredths of a volt; dead_vdd_ns: vctl = VDD
+VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.32, "fs_hot": 1.08}
+
+
+def read_curve(path):
+    """(tau_vdd_ns, tau_0v_ns, {"vdd": rows, "0": rows}); rows of (incident, counted) in Mcps."""
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file (run make model-curve)")
+    text = path.read_text()
+    found = re.search(r"tau_vdd_ns = (\S+); tau_0v_ns = (\S+)", text)
+    if not found:
+        raise MeasError(f"{path}: no dead times in its header")
+    rows = {"vdd": [], "0": []}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 6 or words[0] not in rows:
+            raise MeasError(f"{path}: garbled line {line!r}")
+        rows[words[0]].append((float(words[1]), float(words[2])))
+    if not rows["vdd"] or not rows["0"]:
+        raise MeasError(f"{path}: a dead-time end has no rows")
+    return float(found[1]), float(found[2]), rows
+
+
+def read_dead(path, corner):
+    """[(vctl V, dead time ns)] from a dead_vctl run log."""
+    if not path.is_file():
+        raise MeasError(f"{path}: no such file (run make dead-vctl)")
+    points = []
+    for name, value in re.findall(r"(?m)^dead_v(\w+)_ns = (\S+)$", path.read_text()):
+        vctl = VDD[corner] if name == "dd" else int(name) / 100
+        points.append((vctl, float(value)))
+    if len(points) != 7:
+        raise MeasError(f"{path}: {len(points)} dead times, expected 7")
+    return sorted(points)
+
+
+def count_rate():
+    path = SWEEPS / "model_curve" / "spec" / "model_curve" / "tt" / "model_curve.txt"
+    tau_vdd, tau_0, rows = read_curve(path)
+    fig, ax = plt.subplots(figsize=(6, 4))
+    n = np.logspace(-0.2, 2.2, 100)
+    for key, tau, label, colour in (("vdd", tau_vdd, "vctl = VDD", "C0"), ("0", tau_0, "vctl = 0 V", "C1")):
+        ax.loglog(n, [nonparalysable_rate(x * 1e6, tau * 1e-9) / 1e6 for x in n], "-", color=colour,
+                  label=f"n / (1 + n tau), tau = {tau:.4g} ns")
+        x, y = zip(*rows[key])
+        ax.loglog(x, y, "o", color=colour, label=f"model, {label} (20,000 photons a point)")
+    ax.loglog(n, n, ":", color="0.5", label="incident")
+    ax.set_xlabel("incident rate n (Mcps)")
+    ax.set_ylabel("counted rate (Mcps)")
+    ax.set_title("Count rate at tt (model; make model-curve)", fontsize=10)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(IMG / "count_rate.png", dpi=80)
+
+
+def dead_vctl():
+    fig, ax = plt.subplots(figsize=(6, 3.8))
+    for corner in CORNERS:
+        path = SWEEPS / f"dead_vctl.{corner}" / "spec" / "dead_vctl" / corner / "run.log"
+        x, y = zip(*read_dead(path, corner))
+        ax.semilogy(x, y, "o-", ms=3, label=corner)
+    ax.axhline(5, color="k", linestyle=":", label="limits: <= 5 ns (VDD), >= 40 ns (0 V)")
+    ax.axhline(40, color="k", linestyle=":")
+    ax.set_xlabel("vctl (V)")
+    ax.set_ylabel("dead time (ns)")
+    ax.set_title("Dead time against vctl (extracted core; make dead-vctl)", fontsize=10)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(IMG / "dead_vctl.png", dpi=80)
+
+
+def main():
+    IMG.mkdir(parents=True, exist_ok=True)
+    try:
+        count_rate()
+        dead_vctl()
+    except (MeasError, ValueError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,9 +95,9 @@ drawn core (`make layout-png`).
 
 ## Commands
 
-Two commands do all set-up on a fresh machine of this kind (ngspice 45, Magic, Netgen, KLayout
-with its Python ($PYTHON_EXE), the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed;
-Python packages go into build/venv, gdstk for the layout into build/pylayout):
+Two commands do all set-up on a fresh machine of this kind (ngspice 45, OpenVAF, Magic, Netgen,
+KLayout with its Python ($PYTHON_EXE), the IHP SG13G2 kit under $PDK_ROOT and `signoff`
+installed; Python packages go into build/venv, gdstk for the layout into build/pylayout):
 
     make pixel    # main job: the whole pixel at the typical corner, through the func pattern
     make test     # the tests: pytest, then signoff run on both configurations (what .ci/run calls)

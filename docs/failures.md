@@ -241,3 +241,36 @@ signoff/vilqar_core.toml --only drc,lvs` (the kit's KLayout DRC, Magic and netge
   (`xnw_n7`), and signoff renames no probe inside the pixel's hierarchy or in a sourced command
   file. Fix: benches/lib/vgw.cmd reads pixel-level nets only; |V(nw)| stands in for the bias
   block's switch and shifter gates (0 or n7 against wells on n7; nw is n7 at code 7).
+
+## Model
+
+The Verilog-A model (model/vq_pixel.va) and its bench (model/run_model.py); figures from model
+runs with the parameters taken at tt unless a line says otherwise.
+
+- **Self-holding latches (x = either(set, x > 0.5)) under large steps.** A latch whose hold is
+  its own steep threshold has two solutions in one implicit step; at a step of ~4 ps Newton took
+  the wrong one (an avalanche dropped half-way as its quench rose), and with gear 27 of 1,660
+  counts remained in a 2,000-photon stream. Fix: set/reset latches, tau dx/dt = set (1 - x) -
+  reset x, with a keeper fifty times slower than the set that no single step can flip.
+- **Trapezoidal rule on the set/reset latches.** Steps longer than the latch time overshot
+  (quench at 2.0, rst at -0.28) and rang. Second-order gear still overshot (1.24). Fix: the model
+  decks run backward Euler (`.option method=gear maxord=1`), which keeps each latch within 0..1.
+- **A reset-cycle timer that ran on its own level.** trst ran while dout was high and trst >
+  0.05 (to carry a dout fall after rst's fall); trst's tanh tail at 0 fed itself and the timer
+  crept up through the hold-off (counts 57 of 1,660 with a wider threshold). Fix: the carry-on
+  starts past trst = 0.5, far from the tail.
+- **Latches moving on their thresholds' tails.** With tanh thresholds 0.5% of the timer wide
+  (7 ps on the hold-off), a 2 ps latch half-switched before its timer got there: the model's own
+  cycle came out 25 to 30 ps short of its parameters (t_arm 352 against 382 ps). Fix: cubic
+  thresholds with no tail, 4 ps wide in time; the cycle now reproduces its parameters within 3 ps
+  (the hold-off within 11 ps).
+- **Latches not full before their set was withdrawn.** dout's latch stopped at ~0.87 and the
+  hold-off, started by dout > 0.9, then ran at half speed until the keeper finished (+59 ps).
+  Fix: a set is withdrawn once its latch is full (> 0.95), a reset once it is empty (< 0.05), and
+  the hold-off starts at dout > 0.5.
+- **Cost.** $bound_step makes ngspice reject a step whenever the bound shrinks by more than 10%
+  (the bound is checked after the step), and it restarts from the small bound: each threshold
+  costs ~25 solves, ~150 a photon. Its 20 fF load on dout cost another ~30 steps a photon at each
+  ideal dout edge (removed: the model's dout is a source). Chunks of 500 photons step ~15% faster
+  than 2,000 (a longer PWL source costs more a step). The model's count test still
+  takes ~6 minutes a corner (see docs/model.md).
