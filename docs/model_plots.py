@@ -10,12 +10,14 @@
   build/sweeps/model_curve/spec/model_curve/tt/model_curve.txt.
 - dead_vctl.png: the pixel's dead time against vctl at the five corners. Source: transistors
   (extracted core); the runs of `make dead-vctl`, read from
-  build/sweeps/dead_vctl.CORNER/spec/dead_vctl/CORNER/run.log.
+  build/sweeps/dead_vctl.CORNER/spec/dead_vctl/CORNER/run.log, and, where a run stopped part-way,
+  the rest of its points from build/sweeps/dead_vctl.CORNER_retry/run.log (docs/model.md).
 A missing or garbled input stops the script with a message and a non-zero exit.
 """
 
 import re
 import sys
+import time
 from pathlib import Path
 
 import matplotlib
@@ -57,17 +59,26 @@ def read_curve(path):
     return float(found[1]), float(found[2]), rows
 
 
-def read_dead(path, corner):
-    """[(vctl V, dead time ns)] from a dead_vctl run log."""
-    if not path.is_file():
-        raise MeasError(f"{path}: no such file (run make dead-vctl)")
-    points = []
-    for name, value in re.findall(r"(?m)^dead_v(\w+)_ns = (\S+)$", path.read_text()):
-        vctl = VDD[corner] if name == "dd" else int(name) / 100
-        points.append((vctl, float(value)))
+def read_dead(paths, corner):
+    """[(vctl V, dead time ns)] from one or more dead_vctl run logs of a corner, seven in all."""
+    points = {}
+    for path in [paths] if isinstance(paths, Path) else paths:
+        if not path.is_file():
+            raise MeasError(f"{path}: no such file (run make dead-vctl)")
+        for name, value in re.findall(r"(?m)^dead_v(\w+)_ns = (\S+)$", path.read_text()):
+            vctl = VDD[corner] if name == "dd" else int(name) / 100
+            if vctl in points:
+                raise MeasError(f"{path}: vctl = {vctl} V twice")
+            points[vctl] = float(value)
+    points = list(points.items())
     if len(points) != 7:
         raise MeasError(f"{path}: {len(points)} dead times, expected 7")
     return sorted(points)
+
+
+def run_date(path):
+    """The date of the run that wrote path (its modification time, UTC)."""
+    return time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime))
 
 
 def count_rate():
@@ -83,7 +94,7 @@ def count_rate():
     ax.loglog(n, n, ":", color="0.5", label="incident")
     ax.set_xlabel("incident rate n (Mcps)")
     ax.set_ylabel("counted rate (Mcps)")
-    ax.set_title("Count rate at tt (model; make model-curve)", fontsize=10)
+    ax.set_title(f"Count rate at tt (model; make model-curve, run {run_date(path)})", fontsize=10)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(IMG / "count_rate.png", dpi=80)
@@ -92,14 +103,18 @@ def count_rate():
 def dead_vctl():
     fig, ax = plt.subplots(figsize=(6, 3.8))
     for corner in CORNERS:
-        path = SWEEPS / f"dead_vctl.{corner}" / "spec" / "dead_vctl" / corner / "run.log"
-        x, y = zip(*read_dead(path, corner))
+        paths = [SWEEPS / f"dead_vctl.{corner}" / "spec" / "dead_vctl" / corner / "run.log"]
+        retry = SWEEPS / f"dead_vctl.{corner}_retry" / "run.log"
+        if retry.is_file():
+            paths.append(retry)
+        x, y = zip(*read_dead(paths, corner))
+        date = run_date(paths[0])
         ax.semilogy(x, y, "o-", ms=3, label=corner)
     ax.axhline(5, color="k", linestyle=":", label="limits: <= 5 ns (VDD), >= 40 ns (0 V)")
     ax.axhline(40, color="k", linestyle=":")
     ax.set_xlabel("vctl (V)")
     ax.set_ylabel("dead time (ns)")
-    ax.set_title("Dead time against vctl (extracted core; make dead-vctl)", fontsize=10)
+    ax.set_title(f"Dead time against vctl (extracted core; make dead-vctl, run {date})", fontsize=10)
     ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(IMG / "dead_vctl.png", dpi=80)
