@@ -122,7 +122,44 @@ comes during the reset is held by the SPAD and counted once the first pulse ends
 shortest interval is longer than the dead time. The counted rate follows the non-paralysable
 rule m = n / (1 + n tau).
 
-MODEL_SECTION
+Dead time against vctl at the five corners (extracted core, schematic blocks; design/dead_vctl.sp,
+`make dead-vctl`, run 2026-12-23; docs/model.md), in ns:
+
+| vctl (V) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 0 | 99.31 | 178.42 | 56.69 | 75.05 | 126.11 |
+| 0.4 | 96.64 | 178.28 | 36.09 | 74.92 | 86.05 |
+| 0.5 | 65.32 | 174.92 | 12.90 | 72.28 | 25.74 |
+| 0.6 | 18.33 | 87.86 | 6.23 | 37.04 | 10.87 |
+| 0.7 | 8.158 | 21.86 | 3.842 | 11.81 | 6.207 |
+| 0.85 | 4.001 | 7.373 | 2.425 | 4.548 | 3.761 |
+| VDD | 2.1355 | 3.8128 | 1.4304 | 1.7421 | 2.6921 |
+
+The ff_hot points from 0.6 V up come from a rerun outside signoff (the sweep's run stopped on
+'timestep too small' at 0.6 V; docs/model.md). Most of the range lies between 0.5 and 0.85 V;
+vctl drives gates only.
+
+The behavioural model (model/vq_pixel.va, OpenVAF) takes its parameters at each corner from the
+transistor pixel: detection delay, hold-off at seven vctl points, reset width, the reset's
+anode fall, dout's fall and the delay of a photon held in the reset. Its dead time is not a
+parameter; the model bench (model/run_model.py) bisects it on the model by the same definition
+and compares it with the pixel's. Model against transistors at vctl = VDD, and the model's count
+error against m = n / (1 + n tau) with its own tau, worst over 1, 3, 10, 30 and 100 Mcps (20,000
+fixed-seed Poisson photons each), from the bench's runs of 2026-12-23 (docs/model.md; the CI run's
+figures are in section 7):
+
+| corner | pixel tau (ns) | model tau (ns) | dead time error | count error (worst rate) |
+|---|---|---|---|---|
+| tt | 2.1355 | 2.1436 | 0.38 % | 0.36 % (100 Mcps) |
+| ss_cold | 3.8128 | 3.8506 | 0.99 % | 1.20 % (100 Mcps) |
+| ff_hot | 1.4304 | 1.4311 | 0.05 % | 0.19 % (30 Mcps) |
+| sf_cold | 1.7421 | 1.7502 | 0.46 % | 0.18 % (100 Mcps) |
+| fs_hot | 2.6921 | 2.7002 | 0.30 % | 0.57 % (100 Mcps) |
+
+At the longest dead time (vctl = 0 V, tt) the model's tau is 99.28 ns and its count error at
+most 0.62 % up to 100 Mcps (model, `make model-curve`). On the transistors, 520 photons at
+100 Mcps counted 424 against the rule's 427 (0.70 %, stream bench at tt, extracted core), and
+vq_ctrl's count equalled dout's 424 rising edges.
 
 ## 7 Electrical characteristics
 
@@ -143,7 +180,33 @@ the supplies at 90% to armed.
 
 ## 8 Typical curves
 
-PLOTS_SECTION
+Each figure names its source and run.
+
+![one avalanche at tt](img/quench.png)
+
+Figure 1. One avalanche at tt, active against passive quench on the same bench SPAD: anode, qg
+and junction charge (extracted core, schematic blocks; aqar bench at tt, `make plots`).
+
+![threshold over corners and codes](img/threshold.png)
+
+Figure 2. Detection threshold VM at the eight trim codes over the five corners (schematic,
+design/gmid.py, design/tables/vm_codes.txt). The trim moves VM by 2 to 6 mV from code 0 to 7;
+the corners move it by 180 mV.
+
+![dead time against vctl](img/dead_vctl.png)
+
+Figure 3. Dead time against vctl at the five corners (extracted core, schematic blocks;
+`make dead-vctl`, the table of section 6).
+
+![count rate](img/count_rate.png)
+
+Figure 4. The model's counted rate against the non-paralysable curve with its own dead time,
+at both ends of vctl (model at tt, `make model-curve`).
+
+![hold-off against vctl](img/holdoff.png)
+
+Figure 5. The monostable's hold-off against vctl (schematic, design/delay.py; tt, ff_hot,
+fs_hot, ss_cold, sf_cold tables).
 
 ## 9 Layout
 
