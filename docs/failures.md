@@ -213,6 +213,13 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   instance sits in an `.if (cosim == 1)` block (benches/lib/ctrl.sp); alterparam cosim = 1 and
   reset before the last run build it there alone.
 
+- **CI over its 30 minutes: 47.6 minutes** (clean clone of d08c5c2, exit 0). Cause: the model
+  bench (7 to 9 minutes a corner, five corners) and vq_ctrl's d_cosim in stream (18 minutes
+  against 14 without it) added to supply (17 minutes) on eight cores; the spec rows took 28.7
+  minutes and the faults 7.2 (the hold-off fault reruns dead at five corners). Not mended yet;
+  the candidates: fewer model step bounds per photon (docs/model.md, Time), the model's count
+  streams split across corners' idle cores, and the hold-off fault aimed at a shorter bench.
+
 ## Layout
 
 The drawn core (layout/vq_core.py, `make layout`), checked with `signoff run
