@@ -15,7 +15,8 @@ Vilqar stream: a 100 Mcps Poisson photon stream at the shortest dead time, again
 * photons (VT, in series with the stream's source: the pair's runs end before the stream starts,
 * and the stream's run sets the pair's amplitude to 0). It is measured from the first photon's
 * avalanche onset, a few ps after the trigger's mid-rise that the arrival list holds.
-* The stream's run steps at most 50 ps between points.
+* The stream's run steps at most 100 ps between points: 50 ps gave the same counts (424, 427)
+* and dout's shortest high phase 2.4529 against 2.451 ns at tt, in 619 against 547 s.
 * vq_ctrl counts dout in the stream's run (benches/lib/ctrl.sp, d_cosim): enabled before the
 * stream, frozen 5 ns after its window; its count must equal dout's rising edges counted
 * directly between its two load edges (benches/lib/ctrl_read.cmd; a mismatch fails the run).
@@ -54,7 +55,7 @@ alterparam ctrl_tf = $&tfz
 alterparam cosim = 1
 reset
 save v(dout) v(trig)
-tran 10p $&tstop 0 50p
+tran 10p $&tstop 0 100p
 let tend = time[length(time) - 1]
 if tend < tstop - 1p
   echo "Error: stream: the transient stopped at $&tend s, before $&tstop s"

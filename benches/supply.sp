@@ -12,8 +12,8 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 * Means are over the whole photon stream after the settle time: trig_start to trig_end of
 * benches/stim/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
-* negative: the figures are -i(VDD) and -i(VB). The replica core of the trim search has rails of
-* its own (benches/lib/replica.sp), so VDD and VB here feed the pixel alone.
+* negative: the figures are -i(VDD) and -i(VB). The trim search's replica core has rails of its
+* own and is left out after the search (benches/lib/replica.sp), so VDD and VB feed the pixel alone.
 * Step: at most 150 ps between points (tran's fourth argument). 100 ps gave the same idd_ua
 * (6.8501 against 6.8504 uA at tt) in half again the time; 250 ps and 1 ns stopped with
 * 'timestep too small' on the anode at tt.

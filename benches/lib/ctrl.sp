@@ -38,6 +38,10 @@ Vrstn rstn_a 0 PWL(0 {vdd} 1n {vdd} 1.02n 0 2n 0 2.02n {vdd})
 .csparam ctrl_ton={ctrl_tw + 8.5n}
 .csparam ctrl_toff={ctrl_tf + 8.5n}
 .if (cosim == 1)
+* Hazard: with any XSPICE 'A' device in the circuit ngspice lowers trtol from 7 to 1 for every
+* device, and the transistors then take half again as many steps; xtrtol keeps 7, as in the
+* runs without the instance.
+.option xtrtol=7
 * threshold VDD/2, no gap (a gap passes X, and 0 -> X -> 1 counts twice)
 Abr [rstn_a sclk_a sdi_a sload_a dout] [c_rstn c_sclk c_sdi c_sload c_dout] ctrl_adc
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -14,12 +14,16 @@
 *                          deck measuring the pixel's rail currents does not see the replica's
 *                          string current
 *   trim_vdd               a vector in the 'const' plot holding VDD (.csparam)
-.param c0=0 c1=0 c2=0
+*   .param replica         1 builds the replica (trim.cmd sets it for its sweeps alone), 0 leaves
+*                          it out, so that a deck's transients solve the pixel alone
+.param c0=0 c1=0 c2=0 replica=0
 .csparam trim_vdd={vdd}
 Vt0 t0 0 {c0*vdd}
 Vt1 t1 0 {c1*vdd}
 Vt2 t2 0 {c2*vdd}
+.if (replica == 1)
 Vrepdd rep_vdd 0 {vdd}
 Vrepvb rep_vb 0 {vb}
 Vrep rep_a 0 0
 xrep rep_a rep_qg rep_vdd rep_vdd rep_vdd 0 rep_vdd rep_vdd t0 t1 t2 rep_nw rep_vb rep_vdd 0 vq_core
+.endif

@@ -15,8 +15,9 @@
 * What it does: for each code k = 0..7 (c0 = LSB) it sets c0 c1 c2 by alterparam, resets, and
 * sweeps Vrep from 0 to 0.8 V in 1 mV steps (DC). VM(k) is the anode voltage at which rep_qg
 * falls through VDD/2. The chosen code is the one whose VM is nearest 200 mV (the lowest code
-* on a tie). It ends with c0 c1 c2 set to the chosen code and the circuit reset, so that the
-* deck's next analysis runs at the trimmed code. The mismatch sample stays the same across
+* on a tie). It builds the replica for its sweeps (alterparam replica = 1) and ends with it left
+* out again, c0 c1 c2 set to the chosen code and the circuit reset, so that the deck's next
+* analysis runs the pixel alone at the trimmed code. The mismatch sample stays the same across
 * alterparam and reset.
 *
 * What it leaves (vectors in the 'const' plot):
@@ -28,6 +29,7 @@
 *
 * Target and rule: architecture, VM budget row (trim rule: code nearest 200 mV) and R6.
 setplot const
+alterparam replica = 1
 let trim_half = trim_vdd / 2
 let trim_vm = vector(8)
 let trim_k = 0
@@ -71,5 +73,6 @@ let trim_b2 = floor(trim_code / 4)
 alterparam c0 = $&trim_b0
 alterparam c1 = $&trim_b1
 alterparam c2 = $&trim_b2
+alterparam replica = 0
 reset
 echo "trim: code $&trim_code, VM $&trim_vm_mv mV"
