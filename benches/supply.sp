@@ -8,7 +8,7 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 *   idd_vdd_ua_dmin, ivb_ua_dmin, idd_vdd_ua_dmax, ivb_ua_dmax
 *                   the mean current out of each rail alone, at each setting
 *   pulses_dmin, pulses_dmax   dout pulses in the window at each setting (the events paid for)
-*   idd_ua_held, pulses_held   held mode (ar_en = 0 from power-up) over the stream's first 3 us (R4)
+*   idd_ua_held, pulses_held   held mode (ar_en = 0 from power-up) over the stream's first 1 us (R4)
 * Means are over the whole photon stream after the settle time: trig_start to trig_end of
 * benches/stim/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
@@ -90,7 +90,7 @@ while setting < 2
   destroy $curplot
   let setting = setting + 1
 end
-* ---- held mode (R4): ar_en = 0 at vctl = VDD over the stream's first 3 us, from power-up.
+* ---- held mode (R4): ar_en = 0 at vctl = VDD over the stream's first 1 us, from power-up.
 * Printed, not judged: idd_ua_held (same formula) and pulses_held. With ar_en low from
 * power-up no reset clears the quench loop, so the pixel powers up quenched and counts no
 * photon (pulses_held = 0 at tt; idd_ua_held is then the bias string's alone, no crowbar). The
@@ -98,8 +98,8 @@ end
 alterparam vctlv = $&vddc
 alterparam ar = 0
 reset
-let tstop = ceil((t0c + 3u) * 1e9) * 1e-9
-let t3c = t0c + 3u
+let tstop = ceil((t0c + 1u) * 1e9) * 1e-9
+let thc = t0c + 1u
 tran 150p $&tstop 0 150p
 let tend = time[length(time) - 1]
 if tend < tstop - 1p
@@ -108,8 +108,8 @@ if tend < tstop - 1p
 end
 let sup_ivdd = 1
 let sup_ivb = 1
-meas tran sup_ivdd avg i(VDD) from=$&t0c to=$&t3c
-meas tran sup_ivb avg i(VB) from=$&t0c to=$&t3c
+meas tran sup_ivdd avg i(VDD) from=$&t0c to=$&thc
+meas tran sup_ivb avg i(VB) from=$&t0c to=$&thc
 if sup_ivdd > 0.5 | sup_ivb > 0.5
   echo "Error: supply: a rail's mean current could not be measured in held mode"
   quit 1
@@ -117,7 +117,7 @@ end
 let dv = v(dout)
 let npts = length(dv)
 let up = dv gt half
-let win = (time gt t0c) * (time lt t3c)
+let win = (time gt t0c) * (time lt thc)
 let pulses_held = floor(mean(((up[1,npts-1] - up[0,npts-2]) gt 0.5) * win[1,npts-1]) * (npts - 1) + 0.5)
 let idd_ua_held = -sup_ivdd * 1e6 - 2 * sup_ivb * 1e6
 print idd_ua_held pulses_held

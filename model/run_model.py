@@ -183,7 +183,7 @@ def pixel_deck(env):
     for k, vctl in enumerate(VCTL_POINTS):
         out += [
             f"* ---- one photon at vctl = {vctl} V: stop doubled from 60 ns until rst has fallen;",
-            "* longest step as in deadtime.cmd (1 ns stopped with 'timestep too small' at sf_cold)",
+            "* longest step as in deadtime.cmd (at most 100 ps: 160 ps stopped with 'timestep too small' at sf_cold)",
             f"alterparam vctlv = {vctl}",
             "reset",
             "setplot const",
@@ -192,8 +192,8 @@ def pixel_deck(env):
             "let pm_k = 0",
             "while pm_k < 6",
             "  let pm_tmax = 50e-12 + pm_stop / 2000",
-            "  if pm_tmax > 1e-9",
-            "    let pm_tmax = 1e-9",
+            "  if pm_tmax > 100e-12",
+            "    let pm_tmax = 100e-12",
             "  end",
             "  tran 2p $&pm_stop 0 $&pm_tmax",
             f"  wrdata px_vctl{k}.txt {PIXEL_SAVE}",

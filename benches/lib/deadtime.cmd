@@ -55,10 +55,10 @@ let dt_runs = 0
 let dt_lo = 0.2e-9
 let dt_hi = dt_guess
 let dt_tail = 15e-9
-* longest step: 1 ns over a long hold-off (5 ns ran an 80 us hold-off at ss_cold but stopped
-* with 'timestep too small' at the reset edge after 12 us at sf_cold; 0.25 ns made the cold
-* corners' searches take hours)
-let dt_tcap = 1e-9
+* longest step: 100 ps. Hazard: 160 ps stopped with 'timestep too small' at sf_cold at the
+* end of a 74 ns hold-off (vctl = 0), and 5 ns at the reset edge of an 80 us one (before the
+* floor timer); hold-offs are now at most ~180 ns, so the cap costs little
+let dt_tcap = 100e-12
 * -- first the lower bound: the second photon at 0.2 ns must not count
 let dt_x = dt_lo
 let dt_xn = floor(dt_x * 1e9)

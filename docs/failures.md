@@ -177,7 +177,8 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   the dead-time benches also give .ic on the anode and the monostable's latch.
 - **tran with a 1 ps print step took hours.** ngspice's maximum step defaults to the print
   step when it is the smaller; startup (4 us) ran 20 minutes without finishing. Fix: startup
-  steps at most 1 ns; the stream steps at most 50 ps, given as tran's fourth argument.
+  steps at most 1 ns; the stream steps at most 50 ps (100 ps since the CI-time fix below),
+  given as tran's fourth argument.
 - **The bench SPAD's latch state decayed to denormal values (~1e-310)** over microseconds of
   idle and ngspice stopped with 'timestep too small'. Fix: a 1e-12 floor on the latch target
   in benches/lib/spad.sp.
@@ -213,12 +214,26 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   instance sits in an `.if (cosim == 1)` block (benches/lib/ctrl.sp); alterparam cosim = 1 and
   reset before the last run build it there alone.
 
-- **CI over its 30 minutes: 47.6 minutes** (clean clone of d08c5c2, exit 0). Cause: the model
-  bench (7 to 9 minutes a corner, five corners) and vq_ctrl's d_cosim in stream (18 minutes
-  against 14 without it) added to supply (17 minutes) on eight cores; the spec rows took 28.7
-  minutes and the faults 7.2 (the hold-off fault reruns dead at five corners). Not mended yet;
-  the candidates: fewer model step bounds per photon (docs/model.md, Time), the model's count
-  streams split across corners' idle cores, and the hold-off fault aimed at a shorter bench.
+- **CI over its 30 minutes: 36.5 minutes** (clean clone of d08c5c2, exit 0; 47.6 minutes was
+  written here first, a wrong reading: the clone was made at 11:48:44 and the run ended at
+  12:25:13; the CI service counted 2182 s). Causes, from the run folders' times: signoff starts
+  the benches in the order of the specification's rows, so supply (17 minutes) and stream (18)
+  started 6 and 10 minutes in; the spec rows took 28.7 minutes and the faults 7.2 (two workers
+  a fault, three rounds of five corners). Three costs were found in stream, one bench at tt:
+  - ngspice lowers trtol from 7 to 1 for every device once any XSPICE 'A' device is in the
+    circuit ("Reducing trtol to 1 for xspice 'A' devices" in the log): with vq_ctrl's d_cosim
+    the stream took 247,670 points against 166,884 without it. A short run with a lone analog
+    'gain' code model and no events took the same 50 % more points, so it is the rule, not the
+    events. Fix: `.option xtrtol=7` with the instance (benches/lib/ctrl.sp): 166,882 points,
+    count 424 as before.
+  - the trim search's replica core (the extracted vq_core: 76 devices, 393 capacitors) was
+    solved in every transient after the search. Fix: it is built only for the search's DC
+    sweeps (`.if (replica == 1)`, benches/lib/replica.sp); aqar, dead, func and startup ran in
+    98, 110, 90 and 80 s against 128, 150, 119 and 112 s, figures unchanged (threshold sigma
+    1.584 and 1.568 mV over the same 30 samples).
+  - the stream's 50 ps step limit: 100 ps gave the same counts in 547 against 619 s. Supply at
+    200 and 250 ps saved nothing and 14 %, and 250 ps had stopped once before: it stays at 150 ps.
+  The model bench (7 to 9 minutes a corner) was left as it is: it ends before stream and supply.
 
 ## Layout
 
