@@ -234,6 +234,31 @@ Each failure met while designing, with its cause and its fix. Figures are from s
   - the stream's 50 ps step limit: 100 ps gave the same counts in 547 against 619 s. Supply at
     200 and 250 ps saved nothing and 14 %, and 250 ps had stopped once before: it stays at 150 ps.
   The model bench (7 to 9 minutes a corner) was left as it is: it ends before stream and supply.
+- **dead stopped with 'timestep too small' at sf_cold** in the first CI run after those fixes
+  (clean clone of 7c9f1d0: exit 2, 25.3 minutes): a max-dead-time trial (vctl = 0, second
+  photon 77.8 ns after the first) at its 160.5 ps step limit, at 94.4 ns, just before the
+  monostable ended the 74 ns hold-off ("trouble with node anode"). The same trial passed with
+  the replica core still in the circuit, at 50 ps, and with any of three small changes to the
+  bench SPAD: the failure hangs on the step sequence, not on one device. Fix: deadtime.cmd's
+  longest step at most 100 ps (was 1 ns; hold-offs are now below ~180 ns), and the model
+  bench's one-photon hold-off runs with it. The dead runs at all five corners (135 to 170 s,
+  eight runs at once; t_max 99.31 ns at tt against 99.32) and the hold-off fault's runs at
+  ss_cold, sf_cold and fs_hot (5.65 ns at ss_cold: caught) then completed. Supply's held segment (printed,
+  not judged) now spans 1 us, not 3, to pay for it.
+- **CI still over 30 minutes after the fixes: 32.5 minutes** (clean clone of d910715, exit 0,
+  every row but detection_delay met, all four faults caught). Spec rows 23.4 minutes, faults
+  8.4. Every run was slower than in the run before (supply 974 against 803 s, stream 692 against
+  519 s, the model bench 513 to 657 against 443 to 553 s: the 100 ps limit on its one-photon
+  hold-off runs, and more runs at once), and the dead bench's 100 ps limit made it 166 to 209 s,
+  which the hold-off fault repeats in three rounds of two workers. What bounds the time, from
+  a list-scheduling replay of the run's own times (eight workers, benches in row order): stream
+  cannot start before func's five runs have had a worker, ~11 minutes in, because the five
+  model runs and supply hold six workers by then; its own 9 to 12 minutes then end the spec
+  rows. Not mended; candidates, each needing its own check: fewer steps a photon in the model
+  (each photon costs ~145 points, most of them regrowing the step after its trigger's four
+  breakpoints and each threshold), a shorter model bench moving stream ~2 minutes earlier; the
+  dead bench's long trials bracketed tighter from the measured reset path, so that the hold-off
+  fault's rounds shorten; the step failure at sf_cold understood rather than stepped round.
 
 ## Layout
 

@@ -93,7 +93,9 @@ model 2.472 / 0.862; ss_cold 4.399 / 1.337 against 4.418 / 1.334; ff_hot 1.681 /
 run on one core; the wall times above include the machine's other load). The pixel's part takes
 100 to 140 s (the trim search ~18 s, the dead-time bisection ~50 s), the model's count test the
 rest: ~160 solves a photon, most of them the model's step bounds at its five thresholds a cycle
-(docs/failures.md, Model). Not met: the bench is 1.2 to 1.5x over its time target.
+(docs/failures.md, Model). Not met: the bench is 1.2 to 1.5x over its time target. Since the
+pixel's one-photon hold-off runs step at most 100 ps (as deadtime.cmd, after a 'timestep too
+small' at sf_cold in dead), the CI run of d910715 took 513 to 657 s a corner.
 
 ## Long sweeps (outside CI)
 
