@@ -18,7 +18,7 @@ tables: setup
 	python3 design/delay.py
 	python3 design/detect.py
 
-# fixed-seed Poisson photon stimuli (benches/stim/, committed)
+# fixed-seed Poisson photon stimuli (tests/cases/stimuli/, committed)
 stimuli: setup
 	python3 model/photons.py
 
@@ -37,10 +37,10 @@ cosim: build/cosim/vq_ctrl.vvp
 pixel: setup layout cosim
 	signoff sim $(CONFIG) func --corner tt --samples 0
 
-# the datasheet's figures (docs/img/), from the aqar run at tt and the design tables
+# the datasheet's figures (doc/img/), from the aqar run at tt and the design tables
 plots: setup layout
 	signoff sim $(CONFIG) aqar --corner tt --samples 0
-	python3 docs/plots.py
+	python3 doc/plots.py
 
 # measurement code and generators against known answers
 unit: setup cosim
@@ -57,9 +57,9 @@ $(LAYOUT_PY)/.done:
 layout: $(LAYOUT_PY)/.done
 	$(PYTHON_EXE) layout/vq_core.py
 
-# the committed picture docs/img/vq_core_layout.png, generated from the layout (KLayout, no window)
+# the committed picture doc/img/vq_core_layout.png, generated from the layout (KLayout, no window)
 layout-png: layout
-	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=docs/img/vq_core_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=doc/img/vq_core_layout.png
 
 # the project's sign-off; only a last line of SIGNOFF PASS is signed off
 signoff: setup layout cosim
@@ -67,7 +67,7 @@ signoff: setup layout cosim
 	signoff run signoff/vilqar_core.toml
 
 # crossings, outside CI: each block's shortest bench at the six corners of design/crossings.toml,
-# CROSS_JOBS runs at once (3); the row lines of every run go to build/crossings/summary.txt (docs/crossings.md)
+# CROSS_JOBS runs at once (3); the row lines of every run go to build/crossings/summary.txt (doc/crossings.md)
 CROSS_CORNERS := x_ss_cold_fastpass x_ff_hot_lowvdd x_sf_cold_lowvdd x_fs_hot_highvdd x_tt_slowpass x_tt_fastpass
 CROSS_BENCHES := thresh aqar idle dead func
 CROSS_JOBS ?= 3
@@ -79,7 +79,7 @@ crossings: setup
 	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 
-# the logic vq_ctrl (docs/vq_ctrl.md): its Icarus bench, and its run through the stock OpenROAD
+# the logic vq_ctrl (doc/vq_ctrl.md): its Icarus bench, and its run through the stock OpenROAD
 # flow with both corners timed; the same commands as the benches ctrl_tb and ctrl_flow
 ctrl-tb:
 	SIGNOFF_DIR=$(abspath build/ctrl_tb) bash benches/ctrl/run.sh
@@ -87,7 +87,7 @@ ctrl-tb:
 ctrl-flow:
 	SIGNOFF_DIR=$(abspath build/ctrl_flow) python3 flow/run.py
 
-# long sweeps of the model and the dead time, outside CI (design/sweeps.toml; docs/model.md):
+# long sweeps of the model and the dead time, outside CI (design/sweeps.toml; doc/model.md):
 # model-curve: the model's count rate at both dead-time ends, tt (model_curve.txt in its run)
 # dead-vctl: the dead time against vctl on the transistors at the five corners, SWEEP_JOBS at once
 SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
@@ -105,9 +105,9 @@ dead-vctl: setup layout
 	    --out build/sweeps/dead_vctl.$$0 > build/sweeps/dead_vctl.$$0.log 2>&1; echo "$$0 exit $$?"'
 	grep -H "^dead_v" build/sweeps/dead_vctl.*/spec/dead_vctl/*/run.log
 
-# the model's two figures (docs/img/count_rate.png, dead_vctl.png) from the two sweeps' runs
+# the model's two figures (doc/img/count_rate.png, dead_vctl.png) from the two sweeps' runs
 model-plots: setup
-	python3 docs/model_plots.py
+	python3 doc/model_plots.py
 
 # what CI runs (.ci/run)
 test: unit signoff

@@ -9,7 +9,7 @@ Vilqar aqar: one avalanche quenched actively, the same photon quenched passively
 *   vgw_max_v      largest gate-to-well voltage of any device over the AQ+AR cycle (photon,
 *                  hold-off, reset, re-arm) at the trimmed code and again at code 7
 * Writes aqar_aq.txt and aqar_pq.txt (wrdata: anode, qg, junction charge) in the run folder,
-* which docs/plots.py reads for the datasheet's figure.
+* which doc/plots.py reads for the datasheet's figure.
 * The trim code is searched first on the replica core (benches/lib/trim.cmd, rule: VM nearest
 * 200 mV). Mode AQ+AR, vctl = VDD (shortest dead time). The AQ+AR photon comes at 40 ns, once the
 * bias string and the well have settled after power-up (at 35 ns the top tap was still ~6 mV

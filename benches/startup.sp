@@ -3,7 +3,7 @@ Vilqar startup: power-up and power-down in the datasheet's supply order, trim co
 * down first, at <= 0.1 V/us: the junction's displacement current, 100 fF x 0.1 V/us = 10 nA, is
 * then within what the armed keeper is sized to hold (>= 10 x 1 nA, R1). At 10 V/us the anode
 * went to -115 mV on power-down (1.58 V gate to well on MP1), and at 1 V/us the anode crept up
-* on power-up until the pixel fired, every ~2 us at ff_hot (docs/failures.md).
+* on power-up until the pixel fired, every ~2 us at ff_hot (doc/failures.md).
 * Trim code 7 (the highest well bias) throughout.
 * Prints (rows startup, gate_to_well_sequencing):
 *   t_arm_low_ns   anode low at power-up: VDD at 90% to the pixel armed (qg above 0.9 VDD and

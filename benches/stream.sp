@@ -4,12 +4,12 @@ Vilqar stream: a 100 Mcps Poisson photon stream at the shortest dead time, again
 *                  that gives its own dout pulse, bisected to 10 ps (architecture, one definition)
 *   count_err_pct  (from benches/post/stream.py) |dout rising edges - rule count| / rule count x 100
 *                  over the whole stream after the settle time; the rule is applied to the same
-*                  arrivals (benches/stim/stream.txt) with tau_ns; also photons, counted_dout,
+*                  arrivals (tests/cases/stimuli/stream.txt) with tau_ns; also photons, counted_dout,
 *                  counted_rule and dout's shortest high and low phases (dout's contract, R10)
 * Writes in the run folder: stream_tau.txt (tau_ns) and stream_wave.txt (wrdata: time, v(dout),
 * v(trig)) for the post script.
 * Mode AQ+AR (aq_en = ar_en = VDD, pq_en = 0, vpq = 0), vctl = VDD (shortest dead time), trimmed
-* code (benches/lib/trim.cmd). Stimulus: benches/stim/stream.inc (model/photons.py, seed 1001),
+* code (benches/lib/trim.cmd). Stimulus: tests/cases/stimuli/stream.inc (model/photons.py, seed 1001),
 * 520 photons at 100 Mcps from trig_start = 100 ns.
 * The dead time is bisected first by its one definition (benches/lib/deadtime.cmd) with a pair of
 * photons (VT, in series with the stream's source: the pair's runs end before the stream starts,
@@ -25,7 +25,7 @@ Vilqar stream: a 100 Mcps Poisson photon stream at the shortest dead time, again
 .include lib/modes.sp
 .include lib/replica.sp
 .include lib/ctrl.sp
-.include stim/stream.inc
+.include ../tests/cases/stimuli/stream.inc
 .param vpqv=0
 * ---- the dead-time pair (benches/lib/deadtime.cmd), amplitude dt_a, in series with the stream
 .param dt_t1=20n dt_d2n=1 dt_d2p=0 dt_a=1

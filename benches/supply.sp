@@ -10,7 +10,7 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 *   pulses_dmin, pulses_dmax   dout pulses in the window at each setting (the events paid for)
 *   idd_ua_held, pulses_held   held mode (ar_en = 0 from power-up) over the stream's first 1 us (R4)
 * Means are over the whole photon stream after the settle time: trig_start to trig_end of
-* benches/stim/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
+* tests/cases/stimuli/supply.inc (model/photons.py, seed 1002: 200 photons at 10 Mcps from 300 ns).
 * ngspice gives a source's current into its + node, so a rail that delivers current reads
 * negative: the figures are -i(VDD) and -i(VB). The trim search's replica core has rails of its
 * own and is left out after the search (benches/lib/replica.sp), so VDD and VB feed the pixel alone.
@@ -22,7 +22,7 @@ Vilqar supply: mean supply current at 10 Mcps incident, at the shortest and the 
 .include lib/rails.sp
 .include lib/modes.sp
 .include lib/replica.sp
-.include stim/supply.inc
+.include ../tests/cases/stimuli/supply.inc
 .param vpqv=0
 Vtrig_lo trig_lo 0 0
 * a defined start: armed (anode low, the monostable's latch clear), besides the power-up ramp

@@ -1,4 +1,4 @@
-# vq_ctrl through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py; docs/vq_ctrl.md, Flow)
+# vq_ctrl through the stock OpenROAD flow on ihp-sg13g2 (flow/run.py; doc/vq_ctrl.md, Flow)
 VQ_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export PLATFORM = ihp-sg13g2

@@ -1,4 +1,4 @@
-# vq_ctrl constraints (docs/vq_ctrl.md, Flow). Times in ns, loads in pF.
+# vq_ctrl constraints (doc/vq_ctrl.md, Flow). Times in ns, loads in pF.
 current_design vq_ctrl
 
 # dout, the pixel's output, clocks the counter (R10). Its shortest interval between rises,

@@ -54,7 +54,7 @@ XMNFI enf en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMPFS sf enf vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * MPF: strong inversion, gate on VSS: 0.6 to 1.8 uA over the corners (2.8x)
 * Hazard: a longer channel delays its current by its transit time (~4 ns at 5 um, ~L^2) and
-* trades charge with its node when switched (docs/failures.md): keep L <= 5 um.
+* trades charge with its node when switched (doc/failures.md): keep L <= 5 um.
 XMPF f vss sf vdd sg13_lv_pmos w=0.15u l=5u ng=1
 * MNFR: clears Cf within the shortest reset
 XMNFR f enf vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -63,7 +63,7 @@ XCF f vss cap_cmim w=13.5u l=13.5u
 *
 * ---- threshold on h -> hs: starved stage, trips ~|Vtp| + 0.1 V below VDD
 * MNHT: weak fixed pull-down, ~1 uA crowbar bound (R3, R8)
-* Hazard: a vctl-gated pull-down here tripped early at the low end (docs/failures.md).
+* Hazard: a vctl-gated pull-down here tripped early at the low end (doc/failures.md).
 * MNHE: hs down hard while h is precharged
 XMPHT hs h vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMNHT hs vdd vss vss sg13_lv_nmos w=0.15u l=10u ng=1

@@ -1,7 +1,7 @@
 * vq_nwbias: MP1's n-well bias, trimmed by a 3-bit code.
 * Nine equal rhigh units from VDD (tap n0) to VB (n9); code k = t2 t1 t0 selects tap nk, so
 * nw = VDD + k/9 (VB - VDD). The ninth unit is a guard: with eight, code 7 at 1.32 V left
-* MP1 at 1.519 V gate to well at sf_cold (docs/failures.md).
+* MP1 at 1.519 V gate to well at sf_cold (doc/failures.md).
 * Selection: a binary tree of 14 PMOS switches and three 1.2 -> 1.5 V level shifters.
 * Every PMOS here has its well, and the shifters their supply, on the top selectable tap n7
 * (R9): n7 is at or above every tap and VDD whenever VB >= VDD, and a gate at VSS sees at most
@@ -63,6 +63,6 @@ XS3A nw s2 p0 n7 sg13_lv_pmos w=0.3u l=0.13u
 XS3B nw s2b p1 n7 sg13_lv_pmos w=0.3u l=0.13u
 
 * nw decoupling: holds nw against qg's swing through MP1's drain (R9); ~5 ns settling
-* (7 x 7 um settled too slowly: docs/failures.md)
+* (7 x 7 um settled too slowly: doc/failures.md)
 XCNW nw vss cap_cmim w=5u l=5u
 .ends vq_nwbias

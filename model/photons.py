@@ -17,7 +17,7 @@ trig_photons` and the source `Vtrig trig trig_lo PWL(...)`, whose low side the d
 to another trigger source in series) and NAME.txt (the arrival list, in ns, with
 the window in its header). Both begin with a line naming this generator, the seed and the rate.
 
-    python3 model/photons.py            the committed bench stimuli in benches/stim/
+    python3 model/photons.py            the committed bench stimuli in tests/cases/stimuli/
     python3 model/photons.py --model    also the model's streams (1 to 100 Mcps, 20,000 photons
                                         each) in build/photons/, which are not committed
 """
@@ -34,6 +34,7 @@ TOP_FS = 20_000  # 20 ps at 1 V
 LEVEL = 1.0  # V, the bench SPAD's trig is a 0/1 V logic input
 
 ROOT = Path(__file__).resolve().parent.parent
+COMMAND = "make stimuli (python3 model/photons.py)"
 
 # The committed bench stimuli: name, rate (1/s), photons, settle (ns), seed.
 #   stream: function_stream row, >= 500 photons at 100 Mcps; settle 100 ns, well past the
@@ -101,6 +102,7 @@ def write_stream(folder, name, rate, photons, settle_ns, seed):
     folder.mkdir(parents=True, exist_ok=True)
     lines = [
         f"* {first}",
+        f"* command: {COMMAND}",
         "* Poisson photon triggers for the bench SPAD's trig port: 0/1 V, 10 ps edges, 20 ps top;",
         f"* arrival = middle of the rising edge; {merged} photons merged into the pulse before.",
         f"* window {ns(start)}s to {ns(end)}s holds all {photons} arrivals (list: {name}.txt).",
@@ -114,6 +116,7 @@ def write_stream(folder, name, rate, photons, settle_ns, seed):
     (folder / f"{name}.inc").write_text("\n".join(lines) + "\n")
     text = [
         f"# {first}",
+        f"# command: {COMMAND}",
         "# arrival times in ns (middle of each trigger's rising edge), one a line",
         f"# rate_mcps = {rate / 1e6:g}",
         f"# seed = {seed}",
@@ -131,9 +134,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     parser.add_argument("--model", action="store_true",
                         help="also write the model's streams (20,000 photons at 1, 3, 10, 30, 100 Mcps) to build/photons/")
-    parser.add_argument("--out", type=Path, default=None, help="folder for the bench stimuli (default benches/stim)")
+    parser.add_argument("--out", type=Path, default=None, help="folder for the bench stimuli (default tests/cases/stimuli)")
     args = parser.parse_args(argv)
-    folder = args.out or ROOT / "benches" / "stim"
+    folder = args.out or ROOT / "tests" / "cases" / "stimuli"
     for name, rate, photons, settle, seed in BENCH:
         count, merged, end = write_stream(folder, name, rate, photons, settle, seed)
         print(f"{folder / name}.inc/.txt: {count} photons, {merged} merged, window ends {end / FS:.3f} ns")

@@ -1,4 +1,4 @@
-// vq_ctrl: the pixel's configuration register and photon counter (docs/vq_ctrl.md).
+// vq_ctrl: the pixel's configuration register and photon counter (doc/vq_ctrl.md).
 //
 // Serial configuration: on each sclk rise, sload = 0 shifts sdi into an 8-bit register (most
 // significant bit first); sload = 1 loads that register into the configuration. sdo is the

@@ -1,4 +1,4 @@
-"""docs/model_plots.py's readers: the model's curve and the dead-time sweep's log. Known answers
+"""doc/model_plots.py's readers: the model's curve and the dead-time sweep's log. Known answers
 from inputs written here (tests/cases); a garbled or short input must fail."""
 
 import importlib.util
@@ -10,7 +10,7 @@ from meas import MeasError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
-SPEC = importlib.util.spec_from_file_location("model_plots", ROOT / "docs" / "model_plots.py")
+SPEC = importlib.util.spec_from_file_location("model_plots", ROOT / "doc" / "model_plots.py")
 PLOTS = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(PLOTS)
 

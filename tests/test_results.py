@@ -1,10 +1,15 @@
-"""docs/results.py: the table of results, on a small run written here (tests/cases/results/)."""
+"""doc/results.py: the table of results, on a small run written here (tests/cases/results/)."""
 
+import importlib.util
 import shutil
+from pathlib import Path
 
 import pytest
 
-from docs import results as R
+SPEC = importlib.util.spec_from_file_location(
+    "results", Path(__file__).resolve().parent.parent / "doc" / "results.py")
+R = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(R)
 
 CASES = R.ROOT / "tests" / "cases" / "results"
 LIMITS = {

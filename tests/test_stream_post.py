@@ -14,8 +14,8 @@ from meas import nonparalysable, read_arrivals
 
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "post" / "stream.py"
-INC = ROOT / "benches" / "stim" / "stream.inc"
-TXT = ROOT / "benches" / "stim" / "stream.txt"
+INC = ROOT / "tests" / "cases" / "stimuli" / "stream.inc"
+TXT = ROOT / "tests" / "cases" / "stimuli" / "stream.txt"
 VDD = 1.2
 TAU = 3.5e-9
 

@@ -1,4 +1,4 @@
-// ctrl_tb: self-checking bench of vq_ctrl with the behavioural pixel (docs/vq_ctrl.md, Bench).
+// ctrl_tb: self-checking bench of vq_ctrl with the behavioural pixel (doc/vq_ctrl.md, Bench).
 //
 // Reference: the bench counts dout's rising edges while its own copy of cnt_en is 1; that copy
 // changes on the sclk rise that loads the word. Every write checks the read-back on sdo against

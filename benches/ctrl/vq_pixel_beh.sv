@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module vq_pixel_beh #(
-    // the transistor pixel at ff_hot, vctl = VDD (docs/vq_ctrl.md, Bench)
+    // the transistor pixel at ff_hot, vctl = VDD (doc/vq_ctrl.md, Bench)
     parameter real T_DET     = 0.19,  // onset to dout rise; assumed, shifts every edge alike
     parameter real T_DEAD    = 1.43,  // dead time
     parameter real T_HIGH    = 1.68,  // dout high

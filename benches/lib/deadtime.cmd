@@ -57,7 +57,7 @@ let dt_hi = dt_guess
 let dt_tail = 15e-9
 * longest step: 100 ps. Hazard: 160 ps stopped with 'timestep too small' at sf_cold at the
 * end of a 74 ns hold-off (vctl = 0), and 5 ns at the reset edge of an 80 us one (before the
-* floor timer). It makes a dead run ~40 % longer (166 to 209 s in CI; docs/failures.md)
+* floor timer). It makes a dead run ~40 % longer (166 to 209 s in CI; doc/failures.md)
 let dt_tcap = 100e-12
 * -- first the lower bound: the second photon at 0.2 ns must not count
 let dt_x = dt_lo

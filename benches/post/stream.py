@@ -5,7 +5,7 @@ non-paralysable rule applied to the same arrivals with the dead time measured in
 Reads, in $SIGNOFF_DIR (the run's folder):
   stream_wave.txt  wrdata of time, v(dout), v(trig) (wr_singlescale, wr_vecnames)
   stream_tau.txt   the line 'tau_ns = X' written by the deck's dead-time bisection
-and the arrival list benches/stim/stream.txt (model/photons.py), whose header gives the window.
+and the arrival list tests/cases/stimuli/stream.txt (model/photons.py), whose header gives the window.
 $SIGNOFF_VDD gives the logic threshold (VDD/2, hysteresis VDD/5).
 
 Counts are over the whole stream after the settle time: dout rising edges from the window's start
@@ -28,7 +28,7 @@ import numpy as np  # noqa: E402
 from meas import (MeasError, count_error_pct, count_rising, crossings, level_at, nonparalysable,  # noqa: E402
                   pulse_widths, read_arrivals, read_wrdata)
 
-ARRIVALS = ROOT / "benches" / "stim" / "stream.txt"
+ARRIVALS = ROOT / "tests" / "cases" / "stimuli" / "stream.txt"
 TAIL_S = 10e-9  # the run must go on this long after the window, for the last photon's dout
 TRIG_TOLERANCE_S = 2e-12  # trigger edge against its listed arrival
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""The model's figures (docs/img/count_rate.png, docs/img/dead_vctl.png), from the long sweeps.
+"""The model's figures (doc/img/count_rate.png, doc/img/dead_vctl.png), from the long sweeps.
 
-  python3 docs/model_plots.py        after `make model-curve` and `make dead-vctl`
+  python3 doc/model_plots.py        after `make model-curve` and `make dead-vctl`
 
 - count_rate.png: the model's counted rate against the incident rate at both dead-time ends
   (vctl = VDD and 0 V), at tt, with n / (1 + n tau) for the model's own dead time at each end.
@@ -11,7 +11,7 @@
 - dead_vctl.png: the pixel's dead time against vctl at the five corners. Source: transistors
   (extracted core); the runs of `make dead-vctl`, read from
   build/sweeps/dead_vctl.CORNER/spec/dead_vctl/CORNER/run.log, and, where a run stopped part-way,
-  the rest of its points from build/sweeps/dead_vctl.CORNER_retry/run.log (docs/model.md).
+  the rest of its points from build/sweeps/dead_vctl.CORNER_retry/run.log (doc/model.md).
 A missing or garbled input stops the script with a message and a non-zero exit.
 """
 
@@ -31,7 +31,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, nonparalysable_rate  # noqa: E402
 
-IMG = ROOT / "docs" / "img"
+IMG = ROOT / "doc" / "img"
 SWEEPS = ROOT / "build" / "sweeps"
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 # dead_vNNN_ns: vctl in hundredths of a volt; dead_vdd_ns: vctl = VDD

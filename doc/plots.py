@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""The datasheet's figures (docs/img/*.png), from bench runs and the committed design tables.
+"""The datasheet's figures (doc/img/*.png), from bench runs and the committed design tables.
 
-  python3 docs/plots.py
+  python3 doc/plots.py
 
 - quench.png: one avalanche at tt, active quench against passive quench on the same bench SPAD
   and parasitics (anode, quench gate qg, junction charge). Source: vq_core extracted (C only),
@@ -27,7 +27,7 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, read_wrdata  # noqa: E402
 
-IMG = ROOT / "docs" / "img"
+IMG = ROOT / "doc" / "img"
 AQAR = ROOT / "build" / "signoff" / "vilqar.sim.aqar" / "spec" / "aqar" / "tt"
 
 

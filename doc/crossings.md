@@ -23,7 +23,7 @@ gate to well <= 1.5 V; idle droop <= 100 mV; dead time min <= 5 ns, max >= 40 ns
 Missed (bold): detection_delay at x_ss_cold_fastpass (238.7 ps, the same as ss_cold: the
 passives do not touch it) and at x_sf_cold_lowvdd (226.8 ps: cold and 1.08 V, the slow anode
 ramp of ss_cold with a fast PMOS). Both are the row that three recorded attempts left out of
-reach at ss_cold (docs/failures.md, Detector); they stand in signoff/pending under
+reach at ss_cold (doc/failures.md, Detector); they stand in signoff/pending under
 detection_delay with these figures. Every other figure is met at every crossing; no block
 stopped working. Nearest to a limit: idle droop 49.5 mV at ff, 1.08 V, 85 C (limit 100 mV),
 and charge ratio 0.700 at x_ss_cold_fastpass (limit 0.75).

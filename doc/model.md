@@ -93,7 +93,7 @@ model 2.472 / 0.862; ss_cold 4.399 / 1.337 against 4.418 / 1.334; ff_hot 1.681 /
 run on one core; the wall times above include the machine's other load). The pixel's part takes
 100 to 140 s (the trim search ~18 s, the dead-time bisection ~50 s), the model's count test the
 rest: ~160 solves a photon, most of them the model's step bounds at its five thresholds a cycle
-(docs/failures.md, Model). Not met: the bench is 1.2 to 1.5x over its time target. Since the
+(doc/failures.md, Model). Not met: the bench is 1.2 to 1.5x over its time target. Since the
 pixel's one-photon hold-off runs step at most 100 ps (as deadtime.cmd, after a 'timestep too
 small' at sf_cold in dead), the CI run of d910715 took 513 to 657 s a corner.
 
@@ -117,7 +117,7 @@ time 2.1436 ns at VDD and 99.276 ns at 0 V (the pixel's: 2.1355 and 99.31 ns, tr
 
 ![model count rate at tt](img/count_rate.png)
 
-`docs/img/count_rate.png` (model; the run above; `make model-plots`).
+`doc/img/count_rate.png` (model; the run above; `make model-plots`).
 
 ### Dead time against vctl (transistors) — `make dead-vctl`
 
@@ -148,7 +148,7 @@ interpolates the hold-off log-linearly, which was not compared with the transist
 
 ![dead time against vctl](img/dead_vctl.png)
 
-`docs/img/dead_vctl.png` (transistors, extracted core; the runs above; `make model-plots`).
+`doc/img/dead_vctl.png` (transistors, extracted core; the runs above; `make model-plots`).
 
 ## Not done
 

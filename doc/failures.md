@@ -344,11 +344,11 @@ runs with the parameters taken at tt unless a line says otherwise.
   costs ~25 solves, ~150 a photon. Its 20 fF load on dout cost another ~30 steps a photon at each
   ideal dout edge (removed: the model's dout is a source). Chunks of 500 photons step ~15% faster
   than 2,000 (a longer PWL source costs more a step). The bench still takes 433 to 550 s a
-  corner against a target of about 6 minutes (open; docs/model.md).
+  corner against a target of about 6 minutes (open; doc/model.md).
 - **The pixel's hold-off run at sf_cold, vctl = 0.85 V, stopped** ('timestep too small' at
   23.9 ns, node anode) with a 1 ns step limit, and every doubled run stopped at the same point.
   Fix: the model bench's long runs take deadtime.cmd's limit (50 ps + stop / 2000, at most
   1 ns), and a run that stops early is an error, not a longer run.
 - **make dead-vctl at ff_hot, vctl = 0.6 V** (transistors): one bisection run stopped with
   'timestep too small' at 34.5 ns (node anode). Workaround: the remaining points run again from
-  that run's deck with the first photon at 25 ns (docs/model.md); not mended in the benches.
+  that run's deck with the first photon at 25 ns (doc/model.md); not mended in the benches.
