@@ -1,27 +1,16 @@
-// vq_ctrl: the pixel's configuration register and photon counter (doc/vq_ctrl.md).
-//
-// Serial configuration: on each sclk rise, sload = 0 shifts sdi into an 8-bit register (most
-// significant bit first); sload = 1 loads that register into the configuration. sdo is the
-// register's top bit, so the word shifted out during a write is the configuration in force.
-// Word: {cnt_clr, cnt_en, pq_en, ar_en, aq_en, t[2:0]}; reset: code 0, AQ+AR on, PQ off,
-// counting off, count clear off.
-//
-// Counter: 12 bits, saturating at 4095, counting dout's rising edges while cnt_en = 1. dout
-// passes the kit's clock gate (cnt_en); the gated clock reaches one flop only, the toggle
-// first stage q0, and the upper 11 bits count q0's falls (C1). cnt_en has no timing relation
-// to dout, so a gate edge that closes on a dout edge can pass a runt: it reaches q0 alone and
-// costs at most one count. count is read only while frozen (cnt_en = 0, R5). cnt_clr = 1
-// holds the count at zero.
+// -----------------------------------------------------------------------------
+// vq_ctrl.sv          Configuration register and photon counter
+// -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module vq_ctrl (
     input  logic        rst_n,   // asynchronous reset, active low
     input  logic        sclk,    // serial clock
-    input  logic        sdi,     // serial data in
+    input  logic        sdi,     // serial data in, MSB first
     input  logic        sload,   // 1: the next sclk rise loads the word
     input  logic        dout,    // the pixel's output pulse
-    output logic        sdo,     // serial data out
+    output logic        sdo,     // serial data out, the word in force
     output logic [2:0]  t,       // trim code
     output logic        aq_en,   // active quench
     output logic        ar_en,   // active reset
@@ -29,12 +18,14 @@ module vq_ctrl (
     output logic [11:0] count    // photon count; valid while frozen
 );
 
+  // word {cnt_clr, cnt_en, pq_en, ar_en, aq_en, t[2:0]}
   localparam logic [7:0] CFG_RESET = 8'b0001_1000;  // cnt_clr 0, cnt_en 0, pq 0, ar 1, aq 1, t 0
 
-  // ---- serial configuration (sclk) ----
+  // ---- serial configuration (sclk) ------------------------------------------
   logic [7:0] sr;
   logic [7:0] cfg;
 
+  // shift on sload = 0, load on sload = 1
   always_ff @(posedge sclk or negedge rst_n) begin
     if (!rst_n) begin
       sr  <= CFG_RESET;
@@ -58,8 +49,10 @@ module vq_ctrl (
   // Hazard: an asynchronous clear; cnt_clr is a flop output, so it does not glitch.
   assign clr_n   = rst_n & ~cnt_clr;
 
-  // ---- counter (gated dout) ----
+  // ---- counter (gated dout) -------------------------------------------------
   logic gclk;
+  // Hazard: cnt_en has no timing relation to dout, so a gate edge that meets a dout edge can
+  // pass a runt. Only q0 sees it, which costs at most one count.
   // kit clock gate: its latch holds cnt_en while dout is high
   sg13g2_lgcp_1 u_cg (
       .GCLK(gclk),
@@ -71,14 +64,14 @@ module vq_ctrl (
   logic [10:0] q_hi;
   logic        full;  // q_hi = 0x7FF, registered beside it: the only upper bit that q0 reads
 
-  // toggle first stage: the only flop on the gated clock (C1); holds at 1 once full (4095)
+  // toggle first stage, the only flop on gclk; held at 1 once full (4095)
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) q0 <= 1'b0;
     else q0 <= ~q0 | full;
   end
 
-  // the upper bits count q0's falls; an explicit inverter carries their clock (a generated
-  // clock at its output)
+  // upper 11 bits on q0's falls, clocked through an explicit inverter: the SDC's generated
+  // clock sits on its output
   logic q0_n;
   sg13g2_inv_1 u_div (
       .Y(q0_n),

@@ -1,14 +1,13 @@
-// vq_ctrl_cosim: vq_ctrl packed into one input and one output vector for ngspice's d_cosim.
-// Bench equipment, not IP: d_cosim joins a module's ports in declaration order, one vector
-// each way (signoff-notes: Verilator reorders ports).
-//   i = {rst_n, sclk, sdi, sload, dout}
-//   o = {sdo, t[2:0], aq_en, ar_en, pq_en, count[11:0]}
+// -----------------------------------------------------------------------------
+// vq_ctrl_cosim.sv    vq_ctrl as two vectors for d_cosim
+// -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
+// d_cosim joins ports in declaration order: one vector each way keeps the bits in place
 module vq_ctrl_cosim (
-    input  logic [4:0]  i,
-    output logic [18:0] o
+    input  logic [4:0]  i,   // rst_n sclk sdi sload dout
+    output logic [18:0] o    // sdo t[2:0] aq_en ar_en pq_en count[11:0]
 );
   vq_ctrl u_ctrl (
       .rst_n(i[4]),

@@ -1,27 +1,30 @@
-// ctrl_tb: self-checking bench of vq_ctrl with the behavioural pixel (doc/vq_ctrl.md, Bench).
-//
-// Reference: the bench counts dout's rising edges while its own copy of cnt_en is 1; that copy
-// changes on the sclk rise that loads the word. Every write checks the read-back on sdo against
-// the word before it and the outputs t, aq_en, ar_en, pq_en against the word written.
-// Prints `failures = N` (failed checks) and `reset_unknowns = N` (X or Z output bits, summed over
-// five samples after rst_n goes low). Fixed seed; no file is written.
+// -----------------------------------------------------------------------------
+// ctrl_tb.sv          Self-checking vq_ctrl bench, behavioural pixel
+// -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module ctrl_tb;
 
-  localparam real T_SCLK = 20.0;  // serial clock, as in the SDC
-  localparam real T_HIGH = 1.68;  // pixel timing, as in vq_pixel_beh
-  localparam real T_LOW = 0.60;
-  localparam real T_DEAD = 1.43;
-  localparam real T_DET = 0.19;
-  localparam real T_MIN = T_HIGH + T_LOW;  // shortest dout interval
-  localparam real T_SETTLE = T_MIN;  // count settled one dout interval after a freeze
+  // ---- timing (ns) ----------------------------------------------------------
+  localparam real T_SCLK   = 20.0;             // serial clock, as in the SDC
+  localparam real T_HIGH   = 1.68;             // pixel timing, as in vq_pixel_beh
+  localparam real T_LOW    = 0.60;
+  localparam real T_DEAD   = 1.43;
+  localparam real T_DET    = 0.19;
+  localparam real T_MIN    = T_HIGH + T_LOW;   // shortest dout interval
+  localparam real T_SETTLE = T_MIN;            // count settled one dout interval after a freeze
 
-  // word bits
-  localparam logic [7:0] CLR = 8'h80, EN = 8'h40, PQ = 8'h20, AR = 8'h10, AQ = 8'h08;
-  localparam logic [7:0] AQAR = AR | AQ;
+  // ---- word bits ------------------------------------------------------------
+  localparam logic [7:0] CLR     = 8'h80;
+  localparam logic [7:0] EN      = 8'h40;
+  localparam logic [7:0] PQ      = 8'h20;
+  localparam logic [7:0] AR      = 8'h10;
+  localparam logic [7:0] AQ      = 8'h08;
+  localparam logic [7:0] AQAR    = AR | AQ;
   localparam logic [7:0] W_RESET = 8'b0001_1000;
+
+  // ---- device under test ----------------------------------------------------
 
   logic rst_n = 1'b1, sclk = 1'b0, sdi = 1'b0, sload = 1'b0, photon = 1'b0;
   wire dout, sdo, aq_en, ar_en, pq_en;
@@ -30,12 +33,12 @@ module ctrl_tb;
 
   vq_ctrl dut (
       .rst_n(rst_n),
-      .sclk(sclk),
-      .sdi(sdi),
+      .sclk (sclk),
+      .sdi  (sdi),
       .sload(sload),
-      .dout(dout),
-      .sdo(sdo),
-      .t(t),
+      .dout (dout),
+      .sdo  (sdo),
+      .t    (t),
       .aq_en(aq_en),
       .ar_en(ar_en),
       .pq_en(pq_en),
@@ -49,15 +52,16 @@ module ctrl_tb;
       .T_LOW (T_LOW)
   ) pix (
       .photon(photon),
-      .aq_en(aq_en),
-      .ar_en(ar_en),
-      .pq_en(pq_en),
-      .dout(dout)
+      .aq_en (aq_en),
+      .ar_en (ar_en),
+      .pq_en (pq_en),
+      .dout  (dout)
   );
 
-  integer failures = 0;
+  // ---- checks ---------------------------------------------------------------
+  integer failures       = 0;
   integer reset_unknowns = 0;
-  integer checks = 0;
+  integer checks         = 0;
 
   task automatic check(input string name, input bit ok, input string detail);
     checks++;
@@ -68,11 +72,12 @@ module ctrl_tb;
     end
   endtask
 
-  // ---- reference count ----
-  logic [7:0] cfg_model = W_RESET;  // the word in force, as the bench wrote it
-  integer ref_count = 0;
-  real t_last_rise = -1.0e9;
-  real min_interval = 1.0e9;
+  // ---- reference count ------------------------------------------------------
+  // dout rises while the bench's own copy of cnt_en is 1
+  logic [7:0] cfg_model    = W_RESET;  // the word in force, as the bench wrote it
+  integer     ref_count    = 0;
+  real        t_last_rise  = -1.0e9;
+  real        min_interval = 1.0e9;
   always @(posedge dout) begin
     if ($realtime - t_last_rise < min_interval) min_interval = $realtime - t_last_rise;
     t_last_rise = $realtime;
@@ -83,12 +88,12 @@ module ctrl_tb;
     return (n > 4095) ? 4095 : n;
   endfunction
 
-  // the last change of count, against the last load edge
+  // last change of count, last load edge
   real t_change = 0.0;
-  real t_load = 0.0;
+  real t_load   = 0.0;
   always @(count) t_change = $realtime;
 
-  // ---- fixed-seed photons ----
+  // ---- fixed-seed photons ---------------------------------------------------
   logic [63:0] rng = 64'd20261223;
   function automatic real urand();  // in (0, 1]
     real r;
@@ -121,7 +126,7 @@ module ctrl_tb;
     end
   endtask
 
-  // ---- serial configuration ----
+  // ---- serial configuration -------------------------------------------------
   // eight shifts (sdi set after sclk falls, sdo sampled before each rise), then one load
   task automatic write_word(input logic [7:0] w, output logic [7:0] rb);
     for (int i = 7; i >= 0; i--) begin
@@ -144,7 +149,7 @@ module ctrl_tb;
     sdi   = 1'b0;
   endtask
 
-  // a write with its read-back and output checks
+  // write, read-back and output checks
   task automatic wr(input logic [7:0] w);
     logic [7:0] rb, prev;
     prev = cfg_model;
@@ -164,7 +169,7 @@ module ctrl_tb;
     $display("unknowns %s: %0d of 19 output bits", when, n);
   endtask
 
-  // frozen count against the reference: exact
+  // frozen count, exact
   task automatic expect_exact(input string name);
     check(name, count === sat(ref_count), $sformatf(
           "count %0d, dout rises while enabled %0d", count, ref_count));
@@ -185,7 +190,7 @@ module ctrl_tb;
     #(ns);
   endtask
 
-  // one counted run: clear, enable, photons, quiet, freeze, compare
+  // one counted run
   task automatic run_rate(input string name, input logic [7:0] m, input real rate_mcps,
                           input integer n);
     clear(m);
@@ -197,9 +202,8 @@ module ctrl_tb;
     check("nonzero", ref_count > 0, $sformatf("%0d dout rises at %0g Mcps", ref_count, rate_mcps));
   endtask
 
-  // freeze while photons arrive: the count within one of the dout rises before the freeze
-  // (C1), and no change once settled. Poisson photons at rate_mcps, or a fixed train of period
-  // gap_ns whose 60th dout rise comes offset_ns before the freeze (negative: after it).
+  // freeze while photons arrive: count within one, no change once settled
+  // train: period gap_ns, its 60th dout rise offset_ns before the freeze (negative: after)
   task automatic freeze_live(input string name, input bit poisson_photons, input real rate_mcps,
                              input real gap_ns, input real offset_ns);
     real t_frz;
@@ -225,7 +229,7 @@ module ctrl_tb;
     check("nonzero", ref_count > 0, $sformatf("%0d dout rises before the freeze", ref_count));
   endtask
 
-  // ---- the sequence ----
+  // ---- sequence -------------------------------------------------------------
   logic [7:0] w;
   integer sat_ref;
   real t_frz;
@@ -308,7 +312,7 @@ module ctrl_tb;
     wr(AQAR);
     expect_exact("count_after_clr");
 
-    // freeze while photons arrive (C1): Poisson, and fixed trains around a dout rise
+    // freeze while photons arrive: Poisson, and fixed trains around a dout rise
     for (int k = 0; k < 8; k++) freeze_live($sformatf("freeze_poisson_%0d", k), 1, 300.0, 0, 0);
     freeze_live("freeze_1000ps_after_rise", 0, 0, 5.0, 1.0);  // dout high at the freeze
     freeze_live("freeze_100ps_after_rise", 0, 0, 5.0, 0.1);
@@ -376,6 +380,7 @@ module ctrl_tb;
     $finish;
   end
 
+  // ---- watchdog -------------------------------------------------------------
   // a hung bench prints no summary, which fails the run
   initial begin
     #50_000_000.0;

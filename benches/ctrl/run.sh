@@ -1,13 +1,14 @@
 #!/usr/bin/env bash
-# ctrl_tb: compiles vq_ctrl, the kit's cell models and the bench with Icarus 13, runs it in
-# $SIGNOFF_DIR (default build/ctrl_tb) and prints its log. Exits non-zero when the compile or
-# the simulation fails, or a summary line is missing.
+# ------------------------------------------------------------------------------
+# run.sh              Compiles and runs the vq_ctrl bench (Icarus 13)
+# ------------------------------------------------------------------------------
 set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 DIR="${SIGNOFF_DIR:-$ROOT/build/ctrl_tb}"
 mkdir -p "$DIR"
 cd "$DIR"
 
+# ---- tools -------------------------------------------------------------------
 IVERILOG=/usr/local/bin/iverilog  # Icarus 13 (Debian's 12 is also on the PATH)
 VVP=/usr/local/bin/vvp
 CELLS="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
@@ -15,6 +16,7 @@ CELLS="${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 "$IVERILOG" -V 2>/dev/null | head -n 1 | grep -q "version 13\." || {
   echo "Error: ctrl_tb: $IVERILOG is not Icarus 13" >&2; exit 1; }
 
+# ---- compile -----------------------------------------------------------------
 rm -f ctrl_tb.vvp compile.log sim.log
 # the kit's models make Icarus print 'sorry: ifnone ...' for cells that the bench doesn't use
 if ! "$IVERILOG" -g2012 -s ctrl_tb -o ctrl_tb.vvp \
@@ -26,6 +28,7 @@ if ! "$IVERILOG" -g2012 -s ctrl_tb -o ctrl_tb.vvp \
 fi
 grep -v "sorry: ifnone" compile.log || true
 
+# ---- simulation --------------------------------------------------------------
 status=0
 "$VVP" -n ctrl_tb.vvp > sim.log 2>&1 || status=$?
 cat sim.log
@@ -33,6 +36,7 @@ if [ "$status" -ne 0 ]; then
   echo "Error: ctrl_tb: vvp exited with $status" >&2
   exit 1
 fi
+# one summary line of each figure
 for name in failures reset_unknowns; do
   n=$(grep -c -E "^$name = [0-9]+$" sim.log || true)
   if [ "$n" -ne 1 ]; then

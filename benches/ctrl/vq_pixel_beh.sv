@@ -1,17 +1,11 @@
-// vq_pixel_beh: behavioural Vilqar pixel for the vq_ctrl bench (bench equipment, not IP).
-//
-// One rising edge of `photon` is one avalanche onset. AQ+AR (ar_en = 1): a photon on an armed
-// pixel raises dout after T_DET; dout stays high T_HIGH, then low T_LOW, then the pixel re-arms.
-// Non-paralysable: a photon within T_DEAD of the last counted one is lost; one later, before
-// re-arm, latches the SPAD and raises dout at re-arm. The shortest interval between dout rises
-// is therefore T_HIGH + T_LOW. Held (ar_en = 0, not passive): dout stays high after a photon
-// until ar_en returns, then one reset of T_HIGH runs. Passive (pq_en = 1, aq_en = ar_en = 0):
-// the same cycle with the PQ_* times. The mode pins come from vq_ctrl.
+// -----------------------------------------------------------------------------
+// vq_pixel_beh.sv     Behavioural pixel for the vq_ctrl bench
+// -----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
 module vq_pixel_beh #(
-    // the transistor pixel at ff_hot, vctl = VDD (doc/vq_ctrl.md, Bench)
+    // transistor pixel at ff_hot, vctl = VDD
     parameter real T_DET     = 0.19,  // onset to dout rise; assumed, shifts every edge alike
     parameter real T_DEAD    = 1.43,  // dead time
     parameter real T_HIGH    = 1.68,  // dout high
@@ -29,16 +23,18 @@ module vq_pixel_beh #(
 );
 
   logic armed   = 1'b1;
-  logic pending = 1'b0;  // SPAD latched after the dead time, fires at re-arm
+  logic pending = 1'b0;    // SPAD latched after the dead time, fires at re-arm
   real  t_acc   = -1.0e9;  // last counted photon's onset
   real  t_pend  = 0.0;     // the pending photon's onset
   event fire;
 
+  // modes
   wire passive = pq_en & ~aq_en & ~ar_en;
   wire held    = ~ar_en & ~passive;
 
   initial dout = 1'b0;
 
+  // photon: fires when armed; non-paralysable, one after the dead time waits for re-arm
   always @(posedge photon) begin
     if (armed) begin
       armed = 1'b0;
@@ -50,7 +46,7 @@ module vq_pixel_beh #(
     end
   end
 
-  // one pulse a loop; a pending photon raises dout again at re-arm
+  // one pulse a loop, high until ar_en returns when held; a pending photon fires at re-arm
   initial forever begin
     @(fire);
     #(T_DET);
