@@ -1,4 +1,6 @@
-# Before clock tree synthesis (PRE_CTS_TCL).
-# Trap: repair_clock_inverters replaces u_div, the inverter that carries the generated clock
-# dout_div2, and clock_tree_synthesis then stops on signal 11. Keep u_div as it is.
+# ------------------------------------------------------------------------------
+# pre_cts.tcl         Hook before clock tree synthesis
+# ------------------------------------------------------------------------------
+# Keep u_div as it is: repair_clock_inverters replaces it (it carries the generated clock
+# dout_div2), and clock_tree_synthesis then stops on signal 11.
 set_dont_touch [get_cells u_div]

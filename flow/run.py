@@ -1,13 +1,7 @@
 #!/usr/bin/env python3
-"""ctrl_flow: vq_ctrl through the stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2).
-
-Runs `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<out>/orfs` afresh, then times
-6_final.odb at the slow and the fast corner, each in an openroad session of its own (that
-corner's Liberty, 6_final.sdc, 6_final.spef; sta::worst_slack -max and -min). Prints
-setup_slack_ns and hold_slack_ns (worst of the two corners) and route_violations (the final
-count of 5_2_route.json). Works in $SIGNOFF_DIR (default build/ctrl_flow). Exits non-zero when
-a step fails or a figure can't be read.
-"""
+# ------------------------------------------------------------------------------
+# run.py              vq_ctrl through ORFS, timed at both corners
+# ------------------------------------------------------------------------------
 
 import json
 import math
@@ -19,22 +13,24 @@ import sys
 import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN = "vq_ctrl"
+ROOT     = Path(__file__).resolve().parent.parent
+DESIGN   = "vq_ctrl"
 PLATFORM = "ihp-sg13g2"
-LIBERTY = {
+LIBERTY  = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-CORES = 2
+CORES    = 2
 
 
 class FlowError(Exception):
     pass
 
 
+# ---- readers -----------------------------------------------------------------
+
 def route_violations(text):
-    """Final violation count from 5_2_route.json's text (not an iteration's count)."""
+    """Final violation count of 5_2_route.json, not an iteration's."""
     try:
         metrics = json.loads(text)
     except json.JSONDecodeError as err:
@@ -49,7 +45,7 @@ SLACK_LINE = re.compile(r"^vq_slack (setup|hold) (\S+)$")
 
 
 def corner_slacks(text):
-    """Setup and hold slack (ns) from one corner's session log: its units, one line of each."""
+    """Setup and hold slack (ns) of one corner's session log."""
     if not re.search(r"^\s*time 1ns\s*$", text, re.M):
         raise FlowError("the session did not report its time unit as 1ns")
     found = {}
@@ -81,6 +77,8 @@ def worst(by_corner, kind):
     corner = min(by_corner, key=lambda c: by_corner[c][kind])
     return by_corner[corner][kind], corner
 
+
+# ---- flow and timing ---------------------------------------------------------
 
 def sta_script(results, lib):
     return "\n".join([
@@ -124,6 +122,7 @@ def main():
     xdg.mkdir(mode=0o700, exist_ok=True)
     env = dict(os.environ, XDG_RUNTIME_DIR=str(xdg))
 
+    # the stock flow, afresh
     start = time.monotonic()
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
          f"WORK_HOME={work}", f"NUM_CORES={CORES}"], out / "flow.log", env, out)
@@ -136,6 +135,7 @@ def main():
         raise FlowError(f"{route_file} is missing")
     violations = route_violations(route_file.read_text())
 
+    # one openroad session a corner
     by_corner = {}
     for corner, name in LIBERTY.items():
         lib = Path(flow_home) / "platforms" / PLATFORM / "lib" / name
@@ -147,6 +147,7 @@ def main():
         print(f"ctrl_flow {corner}: setup slack {by_corner[corner]['setup']:.4f} ns, "
               f"hold slack {by_corner[corner]['hold']:.4f} ns")
 
+    # figures
     report = logs / "6_report.json"
     if report.is_file():
         m = json.loads(report.read_text())
