@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""vq_core layout: the drawn analog core of the Vilqar pixel (IHP SG13G2, sg13_lv MOS).
-
-The kit's PCells (nmos, pmos, rhigh, cmim, ptap1, ntap1) come from KLayout's SG13_dev library;
-gdstk places them and draws the gate contacts, wells and wiring. `make layout` runs it with
-$PYTHON_EXE (KLayout's Python; gdstk from build/pylayout) into build/gds/vq_core.gds.
-LVS reference: ip/vq_core.sp.
-
-Floorplan: MPX along the bottom; the rhigh string (n0 at the lower left) with the MIM over it;
-the switch tree and shifter PMOS (n7 well) above the string; at the right, bottom up: MN1, MP1
-(nw well) with MN2, MNK, the quench block (vdd well), the trim-bit inverters and shifter NMOS.
-A substrate ring (ptap1) on vss around it all.
-"""
+# ------------------------------------------------------------------------------
+# vq_core.py          Drawn analog core of the Vilqar pixel
+# ------------------------------------------------------------------------------
 import math
 import os
 import shutil
@@ -18,7 +9,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-# ---- Device sizes (um), as in ip/vq_det.sp, vq_nwbias.sp, vq_quench.sp, vq_reset.sp ----
+# ---- device sizes (um) -------------------------------------------------------
+# as in ip/vq_det.sp, vq_nwbias.sp, vq_quench.sp and vq_reset.sp
 MN1_W, MN1_L, MN1_NG = 16.0, 0.4, 4        # detector NMOS (total W), plus a dummy finger at each end
 MP1_W, MP1_L = 0.15, 2.0                   # detector PMOS, alone in its n-well nw
 MPU_W, MPU_L = 0.5, 0.13                   # reset pull-up of qg
@@ -35,7 +27,7 @@ SW_W, SW_L = 0.3, 0.13                     # switch tree PMOS (each, well on n7)
 R_W, R_L, R_UNITS = 0.5, 19.0, 9           # rhigh string, plus a dummy unit at each end
 C_W, C_L = 5.0, 5.0                        # nw decoupling MIM
 
-# ---- Drawing pitches (um) ----
+# ---- drawing pitches (um) ----------------------------------------------------
 R_PITCH = 0.86          # rhigh units side by side (their nSD, pSD and EXTBlock merge)
 RING = 0.78             # substrate ring (ptap1) width
 MARGIN = 0.60           # from the ring's inner edge to the nearest device layer
@@ -56,7 +48,7 @@ def um(value):
     return f"{value:.6g}u"
 
 
-# ---- Kit PCells through KLayout ----
+# ---- kit PCells through KLayout ----------------------------------------------
 
 def kit_cells(specs, path):
     """Write the static PCells {name: (pcell, {param: value})} to path, one cell each."""
@@ -97,9 +89,11 @@ def mos(model, w, l, ng=1):
     return ("nmos" if model == "n" else "pmos", {"model": f"sg13_lv_{model}mos", "w": um(w), "l": um(l), "ng": str(ng)})
 
 
-MN1_FW = MN1_W / MN1_NG                   # finger width
-MN1_FINGERS = MN1_NG + 1 + (MN1_NG % 2 == 0)  # with an even ng both end regions are sources: a dummy
-DEVICES = {                                   # shares each; with an odd ng the drain end's dummy stands apart
+MN1_FW = MN1_W / MN1_NG                       # finger width
+# With an even ng both end regions are sources and a dummy shares each; with an odd ng the drain
+# end's dummy stands apart (mn1d).
+MN1_FINGERS = MN1_NG + 1 + (MN1_NG % 2 == 0)
+DEVICES = {
     "mn1": mos("n", MN1_FW * MN1_FINGERS, MN1_L, MN1_FINGERS),
     "mn1d": mos("n", MN1_FW, MN1_L, 1),
     "mp1": mos("p", MP1_W, MP1_L), "mpu": mos("p", MPU_W, MPU_L),
@@ -115,7 +109,7 @@ DEVICES = {                                   # shares each; with an odd ng the 
 }
 
 
-# ---- Drawing in gdstk ----
+# ---- drawing in gdstk --------------------------------------------------------
 GRID = 0.005
 TOP = None      # the top cell, vq_core
 KIT = {}        # static kit cells by name
@@ -178,8 +172,7 @@ def shapes(cell, layer):
 
 
 class Dev:
-    """A kit MOS in a wrapper cell: gate contacts and straps are drawn in the device's own frame
-    (gates vertical, regions left to right), and the wrapper is placed turned by 0, 90, 180 or 270."""
+    """A kit MOS in a wrapper cell, drawn with gates vertical and placed turned by 0 to 270."""
 
     def __init__(self, name, kit):
         self.cell = gdstk.Cell("w_" + name)
@@ -191,15 +184,13 @@ class Dev:
         self.rot, self.origin = 0, (0, 0)
 
     def gate(self, index, side="n", bar=True, further=0.0, at=None):
-        """Contacts on the gates index at their top (n) or bottom (s) ends, with a poly and a Metal1 bar
-        joining them (bar) or a Metal1 pad each; a long gate's contact at x = at (local). Returns the
-        Metal1 shapes, local."""
+        """Contacts on the gates index at side n or s, on one bar or a pad each; their Metal1, local."""
         yc = self.yc(side, further)
         pads, xs = [], []
         for i in index:
             g = self.gates[i]
             cx, half, reach = (g[0] + g[2]) / 2, max((g[2] - g[0]) / 2, 0.15), (g[2] - g[0]) / 2
-            if at is not None:
+            if at is not None:                                # a long gate: its contact at x = at
                 cx, half, reach = at, 0.15, 0.15
             rect("poly", cx - reach, g[3] if side == "n" else g[1], cx + reach, yc, self.cell)
             rect("poly", cx - half, yc - 0.15, cx + half, yc + 0.15, self.cell)
@@ -240,7 +231,7 @@ class Dev:
             stack(x, y, lo, hi, self.cell)
         return rect(METALS[hi - 1], xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2, self.cell)
 
-    # -- placement; boxes in the top cell's frame
+    # placement, boxes in the top cell's frame
     def _turn(self, x, y):
         c, s = {0: (1, 0), 90: (0, 1), 180: (-1, 0), 270: (0, -1)}[self.rot]
         return x * c - y * s, x * s + y * c
@@ -270,12 +261,11 @@ class Dev:
         return self.at(self.act)
 
 
-# ---- The core ----
+# ---- the core ----------------------------------------------------------------
 
 def string(x0, y0):
-    """The rhigh string: units 1..R_UNITS in series from vdd (n0) to vb, a dummy at each end
-    (both heads on vss). Units side by side, joined head to head in a serpentine. Returns
-    {node: [Metal1 head boxes]}, and the dummies' Metal1 strips."""
+    """The rhigh string; returns {node: [Metal1 head boxes]} and the dummies' Metal1 strips."""
+    # units 1..R_UNITS side by side, n0 (vdd) to vb, head to head; a dummy on vss at each end
     unit = KIT["rhigh"]
     heads = sorted(shapes(unit, "m1"), key=lambda b: b[1])          # bottom head, top head
     nodes, dummies = {}, []
@@ -297,11 +287,10 @@ def string(x0, y0):
 
 
 def ring(box):
-    """The substrate ring (ptap1 strips, on vss) around box; a gap at each corner keeps the kit's
-    contact arrays apart, and Metal1 closes the ring. Returns the outline."""
+    """The substrate ring (ptap1 strips on vss) around box; returns its outline."""
     x0, y0, x1, y1 = box[0] - MARGIN - RING, box[1] - MARGIN - RING, box[2] + MARGIN + RING, box[3] + MARGIN + RING
     x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    gap = 0.5
+    gap = 0.5                             # at each corner, keeps the kit's contact arrays apart
     specs = {"ring_h": ("ptap1", {"w": um(x1 - x0), "l": um(RING)}),
              "ring_v": ("ptap1", {"w": um(RING), "l": um(y1 - y0 - 2 * RING - 2 * gap)})}
     kit_cells(specs, OUT.with_name("vq_core_ring.gds"))
@@ -310,17 +299,18 @@ def ring(box):
     for name, (x, y) in (("ring_h", (x0, y0)), ("ring_h", (x0, y1 - RING)),
                          ("ring_v", (x0, y0 + RING + gap)), ("ring_v", (x1 - RING, y0 + RING + gap))):
         TOP.add(gdstk.Reference(cells[name], (x, y)))
+    # Metal1 closes the ring
     for b in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
         rect("m1", b[0] + 0.08, b[1] + 0.08, b[2] - 0.08, b[3] - 0.08)
     return (x0, y0, x1, y1)
 
 
 def ntap(x, y):
-    """An n-well tie (ntap1) with its activ's lower left at (x, y); returns its Metal1 box and its
-    nBuLay box (the kit's ntap1 draws nBuLay 0.24 around its activ)."""
+    """An n-well tie (ntap1), its activ's lower left at (x, y); returns its Metal1 and nBuLay boxes."""
     x, y = snap(x), snap(y)
     TOP.add(gdstk.Reference(KIT["ntap"], (x, y)))
     m1, act = shapes(KIT["ntap"], "m1")[0], shapes(KIT["ntap"], "activ")[0]
+    # the kit's ntap1 draws nBuLay 0.24 around its activ
     return (m1[0] + x, m1[1] + y, m1[2] + x, m1[3] + y), grow((act[0] + x, act[1] + y, act[2] + x, act[3] + y), 0.24)
 
 
@@ -343,7 +333,8 @@ def main():
     TOP = gdstk.Cell("vq_core")
     pins, drops = {}, []      # port: (layer, x, y) of its label; vss straps down to the ring
 
-    # ==== bottom band: MPX (gate aq_en, source vdd at the left, drain x at the right) on a vdd well
+    # ---- bottom band ---------------------------------------------------------
+    # MPX on a vdd well: gate aq_en, source vdd at the left, drain x at the right
     mpx = Dev("mpx", "mpx")
     mpx.place(2.3, 1.5)
     bx = mpx.box
@@ -351,7 +342,8 @@ def main():
     mpx_tap, mpx_nbl = ntap(bx[0] + 19.9, bx[3] + 0.5)  # LU.a: all of MPX's activ within 20 um of its tie
     well((mpx_nbl[0], bx[1] - 0.31, mpx_nbl[2], mpx_nbl[3]))
 
-    # ==== the rhigh string above it (its EXTBlock 0.31 from MPX's pSD)
+    # ---- rhigh string --------------------------------------------------------
+    # above MPX, its EXTBlock 0.31 from MPX's pSD
     sy0 = bx[3] + 0.225 + 0.31 + 0.61
     nodes, dummies = string(1.61, sy0)
     head = {k: bbox(v) for k, v in nodes.items()}          # 0 = vdd, 1..8 = n1..n8, 9 = vb
@@ -361,8 +353,8 @@ def main():
     rect("m1", aq[0] - 0.12, aq[1], aq[2] + 0.12, aq[3])
     xr = dummies[1][2] + 0.6                                # the right part's left edge (string's pSD + 0.31)
 
-    # ==== right part, bottom up. MN1: dummies g0 and g(last) on vss at the bottom with the
-    # sources; gates on anode at the top
+    # ---- right part, bottom up -----------------------------------------------
+    # MN1: dummies g0 and g(last) on vss with the sources at the bottom, gates on anode at the top
     mn1 = Dev("mn1", "mn1")
     mn1.place(xr, 2.9)
     fingers = len(mn1.gates)
@@ -401,8 +393,9 @@ def main():
     rsn_bar = mn2.at(mn2.gate(list(range(MN2_NG)), "n")[0])
     mn2_anode = mn2.at(mn2.strap(list(range(1, MN2_NG + 1, 2)), y=mn2.act[3] - 0.15, lo=1, hi=4))
 
-    # ==== quench block in a vdd well: MP4 and MP2 (gates at the bottom, tops aligned), the x bus,
-    # MP3 above; MPU beside MP2. MNK lies under MP4, its gate pad (keep) under MP4's gate bar (armed).
+    # ---- quench block (vdd well) ---------------------------------------------
+    # MP4 and MP2 with gates at the bottom and tops aligned, the x bus, MP3 above, MPU beside MP2
+    # MNK under MP4, its gate pad (keep) under MP4's gate bar (armed)
     yw = max(nbl[3] + 2.25, mn2.box[3] + 1.9, nbl[3] + 1.0 + 1.11)   # NBL.d; MNK over MN2 and nw's tie (NBL.e)
     qx0 = mp1.box[0] - 0.2
     mp4, mp2, mp3, mpu = Dev("mp4", "mp4"), Dev("mp2", "mp2"), Dev("mp3", "mp3"), Dev("mpu", "mpu")
@@ -440,8 +433,9 @@ def main():
     keep_pad = mnk.at(mnk.gate([0], "n", bar=False, at=at)[0])
     keep_pad = rect("m1", keep_pad[0] - 0.11, keep_pad[1], keep_pad[2] + 0.11, keep_pad[3])   # M1.d area
     mnk_vss = mnk.r(1)
-    # ==== trim-bit cells above the quench block: IP (vdd well), IN, LN; k = 0, 1, 2 left to right.
-    # IP and IN share their gate (tK); LN: r0 = sK, g0 = tKb, r1 = vss, g1 = tK, r2 = sKb.
+    # ---- trim-bit cells ------------------------------------------------------
+    # IP (vdd well), IN and LN above the quench block, k = 0, 1, 2 left to right
+    # IP and IN share their gate (tK); LN: r0 = sK, g0 = tKb, r1 = vss, g1 = tK, r2 = sKb
     yi = snap(aqb_bar[3] + 0.18 + 0.44)
     cells = []
     for k in range(3):
@@ -472,8 +466,8 @@ def main():
     well((cells[0][0].box[0] - 0.31, qw[3] - 0.1, cells[2][0].box[2] + 0.31, yi + INV_PW + 0.31))
     vss_top = cells[0][2].at((0, cells[0][2].top + 0.18, 0, cells[0][2].top + 0.44))
 
-    # ==== switch tree (n7 well) above the string, and above the trim cells' routing channel:
-    # row A = level 1 (t0), row B = levels 2 and 3
+    # ---- switch tree (n7 well) -----------------------------------------------
+    # above the string and the trim cells' channel; row A level 1 (t0), row B levels 2 and 3
     ya = snap(max(sy0 + R_L + 0.61 + 0.31 + 0.30, vss_top[3] + 2.0))
     yb = ya + 2.5
     row_a = []
@@ -530,10 +524,10 @@ def main():
     wire("m2", mid(l3.r(1)), nw_via)
     stack(*nw_via, 2, 3)
 
-    # ==== level shifter PMOS (n7 well): two columns right of the tree, each pair at the height of
-    # its select lines. Regions: r0 = sK, r1 = n7, r2 = sKb; gates: g0 = sKb (upper pad), g1 = sK
-    # (XLkPB: sK sKb n7; XLkPA: sKb sK n7). Column 1: bits 0 and 1 (lines s0/s0b, s1/s1b);
-    # column 2: bit 2 (s2/s2b pass column 1 between them).
+    # ---- level shifter PMOS (n7 well) ----------------------------------------
+    # two columns right of the tree, each pair at the height of its select lines
+    # r0 = sK, r1 = n7, r2 = sKb; g0 = sKb (upper pad), g1 = sK (XLkPB: sK sKb n7; XLkPA: sKb sK n7)
+    # column 1: bits 0 and 1 (s0/s0b, s1/s1b); column 2: bit 2 (s2/s2b pass column 1 between them)
     trunk_x = l3.box[2] + 0.8                                # n7 on Metal3
     col1 = trunk_x + 0.5
     lows = {0: row_a[0].at(row_a[0].lo[0]), 1: l2[0].at(l2[0].lo[0]), 2: l3.at(l3.lo[0])}
@@ -582,8 +576,9 @@ def main():
             stack(*b, 1, top)
             wire(METALS[top - 1], a, (a[0], jog), (b[0], jog), b)
 
-    # ==== the MIM (nw to vss) over the string: bottom plate (Metal5) down onto the first dummy's
-    # Metal1, top plate (TopMetal1) to a Metal5 island, and down to nw's Metal3
+    # ---- MIM (nw to vss) over the string -------------------------------------
+    # bottom plate (Metal5) down onto the first dummy's Metal1
+    # top plate (TopMetal1) to a Metal5 island, and down to nw's Metal3
     mx, my = dummies[0][2] + 0.1, snap(sy0 + R_L / 2 - C_L / 2)
     TOP.add(gdstk.Reference(KIT["cmim"], (snap(mx), my)))
     yc = my + C_L / 2
@@ -594,7 +589,7 @@ def main():
     rect("tm1", mx + C_W - 0.5, yc - 0.82, nw_x + 0.8, yc + 0.82)
     stack(nw_x, yc, 3, 5)
 
-    # ==== wiring of the right part
+    # ---- wiring of the right part --------------------------------------------
     # qg: MN1's drains up a Metal2 trunk through MP1's drain to MP2's gates and MPU's drain
     qx = mid(mp1.r(1))[0]
     mp1.strap([1])
@@ -654,12 +649,13 @@ def main():
     wire("m3", (vl, mid(vdd_strap)[1]), (vl, rail))
     via(3, vl, rail)
 
+    # port labels
     pins.update(anode=("m2", *mid(anode_strap[0])), qg=("m2", qx, (mid(qg_strap)[1] + qy) / 2), armed=("m1", *mid(armed_bar)), keep=("m1", *mid(keep_pad)),
                 aqb=("m1", *mid(aqb_bar)), rsn=("m1", *mid(rsn_bar)), rstb=("m1", *mid(rstb_pad)), aq_en=("m1", *mid(aq)),
                 t0=("m1", *mid(cells[0][3])), t1=("m1", *mid(cells[1][3])), t2=("m1", *mid(cells[2][3])),
                 nw=("m3", nw_x, mid(nw_tap)[1] + 1.0), vb=("m1", *mid(head[9])), vdd=("m4", mid(head[0])[0] + 3.0, rail))
 
-    # ==== the substrate ring, and vss onto it
+    # ---- substrate ring and vss ----------------------------------------------
     content = TOP.bounding_box()
     outline = ring((*content[0], *content[1]))
     for d in dummies:
@@ -673,6 +669,7 @@ def main():
     for port, (layer, x, y) in pins.items():
         label(layer, port, x, y)
 
+    # ---- write ---------------------------------------------------------------
     lib = gdstk.Library("vq_core", unit=1e-6, precision=1e-9)
     lib.add(TOP, *TOP.dependencies(True))
     lib.write_gds(str(OUT))
