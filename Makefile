@@ -1,10 +1,13 @@
-# Vilqar: set-up, tables, stimuli, benches and the tests. Every target sets up what it needs.
+# ------------------------------------------------------------------------------
+# Makefile            Vilqar set-up, builds, benches and tests
+# ------------------------------------------------------------------------------
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
 .PHONY: setup tables stimuli cosim pixel plots unit layout layout-png signoff test crossings ctrl-tb ctrl-flow model-curve dead-vctl model-plots clean
 
+# ---- set-up ------------------------------------------------------------------
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
@@ -12,17 +15,19 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# gm/ID, VM-over-corners, current-starved delay and detection tables (design/tables/, committed)
+# ---- design tables and stimuli (committed) -----------------------------------
+# gm/ID, VM over corners, starved delay, detection (design/tables/)
 tables: setup
 	python3 design/gmid.py
 	python3 design/delay.py
 	python3 design/detect.py
 
-# fixed-seed Poisson photon stimuli (tests/cases/stimuli/, committed)
+# fixed-seed Poisson photons (tests/cases/stimuli/)
 stimuli: setup
 	python3 model/photons.py
 
-# vq_ctrl for d_cosim in func and stream (Icarus 13: a .vvp from another version does not load)
+# ---- vq_ctrl for d_cosim -----------------------------------------------------
+# Icarus 13 only: ngspice cannot load a .vvp from another version.
 IVERILOG ?= /usr/local/bin/iverilog
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 build/cosim/vq_ctrl.vvp: rtl/vq_ctrl.sv benches/cosim/vq_ctrl_cosim.sv
@@ -33,11 +38,12 @@ build/cosim/vq_ctrl.vvp: rtl/vq_ctrl.sv benches/cosim/vq_ctrl_cosim.sv
 
 cosim: build/cosim/vq_ctrl.vvp
 
-# main job: the whole pixel at the typical corner, through the functional pattern
+# ---- benches and figures -----------------------------------------------------
+# whole pixel, functional pattern, tt
 pixel: setup layout cosim
 	signoff sim $(CONFIG) func --corner tt --samples 0
 
-# the datasheet's figures (doc/img/), from the aqar run at tt and the design tables
+# datasheet figures (doc/img/) from aqar at tt and the design tables
 plots: setup layout
 	signoff sim $(CONFIG) aqar --corner tt --samples 0
 	python3 doc/plots.py
@@ -46,8 +52,9 @@ plots: setup layout
 unit: setup cosim
 	python3 -m pytest -q tests
 
-# the drawn core: kit PCells through KLayout's Python ($$PYTHON_EXE), placed and wired by gdstk
-# (installed for that Python into build/pylayout); writes build/gds/vq_core.gds (never committed)
+# ---- layout ------------------------------------------------------------------
+# kit PCells in KLayout's Python, gdstk for that Python in build/pylayout
+# build/gds/vq_core.gds is never committed
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_PY := build/pylayout
 $(LAYOUT_PY)/.done:
@@ -57,17 +64,22 @@ $(LAYOUT_PY)/.done:
 layout: $(LAYOUT_PY)/.done
 	$(PYTHON_EXE) layout/vq_core.py
 
-# the committed picture doc/img/vq_core_layout.png, generated from the layout (KLayout, no window)
+# committed picture of the layout (KLayout, no window)
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=doc/img/vq_core_layout.png
 
-# the project's sign-off; only a last line of SIGNOFF PASS is signed off
+# ---- sign-off and CI ---------------------------------------------------------
+# signed off only on a last line of SIGNOFF PASS
 signoff: setup layout cosim
 	signoff run $(CONFIG)
 	signoff run signoff/vilqar_core.toml
 
-# crossings, outside CI: each block's shortest bench at the six corners of design/crossings.toml,
-# CROSS_JOBS runs at once (3); the row lines of every run go to build/crossings/summary.txt (doc/crossings.md)
+# what .ci/run runs
+test: unit signoff
+
+# ---- crossings (outside CI) --------------------------------------------------
+# shortest bench of each block at the six corners of design/crossings.toml, CROSS_JOBS at once
+# row lines of every run in build/crossings/summary.txt (doc/crossings.md)
 CROSS_CORNERS := x_ss_cold_fastpass x_ff_hot_lowvdd x_sf_cold_lowvdd x_fs_hot_highvdd x_tt_slowpass x_tt_fastpass
 CROSS_BENCHES := thresh aqar idle dead func
 CROSS_JOBS ?= 3
@@ -79,25 +91,27 @@ crossings: setup
 	grep -H "^row \|Error" build/crossings/*.log > build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 
-# the logic vq_ctrl (doc/vq_ctrl.md): its Icarus bench, and its run through the stock OpenROAD
-# flow with both corners timed; the same commands as the benches ctrl_tb and ctrl_flow
+# ---- logic vq_ctrl -----------------------------------------------------------
+# the commands of the benches ctrl_tb and ctrl_flow (doc/vq_ctrl.md)
 ctrl-tb:
 	SIGNOFF_DIR=$(abspath build/ctrl_tb) bash benches/ctrl/run.sh
 
 ctrl-flow:
 	SIGNOFF_DIR=$(abspath build/ctrl_flow) python3 flow/run.py
 
-# long sweeps of the model and the dead time, outside CI (design/sweeps.toml; doc/model.md):
-# model-curve: the model's count rate at both dead-time ends, tt (model_curve.txt in its run)
-# dead-vctl: the dead time against vctl on the transistors at the five corners, SWEEP_JOBS at once
+# ---- long sweeps (outside CI) ------------------------------------------------
+# design/sweeps.toml; results in doc/model.md
 SWEEP_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 SWEEP_JOBS ?= 2
+
+# model count rate at both dead-time ends, tt (model_curve.txt in its run)
 model-curve: setup layout
 	mkdir -p build/sweeps
 	signoff sim design/sweeps.toml model_curve --corner tt --samples 0 --out build/sweeps/model_curve \
 	  > build/sweeps/model_curve.log 2>&1; echo "model_curve exit $$?"
 	grep -h "= " build/sweeps/model_curve/spec/model_curve/tt/command.log
 
+# dead time against vctl on the transistors, five corners, SWEEP_JOBS at once
 dead-vctl: setup layout
 	mkdir -p build/sweeps
 	for c in $(SWEEP_CORNERS); do echo "$$c"; done | \
@@ -105,12 +119,10 @@ dead-vctl: setup layout
 	    --out build/sweeps/dead_vctl.$$0 > build/sweeps/dead_vctl.$$0.log 2>&1; echo "$$0 exit $$?"'
 	grep -H "^dead_v" build/sweeps/dead_vctl.*/spec/dead_vctl/*/run.log
 
-# the model's two figures (doc/img/count_rate.png, dead_vctl.png) from the two sweeps' runs
+# model figures (doc/img/count_rate.png, dead_vctl.png) from the two sweeps' runs
 model-plots: setup
 	python3 doc/model_plots.py
 
-# what CI runs (.ci/run)
-test: unit signoff
-
+# ---- clean -------------------------------------------------------------------
 clean:
 	rm -rf build
