@@ -1,33 +1,8 @@
 #!/usr/bin/env python3
-"""Delay tables of the monostable's timers against vctl, and its reset path.
+# ------------------------------------------------------------------------------
+# delay.py             Monostable hold-off and reset timeout tables
+# ------------------------------------------------------------------------------
 
-For each of the five corners this runs ngspice (kit models, one thread) on vq_mono with its
-real neighbours: qg is driven from a pulse source through 1 kOhm into vq_buf, whose det output
-triggers vq_mono, and vq_mono's rst drives vq_gates loaded with the MP3 and MN2 gates' estimated
-capacitance. qg falls and stays low, so det stays high and the monostable runs hold-off, reset
-(ended by the timeout, since det never falls), hold-off again, and so on. For each vctl it
-records:
-
-    holdoff_ns   det rising through VDD/2 to rst rising through VDD/2 (the hold-off)
-    timeout_ns   rst high width with det held high (the reset timeout)
-    repeat_ns    rst rising to the next rst rising (hold-off + timeout + re-arm)
-
-At vctl = VDD it also runs the whole pixel (ip/vilqar_pixel.sp, trim code 0) on the bench SPAD
-(benches/lib/spad.sp) through one photon, and records the reset path: rst rising to armed
-(vq_buf's second stage) rising, both through VDD/2, in a reset that det ends. The plan wants
-the timeout >= 1.5x that path at every corner (R13) and, at vctl's low end (0 V), <= 20% of the
-hold-off.
-
-It writes design/tables/delay_<corner>.txt (first line names this generator), prints per corner
-the path, the timeout at vctl = VDD and their ratio, and checks that the hold-off does not rise
-as vctl rises by more than 0.1% (below about 0.3 V the floor timer sets it almost alone; there
-the stack's share is ps, below the solver's noise: 12 ps in 75 ns at sf_cold).
-`python3 design/delay.py` regenerates all five; `--corner tt` one. Each simulation is bounded by
-its stop time and each point by 4 tries; the script exits non-zero if a simulation fails, a
-value can't be parsed, or the hold-off rises.
-
-Figures are schematic (transistors, kit MIM capacitors, estimated wire loads).
-"""
 import argparse
 import os
 import re
@@ -35,28 +10,34 @@ import subprocess
 import sys
 import tempfile
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+# ---- paths ------------------------------------------------------------------
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK    = os.environ.get("PDK_ROOT", "/opt/pdk")
 if not os.path.isdir(os.path.join(PDK, "libs.tech")):
     PDK = os.path.join(PDK, "ihp-sg13g2")
 MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
-OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
+OSDI   = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 
-# the lock's corners: name -> (MOS section, VDD, temperature, capacitor section, resistor section)
+# ---- corners and points -----------------------------------------------------
+# corners of the lock: MOS section, VDD, temperature, capacitor and resistor sections
 CORNERS = {
-    "tt": ("mos_tt", 1.2, 27, "cap_typ", "res_typ"),
+    "tt":      ("mos_tt", 1.2,   27, "cap_typ", "res_typ"),
     "ss_cold": ("mos_ss", 1.08, -20, "cap_wcs", "res_wcs"),
-    "ff_hot": ("mos_ff", 1.32, 85, "cap_bcs", "res_bcs"),
+    "ff_hot":  ("mos_ff", 1.32,  85, "cap_bcs", "res_bcs"),
     "sf_cold": ("mos_sf", 1.32, -20, "cap_typ", "res_typ"),
-    "fs_hot": ("mos_fs", 1.08, 85, "cap_typ", "res_typ"),
+    "fs_hot":  ("mos_fs", 1.08,  85, "cap_typ", "res_typ"),
 }
-VB = 1.5
+VB = 1.5                                    # n-well rail, V
 
-# vctl points, V (values above a corner's VDD are skipped; VDD itself is always added)
+# vctl points (V); those above VDD are skipped, VDD itself is added
 VCTL = [0.0, 0.20, 0.30, 0.35, 0.40, 0.45, 0.50, 0.60, 0.70, 0.80, 1.00, 1.20, 1.32]
-# the hold-off may rise with vctl by this fraction at most (solver noise where the floor acts alone)
+# Let the hold-off rise with vctl by 0.1 % at most. Below about 0.3 V the floor timer sets it
+# almost alone, and the solver's noise there (12 ps in 75 ns at sf_cold) exceeds the stack's share.
 MONO_TOL = 1e-3
 
+# ---- decks ------------------------------------------------------------------
+# qg stays low after 2 ns, so det stays high and the monostable repeats its hold-off and a
+# reset that the timeout ends
 DECK = """vq_mono delay table point
 .lib {models}/cornerMOSlv.lib {mos}
 .lib {models}/cornerCAP.lib {cap}
@@ -138,6 +119,8 @@ echo "PATH $&tr $&ta $&td $&tf"
 """
 
 
+# ---- runs -------------------------------------------------------------------
+
 def spiceinit(folder):
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
@@ -146,7 +129,7 @@ def spiceinit(folder):
 
 
 def four_times(folder, name, deck, tag, where):
-    """Run one deck; return the four numbers of its line 'TAG t1 t2 t3 t4' and the match."""
+    """Run one deck; return the four times of its TAG line, and the match."""
     path = os.path.join(folder, name)
     with open(path, "w") as f:
         f.write(deck)
@@ -189,6 +172,8 @@ def reset_path(folder, corner):
     return (ta - tr) * 1e9
 
 
+# ---- tables -----------------------------------------------------------------
+
 def table(corner):
     mos, vdd, temp, cap, res = CORNERS[corner]
     points = sorted({v for v in VCTL if v < vdd - 1e-9} | {vdd}, reverse=True)
@@ -197,9 +182,9 @@ def table(corner):
     with tempfile.TemporaryDirectory(prefix="vq_delay_") as folder:
         spiceinit(folder)
         for v in points:
-            # a lower vctl is slower: if two cycles do not fit, try again longer; if ngspice
-            # gives up ("timestep too small" after a long quiet stretch), try again with
-            # shorter steps (at most 4 tries in all)
+            # Retry a point up to four times: longer when two cycles do not fit (a lower vctl
+            # is slower), with shorter steps when ngspice stops with "timestep too small"
+            # after a long quiet stretch.
             tmax_ps = 1000.0
             for attempt in range(4):
                 try:
@@ -241,8 +226,10 @@ def table(corner):
     return out, rows, path_ns, ratio, lo_share
 
 
+# ---- main -------------------------------------------------------------------
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(description="Monostable delay tables against vctl.")
     ap.add_argument("--corner", action="append", choices=sorted(CORNERS),
                     help="one corner (repeatable); default: all five")
     args = ap.parse_args()

@@ -1,28 +1,7 @@
 #!/usr/bin/env python3
-"""Detection tables for the Vilqar detector MN1 (vq_det) on the bench SPAD.
-
-Runs ngspice (the kit's models, one thread, fixed point counts) at the five corners of
-signoff/vilqar.limits.toml and writes design/tables/detect_<corner>.txt with two parts:
-
-  mn1    MN1 (sg13_lv_nmos, 3 um fingers) at L 0.3, 0.4 and 0.5 um, its drain (qg) at VDD/2,
-         against its gate (the anode) from 0.35 to 0.60 V: drain current per um of width,
-         gate capacitance (intrinsic cgg plus both overlaps) and drain capacitance (cdd, the
-         gate-drain overlap and the drain junction) per um, and the current per fF of each.
-         The gate capacitance loads the anode; the drain capacitance is part of qg's load.
-  ramp   the bench SPAD of benches/lib/spad.sp (100 fF junction, 2 kOhm, Vbd 10 V, cathode at
-         10 V + VDD) with a linear anode capacitance Cp of 20 to 80 fF: time from avalanche
-         onset (latch state at 0.5) to the anode at 0.35 to 0.60 V.
-
-Usage:
-  python3 design/detect.py                 regenerate the five tables, print a summary
-  python3 design/detect.py --aqar DIR...   read aqar run folders (signoff sim ... aqar: the
-                                           folder holding run.log and aqar_aq.txt) and print,
-                                           per corner, the anode voltage at which qg crosses
-                                           VDD/2, the anode's effective Cp up to then, and the
-                                           bench SPAD's own ramp time to that voltage (tables)
-Exits non-zero if a simulation fails or a value can't be read.
-Figures are from the kit's models (mn1) and the bench SPAD with ideal capacitors (ramp).
-"""
+# ------------------------------------------------------------------------------
+# detect.py            Detector current per fF and SPAD anode ramp
+# ------------------------------------------------------------------------------
 
 import math
 import os
@@ -42,10 +21,10 @@ LS = [0.3, 0.4, 0.5]                       # MN1 lengths, um
 W, NG = 12.0, 4                            # tabulated device: 3 um fingers, results per um
 VA = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60]  # anode (MN1 gate) voltages, V
 CPS = [20, 30, 40, 50, 60, 70, 80]         # linear anode capacitances, fF
-OPS = ["ids", "cgg", "cgsol", "cgdol", "cdd", "cjd", "vth"]
+OPS = ["ids", "cgg", "cgsol", "cgdol", "cdd", "cjd", "vth"]   # saved operating point
 
 
-# ---- part 1: MN1 current and capacitance ----
+# ---- MN1 current and capacitance --------------------------------------------
 
 def mn1_deck(c, out):
     lines = [f"* MN1 at {c['name']}", lib_lines(c), f"Vd d 0 {c['vdd'] / 2}", "Vg g 0 0.35"]
@@ -82,14 +61,14 @@ def mn1_table(c, wd):
     return res
 
 
-# ---- part 2: the bench SPAD's own ramp ----
+# ---- bench SPAD anode ramp --------------------------------------------------
 
 def ramp_deck(c, wd):
     vdd = c["vdd"]
     lines = [f"* bench SPAD ramp at {c['name']}", f".include {SPAD}",
              f"VK k 0 {10 + vdd}", "VT trig 0 PULSE(0 1 100p 10p 10p 20p 1)"]
     for i, cp in enumerate(CPS):
-        # 1 GOhm holds the anode at 0 V before the photon (the pixel's keeper in a bench)
+        # 1 GOhm holds the anode at 0 V before the photon, as the pixel's keeper does
         lines += [f"xs{i} k a{i} trig spad", f"Cp{i} a{i} 0 {cp}f", f"Rh{i} a{i} 0 1e9"]
     lines += [".control", "tran 0.5p 1.2n 0 0.5p"]
     for i in range(len(CPS)):
@@ -121,6 +100,8 @@ def ramp_table(c, wd):
     return res
 
 
+# ---- tables -----------------------------------------------------------------
+
 def write_table(c, mn1, ramp):
     lines = [HEADER + ": MN1 current per fF and the bench SPAD's anode ramp",
              f"# corner {c['name']}: mos_{c['process']}, VDD {c['vdd']:.2f} V, {c['temp']:.0f} C; "
@@ -147,7 +128,7 @@ def write_table(c, mn1, ramp):
 
 
 def read_table(name):
-    """mn1 rows and ramp grid of a written table."""
+    """The ramp grid of a written table."""
     path = os.path.join(TABLES, f"detect_{name}.txt")
     ramp = {}
     with open(path) as f:
@@ -178,6 +159,8 @@ def interp_ramp(ramp, cp, va):
             + t11 * fx * fy)
 
 
+# ---- aqar run analysis ------------------------------------------------------
+
 def analyse(folder, cs):
     """Anode at qg's crossing, effective Cp and the bench SPAD's ramp time, from an aqar run."""
     log = open(os.path.join(folder, "run.log")).read()
@@ -191,7 +174,7 @@ def analyse(folder, cs):
         raise TableError(f"{folder}: the folder's name is not a corner")
     vdd = next(c["vdd"] for c in cs if c["name"] == name)
     rows = read_rows(os.path.join(folder, "aqar_aq.txt"), 4)
-    # the AQ+AR photon comes at 40 ns (benches/aqar.sp)
+    # AQ+AR photon at 40 ns (benches/aqar.sp)
     rows = [r for r in rows if 39.9e-9 <= r[0] <= 41e-9]
     tqg = va = q = None
     for a, b in zip(rows, rows[1:]):
@@ -211,6 +194,8 @@ def analyse(folder, cs):
     return {"corner": name, "delay": delay, "va": va, "cp": cp, "ramp": t_ramp,
             "rest": delay - t_ramp, "qgmax": qgmax}
 
+
+# ---- main -------------------------------------------------------------------
 
 def main(argv):
     try:
