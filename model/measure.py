@@ -1,13 +1,6 @@
-"""Measurement code of the model bench (model/run_model.py): the model's parameters from the
-pixel's waveforms, figures printed by ngspice, the dead-time bisection, and the count test.
-
-Every function raises MeasError when it can't give a figure; the bench turns that into a failed
-run, never into a number.
-
-Times are in seconds. Logic levels: VDD/2 with VDD/5 hysteresis; the bench SPAD's latch state and
-the model's avalanche node cross 0.5 at the avalanche onset; the anode is low enough for the bench
-SPAD to latch again once it falls below VDD - 0.1 V.
-"""
+# ------------------------------------------------------------------------------
+# measure.py           Model bench figures and parameters
+# ------------------------------------------------------------------------------
 
 import math
 import re
@@ -17,11 +10,13 @@ import numpy as np
 from meas import (MeasError, count_error_pct, count_rising, crossings, level_at, nonparalysable,
                   nonparalysable_rate, worst)
 
-# the trigger's 0.5 V crossing (the photon's arrival) lies 5 ps after its PWL start
-ARRIVAL_S = 5e-12
-# the anode must fall this far below VDD before the bench SPAD can latch again (50 uA x 2 kOhm)
-LATCH_MARGIN_V = 0.1
+# Times are in seconds. Logic levels are read at VDD/2 with VDD/5 hysteresis, the avalanche
+# state at 0.5.
+ARRIVAL_S      = 5e-12      # trigger's 0.5 V crossing after its PWL start
+LATCH_MARGIN_V = 0.1        # anode below VDD before a new latch (50 uA x 2 kOhm)
 
+
+# ---- edges of one cycle -----------------------------------------------------
 
 def _edges(t, v, level, hyst, after, rising):
     times, directions = crossings(t, v, level, hyst)
@@ -30,7 +25,7 @@ def _edges(t, v, level, hyst, after, rising):
 
 
 def first_edge(t, v, level, hyst, after, rising, what):
-    """The first rising (or falling) crossing of level at or after `after`; MeasError if none."""
+    """First rising or falling crossing of level at or after `after`."""
     found = _edges(t, v, level, hyst, after, rising)
     if len(found) == 0:
         raise MeasError(f"no {'rise' if rising else 'fall'} of {what} after {after * 1e9:.3f} ns")
@@ -38,13 +33,7 @@ def first_edge(t, v, level, hyst, after, rising, what):
 
 
 def event(wave, vdd, after):
-    """Edges of one detection from a pixel or model waveform, starting at `after`.
-
-    wave: {"time", "onset" (latch state, 0..1), "dout", "rst", and "anode" if the arming is to
-    be read}. Returns onset, dout_rise, rst_rise, rst_fall, dout_fall and, with an anode, arm
-    (the anode's first fall below VDD - 0.1 V after rst rises). The edges must come in the
-    order of one cycle: onset, dout up, rst up, (arm), dout down, rst down.
-    """
+    """Edges of one detection cycle from `after` on, with the arming where an anode is given."""
     t = wave["time"]
     half, hyst = vdd / 2, vdd / 5
     out = {"onset": first_edge(t, wave["onset"], 0.5, 0.2, after, True, "the avalanche state")}
@@ -83,11 +72,7 @@ def hold_off(wave, vdd, t1):
 
 
 def held_delay(wave, vdd, t1):
-    """t_det_rst: from rst's fall to the dout rise of a second photon that came in the reset.
-
-    The second avalanche must start after the anode fell below VDD - 0.1 V and before rst fell
-    (a photon held in the reset), and give the second dout rise after rst's fall.
-    """
+    """t_det_rst: rst fall to the dout rise of a second photon held in the reset."""
     e = event(wave, vdd, t1)
     t = wave["time"]
     second = first_edge(t, wave["onset"], 0.5, 0.2, e["dout_rise"], True, "the second photon's avalanche")
@@ -100,8 +85,10 @@ def held_delay(wave, vdd, t1):
     return rise - e["rst_fall"]
 
 
+# ---- figures and dead time --------------------------------------------------
+
 def parse_figure(text, name):
-    """The number in the one line 'name = number' of a log; MeasError if missing, twice or garbled."""
+    """The number on the one line 'name = number' of a log."""
     found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
     if len(found) != 1:
         raise MeasError(f"expected one line '{name} = number', found {len(found)}")
@@ -115,12 +102,9 @@ def parse_figure(text, name):
 
 
 def bisect_bound(counts, lo, guess, tol=10e-12, doublings=14, runs=40):
-    """The least delay at which `counts(delay)` is true, bracketed to <= tol (the dead time's rule).
-
-    Mirrors benches/lib/deadtime.cmd: `lo` must not count; the upper bound starts at `guess` and
-    is doubled at most `doublings` times until it counts; then bisection, at most `runs` steps.
-    Returns (hi, lo, number of calls): hi is the least delay tried that counts.
-    """
+    """Least delay at which counts(delay) holds, to tol: (hi, lo, calls)."""
+    # as benches/lib/deadtime.cmd: lo must not count, the guess doubles until it counts, then
+    # bisection
     calls = 0
     if counts(lo):
         raise MeasError(f"a second photon {lo * 1e9:.3f} ns after the first already counts")
@@ -147,8 +131,10 @@ def bisect_bound(counts, lo, guess, tol=10e-12, doublings=14, runs=40):
     return hi, lo, calls
 
 
+# ---- count test -------------------------------------------------------------
+
 def pair_counts(wave, vdd, t1):
-    """True when the pair's second photon gave its own dout pulse: two dout rises from t1 on."""
+    """True when the pair's second photon gave its own dout pulse."""
     t = wave["time"]
     if level_at(t, wave["dout"], t1) > 0.1 * vdd:
         raise MeasError("dout is high when the first photon comes: not armed")
@@ -156,13 +142,7 @@ def pair_counts(wave, vdd, t1):
 
 
 def stream_count(wave, arrivals, header, vdd, tail=10e-9, tolerance=2e-12):
-    """dout rises of one photon stream, after checking the run against its arrival list.
-
-    wave: {"time", "dout", "trig"}; arrivals, header: from meas.read_arrivals. The run must cover
-    the window and `tail` after it, its trigger must hold one pulse per unmerged photon, each at
-    its listed time, and dout must be low at the window's start. Returns the rises from the
-    window's start to the run's end.
-    """
+    """dout rises from the window's start, once the run matches its arrival list."""
     t, dout, trig = wave["time"], wave["dout"], wave["trig"]
     start, end = header["window_start_ns"] * 1e-9, header["window_end_ns"] * 1e-9
     if t[0] > start or t[-1] < end + tail:
@@ -182,13 +162,10 @@ def stream_count(wave, arrivals, header, vdd, tail=10e-9, tolerance=2e-12):
 
 
 def rate_error(chunks, tau):
-    """Count error (%) of streams at one rate against n / (1 + n tau).
-
-    chunks: [(photons, window_s, counted)], one per stream. n and the counted rate are totals over
-    all windows. Returns {"incident_mcps", "counted_mcps", "expected_mcps", "count_err_pct"}.
-    """
+    """Count error (%) of the streams at one rate against n / (1 + n tau)."""
     if not chunks:
         raise MeasError("no streams at this rate")
+    # chunks: (photons, window, counted) a stream; totals over all windows
     photons = sum(c[0] for c in chunks)
     window = sum(c[1] for c in chunks)
     counted = sum(c[2] for c in chunks)
@@ -213,7 +190,7 @@ def dead_error_pct(model, pixel):
 
 
 def worst_rate(results):
-    """(rate, count_err_pct) of the worst rate; results: {rate: figures with count_err_pct}."""
+    """(rate, count_err_pct) of the worst rate."""
     name, value = worst({rate: figures["count_err_pct"] for rate, figures in results.items()}, "max")
     return name, value
 

@@ -1,26 +1,7 @@
 #!/usr/bin/env python3
-"""Fixed-seed Poisson photon streams as ngspice PWL triggers for the bench SPAD's trig port.
-
-Each photon is a 0/1 V pulse with 10 ps edges and 20 ps at the top. Its arrival time is the middle
-of the rising edge (trig = 0.5 V), which is where the bench SPAD's latch can start. A photon whose
-rising edge would start before the previous pulse has fallen merges into that pulse (the top is
-held on to the later photon's fall): such a photon lies within 40 ps of the one before, inside any
-dead time, so the non-paralysable rule drops it anyway. The arrival list keeps every photon.
-
-The stream starts after a settle time (the pixel powers up and arms first) and is the first
-`photons` arrivals of a Poisson process of the given rate from there; the window ends at the next
-arrival, which is not emitted, so the window holds exactly `photons` arrivals of a true Poisson
-stream and the mean rate over it is unbiased. Times are whole femtoseconds, written exactly.
-
-For each stream, two files: NAME.inc (an ngspice include: `.param trig_start, trig_end,
-trig_photons` and the source `Vtrig trig trig_lo PWL(...)`, whose low side the deck ties to 0 or
-to another trigger source in series) and NAME.txt (the arrival list, in ns, with
-the window in its header). Both begin with a line naming this generator, the seed and the rate.
-
-    python3 model/photons.py            the committed bench stimuli in tests/cases/stimuli/
-    python3 model/photons.py --model    also the model's streams (1 to 100 Mcps, 20,000 photons
-                                        each) in build/photons/, which are not committed
-"""
+# ------------------------------------------------------------------------------
+# photons.py           Fixed-seed Poisson photon streams
+# ------------------------------------------------------------------------------
 
 import argparse
 import sys
@@ -28,38 +9,43 @@ from pathlib import Path
 
 import numpy as np
 
-FS = 1_000_000  # femtoseconds per ns
-EDGE_FS = 10_000  # 10 ps rise and fall
-TOP_FS = 20_000  # 20 ps at 1 V
-LEVEL = 1.0  # V, the bench SPAD's trig is a 0/1 V logic input
+# ---- pulse and paths --------------------------------------------------------
+FS      = 1_000_000                         # femtoseconds per ns
+EDGE_FS = 10_000                            # 10 ps rise and fall
+TOP_FS  = 20_000                            # 20 ps at 1 V
+LEVEL   = 1.0                               # V, the bench SPAD's 0/1 V trig input
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT    = Path(__file__).resolve().parent.parent
 COMMAND = "make stimuli (python3 model/photons.py)"
 
-# The committed bench stimuli: name, rate (1/s), photons, settle (ns), seed.
-#   stream: function_stream row, >= 500 photons at 100 Mcps; settle 100 ns, well past the
-#           pixel's arming at the minimum dead time (the startup row allows 1000 ns, so the
-#           bench checks that the pixel is armed at the window's start).
-#   supply: supply_current row, 10 Mcps; 200 photons give a mean over ~20 us; settle 300 ns
-#           covers a power-up cycle at the maximum dead time (>= 40 ns).
+# ---- streams ----------------------------------------------------------------
+# committed bench stimuli: name, rate (1/s), photons, settle (ns), seed
 BENCH = (
-    ("stream", 100e6, 520, 100.0, 1001),
-    ("supply", 10e6, 200, 300.0, 1002),
+    ("stream", 100e6, 520, 100.0, 1001),    # function_stream row, >= 500 photons
+    ("supply",  10e6, 200, 300.0, 1002),    # supply_current row, a mean over ~20 us
 )
-# The model's streams: >= 20,000 photons at each rate (specification); one seed per rate.
-MODEL_RATES = (1e6, 3e6, 10e6, 30e6, 100e6)
-MODEL_PHOTONS = 20_000
-MODEL_SETTLE_NS = 100.0
-MODEL_SEED = 2000
+# The stream settles 100 ns, well past arming at the minimum dead time; the startup row allows
+# 1000 ns, so the bench checks that the pixel is armed at the window's start. The supply's
+# 300 ns cover a power-up cycle at the maximum dead time (>= 40 ns).
 
+# model streams: >= 20,000 photons at each rate, one seed a rate
+MODEL_RATES     = (1e6, 3e6, 10e6, 30e6, 100e6)
+MODEL_PHOTONS   = 20_000
+MODEL_SETTLE_NS = 100.0
+MODEL_SEED      = 2000
+
+
+# ---- arrivals and pulses ----------------------------------------------------
 
 def arrivals_fs(rate, photons, settle_ns, seed):
-    """(arrival times, window end), integers in fs: a Poisson stream of `photons` from settle_ns."""
+    """Arrival times and window end in whole fs: `photons` Poisson arrivals after settle_ns."""
     if rate <= 0 or photons < 1 or settle_ns * FS < EDGE_FS:
         raise ValueError("rate and photons must be positive, and the settle time at least one edge")
     generator = np.random.Generator(np.random.PCG64(seed))
     gaps = generator.exponential(1.0 / rate, photons + 1)  # s
     ends = np.rint((settle_ns * 1e-9 + np.cumsum(gaps)) * 1e15).astype(np.int64)
+    # The window ends at the next arrival, which is not emitted, so that the mean rate over the
+    # window is unbiased.
     times, end = ends[:-1], int(ends[-1])
     # two arrivals rounded onto one femtosecond would make a zero gap: push the later one on
     for k in range(1, len(times)):
@@ -71,13 +57,15 @@ def arrivals_fs(rate, photons, settle_ns, seed):
 
 
 def pwl_points(times):
-    """PWL (time fs, volts) points for the pulses, merging arrivals closer than one pulse; and the merge count."""
+    """PWL points (fs, V) of the pulses, and the number of merged photons."""
     half = EDGE_FS // 2
     points, merged = [(0, 0.0)], 0
     for when in times:
         rise, top_end = when - half, when + half + TOP_FS
         if len(points) > 1 and rise <= points[-1][0]:
-            # the previous pulse has not fallen yet: hold its top to this photon's fall
+            # Hold the previous pulse's top to this photon's fall when it has not fallen yet.
+            # Such a photon lies within 40 ps of the one before, inside any dead time, and the
+            # arrival list keeps it.
             points[-1] = (top_end, LEVEL)
             points.append((top_end + EDGE_FS, 0.0))
             merged += 1
@@ -87,12 +75,15 @@ def pwl_points(times):
 
 
 def ns(value_fs):
-    """Exact text of a time in fs as ns."""
+    """Exact text in ns of a time in fs."""
     whole, part = divmod(int(value_fs), FS)
     return f"{whole}.{part:06d}n"
 
 
+# ---- files ------------------------------------------------------------------
+
 def write_stream(folder, name, rate, photons, settle_ns, seed):
+    """Write NAME.inc (the PWL source) and NAME.txt (the arrival list)."""
     times, end = arrivals_fs(rate, photons, settle_ns, seed)
     points, merged = pwl_points(times)
     if points[-1][0] >= end:
@@ -130,8 +121,10 @@ def write_stream(folder, name, rate, photons, settle_ns, seed):
     return len(times), merged, end
 
 
+# ---- main -------------------------------------------------------------------
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    parser = argparse.ArgumentParser(description="Fixed-seed Poisson photon streams as PWL triggers.")
     parser.add_argument("--model", action="store_true",
                         help="also write the model's streams (20,000 photons at 1, 3, 10, 30, 100 Mcps) to build/photons/")
     parser.add_argument("--out", type=Path, default=None, help="folder for the bench stimuli (default tests/cases/stimuli)")

@@ -1,36 +1,7 @@
 #!/usr/bin/env python3
-"""Command bench `model`: the Verilog-A pixel model (model/vq_pixel.va) against the transistors.
-
-Run by signoff at each corner (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-SIGNOFF_CORNER); works in SIGNOFF_DIR only, and caches nothing.
-
-  1. Compiles model/vq_pixel.va with openvaf into SIGNOFF_DIR.
-  2. Pixel (transistors, through SIGNOFF_HEADER and SIGNOFF_NETLIST; the pixel top is
-     ip/vilqar_pixel.sp without its .include lines; bench SPAD, rails, modes, replica, trim search
-     and dead-time bisection from benches/lib), one ngspice run after the trim search:
-       - one photon at vctl = VDD: t_det (onset to dout rise), t_hold (dout rise to rst rise),
-         t_arm (rst rise to the anode below VDD - 0.1 V), t_dfall (rst rise to dout fall),
-         t_rst (rst width);
-       - a second photon held in that reset (three quarters into it): t_det_rst (rst fall to
-         its dout rise);
-       - one photon at each vctl point below VDD: the hold-off against vctl;
-       - the pixel's dead time at vctl = VDD by its one definition (benches/lib/deadtime.cmd).
-     The model's parameters are these figures as measured; the pixel's dead time is not one.
-  3. Model: its own dead time by the same definition (a pair of photons, bisected to <= 10 ps),
-     then the count test at vctl = VDD: at 1, 3, 10, 30 and 100 Mcps, forty fixed-seed
-     Poisson streams of 500 photons each (shorter sources step faster) (model/photons.py), dout rises against n / (1 + n tau)
-     with tau the model's own dead time.
-
-Prints (rows model_dead_time, count_rate):
-  dead_err_pct   |model dead time - pixel dead time| / pixel dead time x 100
-  count_err_pct  the worst over the five rates of |counted rate - n/(1 + n tau)| / (n/(1 + n tau)) x 100
-and, not judged: the parameters, both dead times, dout's widths, each rate's figures, run times.
-Any failed simulation or figure that can't be read prints an 'Error:' line and exits 1.
-
-    python3 model/run_model.py            the bench (through signoff)
-    python3 model/run_model.py --curve    also the count-rate curve at vctl = 0 V (outside CI;
-                                          writes model_curve.txt in SIGNOFF_DIR)
-"""
+# ------------------------------------------------------------------------------
+# run_model.py         Verilog-A pixel model against the transistors
+# ------------------------------------------------------------------------------
 
 import argparse
 import os
@@ -46,28 +17,32 @@ from meas import MeasError, read_arrivals, read_wrdata  # noqa: E402
 from model import measure  # noqa: E402
 from model.photons import write_stream  # noqa: E402
 
-VA = ROOT / "model" / "vq_pixel.va"
+# ---- bench settings ---------------------------------------------------------
+VA  = ROOT / "model" / "vq_pixel.va"
 LIB = ROOT / "benches" / "lib"
-T1 = 20e-9  # the first photon's trigger (the pixel is armed by then)
+T1  = 20e-9                                 # first photon, once the pixel is armed
 # hold-off points (V) below VDD; VDD itself is the last point
 VCTL_POINTS = (0.0, 0.4, 0.5, 0.6, 0.7, 0.85)
-# the pair in the reset: three quarters of the way from rst's rise to its fall
-HELD_AT = 0.75
-# count test: rates (1/s), streams per rate, photons per stream, first seed
-RATES = (1e6, 3e6, 10e6, 30e6, 100e6)
-STREAMS = 40
-STREAM_PHOTONS = 500
-SEED0 = 3000  # stream k of rate i: SEED0 + 100 i + k
-SETTLE_NS = 100.0
-TAIL = 20e-9  # run past the window's end
-# model runs: longest step (the model bounds its own steps while a timer runs)
-PAIR_TMAX = 0.5e-9
+HELD_AT     = 0.75                          # held photon, at this fraction of the reset
+
+# count test at vctl = VDD
+RATES          = (1e6, 3e6, 10e6, 30e6, 100e6)   # 1/s
+STREAMS        = 40                         # streams a rate
+STREAM_PHOTONS = 500                        # short sources step faster
+SEED0          = 3000                       # stream k of rate i: SEED0 + 100 i + k
+SETTLE_NS      = 100.0
+TAIL           = 20e-9                      # run past the window's end
+
+# longest model steps; the model bounds its own steps while a timer runs
+PAIR_TMAX   = 0.5e-9
 STREAM_TMAX = 100e-9
 
 
 class BenchError(Exception):
     """A simulation failed or a file is missing: the run fails."""
 
+
+# ---- set-up -----------------------------------------------------------------
 
 def environment():
     need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -108,7 +83,7 @@ def compile_model(folder):
     return osdi
 
 
-# ---------------------------------------------------------------- the pixel (transistors)
+# ---- pixel (transistors) ----------------------------------------------------
 
 def pixel_sources(folder):
     """The pixel top without its .include lines, and benches/lib/frame.sp with absolute includes."""
@@ -124,7 +99,7 @@ def pixel_sources(folder):
     return "\n".join(frame)
 
 
-PIXEL_SAVE = "v(xspad.s) v(dout) v(xpix.rst) v(anode)"
+PIXEL_SAVE    = "v(xspad.s) v(dout) v(xpix.rst) v(anode)"
 PIXEL_COLUMNS = ("time", "onset", "dout", "rst", "anode")
 
 
@@ -256,7 +231,7 @@ def run_pixel(env):
     return params, holds, figures
 
 
-# ---------------------------------------------------------------- the model
+# ---- model ------------------------------------------------------------------
 
 def model_card(params, holds):
     words = [f"{k}={params[k]:.6e}" for k in ("t_det", "t_det_rst", "t_arm", "t_dfall", "t_rst")]
@@ -348,7 +323,7 @@ def model_cycle(env, osdi, card, vctl):
 
 
 def model_dead_time(env, osdi, card, vctl, guess):
-    """The model's dead time (s) by the one definition, and its cycle's widths from a run 20 ps past it."""
+    """The model's dead time (s), and its cycle's widths from a pair 20 ps further apart."""
     pair = ModelPair(env, osdi, card, vctl)
     hi, lo, _ = measure.bisect_bound(pair.counts, 0.2e-9, guess)
     wave = pair.wave(hi + 20e-12)
@@ -392,6 +367,8 @@ def count_test(env, osdi, card, vctl, tau, tag=""):
         results[rate] = figures
     return results
 
+
+# ---- report -----------------------------------------------------------------
 
 def report(name, value, digits=6):
     print(f"{name} = {value:.{digits}g}")
