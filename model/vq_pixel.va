@@ -1,38 +1,34 @@
-// vq_pixel: behavioural model of the Vilqar pixel with its bench SPAD, for counting.
-//
-// Continuous time only (OpenVAF): each state is an internal node with ddt; switches are tanh
-// or cubic steps. Run it with backward Euler (.option method=gear maxord=1): a latch's set and
-// reset then stay within 0..1 at any step, where the trapezoidal rule overshoots.
-// Latches, 0 (idle) to 1, each set and reset by other states:
-//   aval    avalanche (onset: aval through 0.5)
-//   quench  anode held at VDD: no photon can latch (cleared t_arm into the reset)
-//   det     detector output (dout = VDD while det > 0.5)
-//   rst     reset
-// Timers, linear ramps that fire at 1:
-//   tdet    avalanche onset to dout rise (t_det)
-//   hold    dout rise to rst rise (hold-off, t_hold(vctl))
-//   trst    the reset cycle from rst rise (rst width t_rst, arming at t_arm, dout fall at t_dfall)
-// A photon in the reset, once armed, latches aval and is held (MN2 holds the anode low); its
-// dout rises t_det_rst after rst falls. So the dead time is t_det + t_hold + t_arm, give or take
-// the trigger's width, and is never a parameter itself.
-// Every time parameter is measured per corner on the transistors (model/run_model.py).
-//
-// Ports: trig (photon trigger, 0/1 V), dout, vctl (dead-time control), vdd, vss.
+// -----------------------------------------------------------------------------
+// vq_pixel.va          Behavioural pixel model with the bench SPAD
+// -----------------------------------------------------------------------------
 
 `include "disciplines.vams"
 
 module vq_pixel(trig, dout, vctl, vdd, vss);
+
+  // ---- ports ---------------------------------------------------------------
   inout trig, dout, vctl, vdd, vss;
   electrical trig, dout, vctl, vdd, vss;
+
+  // ---- state nodes ---------------------------------------------------------
+  // OpenVAF is continuous time only: cross, timer and transition compile but give wrong
+  // results. Each state is therefore an internal node with ddt, and each switch a tanh or
+  // cubic step. Run it with backward Euler (.option method=gear maxord=1), so that a latch's set
+  // and reset stay within 0..1 at any step; the trapezoidal rule overshoots.
+  // latches, 0 (idle) to 1: aval (avalanche, onset at 0.5), quench (anode held at VDD),
+  // det (dout high above 0.5), rst (reset)
+  // timers, linear ramps that fire at 1: tdet (onset to dout rise), hold (hold-off),
+  // trst (reset cycle from rst rise)
   electrical aval, quench, det, rst, tdet, hold, trst;
 
-  // measured on the transistors (s): onset to dout rise; rst fall to dout rise of a photon held
-  // in the reset; rst rise to anode below VDD - 0.1 V; rst rise to dout fall; rst width
-  parameter real t_det = 0.4e-9 from (0:inf);
-  parameter real t_det_rst = 0.6e-9 from (0:inf);
-  parameter real t_arm = 0.4e-9 from (0:inf);
-  parameter real t_dfall = 1.1e-9 from (0:inf);
-  parameter real t_rst = 1.3e-9 from (0:inf);
+  // ---- parameters ----------------------------------------------------------
+  // Each time is measured per corner on the transistors (model/run_model.py). The dead time
+  // is not a parameter: it comes out as t_det + t_hold + t_arm, give or take the trigger's width.
+  parameter real t_det     = 0.4e-9 from (0:inf);   // onset to dout rise
+  parameter real t_det_rst = 0.6e-9 from (0:inf);   // rst fall to dout rise, photon held
+  parameter real t_arm     = 0.4e-9 from (0:inf);   // rst rise to anode below VDD - 0.1 V
+  parameter real t_dfall   = 1.1e-9 from (0:inf);   // rst rise to dout fall
+  parameter real t_rst     = 1.3e-9 from (0:inf);   // rst width
   // hold-off (dout rise to rst rise, s) at seven vctl points (V, rising)
   parameter real hv1 = 0.0;
   parameter real hv2 = 0.4;
@@ -42,22 +38,23 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
   parameter real hv6 = 0.85;
   parameter real hv7 = 1.2;
   parameter real ht1 = 100e-9 from (0:inf);
-  parameter real ht2 = 95e-9 from (0:inf);
-  parameter real ht3 = 65e-9 from (0:inf);
-  parameter real ht4 = 18e-9 from (0:inf);
+  parameter real ht2 = 95e-9  from (0:inf);
+  parameter real ht3 = 65e-9  from (0:inf);
+  parameter real ht4 = 18e-9  from (0:inf);
   parameter real ht5 = 7.5e-9 from (0:inf);
   parameter real ht6 = 3.5e-9 from (0:inf);
   parameter real ht7 = 1.5e-9 from (0:inf);
   // model constants
-  parameter real vtrig = 0.5;                        // trigger threshold, V
-  parameter real tau_av = 2e-12 from (0:inf);        // avalanche latch, as the bench SPAD's
-  parameter real tau_l = 2e-12 from (0:inf);         // logic latches
-  parameter real tau_c = 10e-12 from (0:inf);        // timer clear
-  parameter real tau_k = 100e-12 from (0:inf);       // latch keeper (weak: holds the rails)
-  parameter real tw = 4e-12 from (0:inf);            // timer threshold band in time
+  parameter real vtrig    = 0.5;                     // trigger threshold, V
+  parameter real tau_av   = 2e-12 from (0:inf);      // avalanche latch, as the bench SPAD's
+  parameter real tau_l    = 2e-12 from (0:inf);      // logic latches
+  parameter real tau_c    = 10e-12 from (0:inf);     // timer clear
+  parameter real tau_k    = 100e-12 from (0:inf);    // latch keeper (weak: holds the rails)
+  parameter real tw       = 4e-12 from (0:inf);      // timer threshold band in time
   parameter real step_min = 2e-12 from (0:inf);      // least step bound near a threshold
-  parameter real wv = 5e-3 from (0:inf);             // knee width of the hold-off curve, V
+  parameter real wv       = 5e-3 from (0:inf);       // knee width of the hold-off curve, V
 
+  // ---- variables -----------------------------------------------------------
   real cn, wl, wf, wd, wh, wr;
   real s_trig, s_q, q_full, av_on, det_on, det_empty, rst_on, rst_full, rst_empty, cyc;
   real fire_d, fire_h, fire_r, arm, dfall;
@@ -65,6 +62,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
   real run_d, pre_d, clr_d, run_h, clr_h, run_r, clr_r;
   real step, next, k_av, k_q, k_det, k_rst, set_av, res_av;
 
+  // ---- functions -----------------------------------------------------------
   // smooth step: 0 below x = 0, 1 above
   analog function real sw;
     input x, w;
@@ -94,7 +92,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     either = a + b - a * b;
   endfunction
 
-  // the least of the thresholds k1, k2, k3 above x (1e3 if none)
+  // least of the thresholds k1, k2, k3 above x (1e3 if none)
   analog function real next_k;
     input x, k1, k2, k3;
     real x, k1, k2, k3;
@@ -106,8 +104,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     end
   endfunction
 
-  // step bound for a timer `left` (s) short of a threshold whose band is `band` (s) wide: land
-  // one band short of it, then cross a band a step
+  // step bound `left` (s) short of a threshold band: one band short, then a band a step
   analog function real reach;
     input left, band, least;
     real left, band, least;
@@ -138,21 +135,20 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     seg = ramp(u, w) - ramp(u - span, w);
   endfunction
 
+  // ---- equations -----------------------------------------------------------
   analog begin
-    // normalising capacitance: a state's current is cn x (rate of its 0..1 swing); its charge
-    // lies far below chgtol, so that the step bounds below, not truncation error, set the steps
+    // Keep cn at 1e-18 so that each state's charge lies far below chgtol and the step bounds,
+    // not truncation error, set the steps. A state's current is cn x (rate of its swing).
     cn = 1e-18;
     wl = 0.05;      // logic threshold width
     wf = 0.01;      // full and empty threshold width
-    // timer thresholds: a band tw wide in time, with no tail, so that no latch moves before
-    // its timer is there
+    // timer bands tw wide in time, with no tail, so that no latch moves before its timer is there
     wd = tw / t_det;
     wr = tw / t_rst;
 
-    // levels. A latch holds its state on its own node, with a keeper fifty times slower
-    // than its set and reset, which no single step can flip. Its state is read at 0.5 (on);
-    // what set it is withdrawn only once it is full (0.95), what reset it once it is empty
-    // (0.05), so that no latch stops half-way.
+    // levels
+    // A latch's state is read at 0.5. Withdraw what set it only once it is full (0.95) and
+    // what reset it once it is empty (0.05), or it hangs half-way at its threshold.
     s_trig = sw(V(trig, vss) - vtrig, wl);
     s_q = sw(V(quench) - 0.5, wl);
     q_full = sw(V(quench) - 0.95, wf);
@@ -164,6 +160,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     rst_empty = sw(0.05 - V(rst), wf);
     cyc = sw(V(trst) - 0.05, wr);                    // a reset cycle is running
 
+    // latch keepers, fifty times slower than set and reset, so that no single step flips them
     k_av = tau_av / tau_k * (V(aval) - sw(V(aval) - 0.5, 0.1));
     k_q = tau_l / tau_k * (V(quench) - sw(V(quench) - 0.5, 0.1));
     k_det = tau_l / tau_k * (V(det) - sw(V(det) - 0.5, 0.1));
@@ -175,7 +172,7 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     arm = rise01(V(trst) - t_arm / t_rst, wr);          // anode below VDD - 0.1 V
     dfall = rise01(V(trst) - t_dfall / t_rst, wr);      // dout falls
 
-    // hold-off against vctl: log-linear between the points, smooth knees, flat outside
+    // hold-off: log-linear in vctl between the points, smooth knees, flat outside
     lnth = ln(ht1)
       + (ln(ht2) - ln(ht1)) / (hv2 - hv1) * seg(V(vctl, vss) - hv1, hv2 - hv1, wv)
       + (ln(ht3) - ln(ht2)) / (hv3 - hv2) * seg(V(vctl, vss) - hv2, hv3 - hv2, wv)
@@ -192,8 +189,9 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     res_av = q_full;
     I(aval) <+ cn * (tau_av * ddt(V(aval)) - set_av * (1 - V(aval)) + res_av * V(aval) + k_av);
 
-    // detection timer: runs on an avalanche outside the reset. An avalanche held in the reset
-    // presets it, so that dout rises t_det_rst after rst falls. Clear without an avalanche.
+    // detection timer
+    // An avalanche held in the reset (MN2 holds the anode low) presets it, so that dout rises
+    // t_det_rst after rst falls.
     p_det = 1 - t_det_rst / t_det;
     run_d = av_on * (1 - rst_on) * sw(2 - V(tdet), wd);
     pre_d = av_on * rst_full;
@@ -201,20 +199,20 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     I(tdet) <+ cn * (ddt(V(tdet)) - run_d / t_det
                      + (pre_d * (V(tdet) - p_det) + clr_d * V(tdet)) / tau_c);
 
-    // detection sets dout and the quench; the reset cycle resets each at its time
+    // dout and quench: set by detection, reset by the reset cycle
     I(det) <+ cn * (tau_l * ddt(V(det)) - fire_d * (1 - V(det)) + dfall * V(det) + k_det);
     I(quench) <+ cn * (tau_l * ddt(V(quench)) - fire_d * (1 - V(quench)) + arm * V(quench) + k_q);
 
-    // hold-off timer: runs while dout is high, outside a reset cycle, until rst is set
+    // hold-off timer: while dout is high, outside a reset cycle
     run_h = det_on * (1 - rst_full) * (1 - cyc) * sw(2 - V(hold), wh);
     clr_h = either(1 - det_on, rst_full);
     I(hold) <+ cn * (ddt(V(hold)) - run_h / t_hold + clr_h * V(hold) / tau_c);
 
-    // reset: set at the end of the hold-off, reset at the end of the reset cycle
+    // reset: set by the hold-off, reset by the reset cycle
     I(rst) <+ cn * (tau_l * ddt(V(rst)) - fire_h * (1 - V(rst)) + fire_r * V(rst) + k_rst);
 
-    // reset cycle timer: runs while rst is on, and on past its middle while dout is still
-    // high; clear once both are low
+    // reset cycle timer
+    // It runs on past its middle while dout is still high, and clears once both are low.
     run_r = either(rst_on, det_on * sw(V(trst) - 0.5, wl)) * sw(2 - V(trst), wr);
     clr_r = rst_empty * det_empty;
     I(trst) <+ cn * (ddt(V(trst)) - run_r / t_rst + clr_r * V(trst) / tau_c);
@@ -222,8 +220,10 @@ module vq_pixel(trig, dout, vctl, vdd, vss);
     // output
     V(dout, vss) <+ V(vdd, vss) * sw(V(det) - 0.5, 0.1);
 
-    // step bounds: a ramping timer lands a band short of its next threshold, then crosses it
-    // in steps of a band (at least step_min)
+    // step bounds
+    // A linear timer ramp hides its threshold from the step control, so each running timer
+    // lands a band short of its next threshold and then crosses it in steps of a band (at
+    // least step_min).
     step = 1;
     if (run_d > 0.01 && V(tdet) < 1)
       step = min(step, reach((1 - V(tdet)) * t_det, tw, step_min));
