@@ -1,9 +1,9 @@
-"""Measurement code of the Vilqar benches: ngspice wrdata files, threshold crossings, pulse counts
-and widths, the non-paralysable counting rule, charge and the count error.
+# ------------------------------------------------------------------------------
+# __init__.py          Measurement code of the benches
+# ------------------------------------------------------------------------------
 
-Every function raises MeasError with a message that names the input when it can't give a figure;
-a bench script turns that into a failed run, never into a number.
-"""
+# A function that can't give a figure raises MeasError, which a bench turns into a failed
+# run, never into a number.
 
 from .errors import MeasError
 from .wrdata import read_wrdata, read_arrivals

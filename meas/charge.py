@@ -1,4 +1,6 @@
-"""Charge: the trapezoidal integral of a sampled current over a window."""
+# ------------------------------------------------------------------------------
+# charge.py            Charge of a sampled current
+# ------------------------------------------------------------------------------
 
 import numpy as np
 
@@ -7,10 +9,7 @@ from .errors import MeasError
 
 
 def integrate(t, i, start=None, stop=None):
-    """Integral of i over start..stop (s), by trapezoids; the ends are interpolated.
-
-    The window must lie inside the waveform: a charge cut short is not a charge.
-    """
+    """Integral of i from start to stop (s) by trapezoids, the ends interpolated."""
     t, i = _check(t, i, 0.0)
     start = t[0] if start is None else float(start)
     stop = t[-1] if stop is None else float(stop)

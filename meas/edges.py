@@ -1,11 +1,6 @@
-"""Threshold crossings with hysteresis on a sampled waveform.
-
-A rising edge is confirmed when the signal reaches `level + hyst/2` after it was last at or below
-`level - hyst/2`; a falling edge the other way round. The time given is where the signal last
-crossed `level` itself before the confirmation, interpolated linearly between samples, so noise
-or ringing inside the band neither adds an edge nor moves one. The first confirmed state sets the
-start and gives no edge.
-"""
+# ------------------------------------------------------------------------------
+# edges.py             Threshold crossings with hysteresis
+# ------------------------------------------------------------------------------
 
 import numpy as np
 
@@ -27,8 +22,11 @@ def _check(t, v, hyst):
     return t, v
 
 
+# An edge is confirmed when the signal reaches the far side of the band level +- hyst/2. Its
+# time is the last crossing of level itself before that, so ripple inside the band neither adds
+# an edge nor moves one. The first confirmed state gives no edge.
 def crossings(t, v, level, hyst=0.0):
-    """Return (times, directions): each confirmed crossing of level, direction +1 rising, -1 falling."""
+    """(times, directions) of the confirmed crossings of level, +1 rising and -1 falling."""
     t, v = _check(t, v, hyst)
     high, low = level + hyst / 2, level - hyst / 2
     state = np.where(v >= high, 1.0, np.where(v <= low, 0.0, np.nan))

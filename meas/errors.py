@@ -1,5 +1,8 @@
-"""The one error type of the measurement code."""
+# ------------------------------------------------------------------------------
+# errors.py            Measurement error type
+# ------------------------------------------------------------------------------
+
 
 
 class MeasError(Exception):
-    """A figure can't be measured: missing or garbled input, or a waveform without the event asked for."""
+    """A figure can't be measured from the input given."""

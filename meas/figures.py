@@ -1,4 +1,6 @@
-"""Figures made of other figures: the count error, and the worst of several settings."""
+# ------------------------------------------------------------------------------
+# figures.py           Count error and worst of several figures
+# ------------------------------------------------------------------------------
 
 import math
 import numbers
@@ -16,10 +18,7 @@ def count_error_pct(counted, expected):
 
 
 def worst(values, bound="max"):
-    """The worst of named figures: the largest for a max bound, the smallest for a min bound.
-
-    values: {setting: number}; returns (setting, number). A missing or non-finite value fails.
-    """
+    """(setting, value) of the largest figure for a max bound, the smallest for a min bound."""
     if not values:
         raise MeasError("no values to take the worst of")
     for name, value in values.items():

@@ -1,4 +1,6 @@
-"""Pulse counts and widths of a logic waveform (dout's contract: high >= 1 ns, low >= 0.3 ns)."""
+# ------------------------------------------------------------------------------
+# pulses.py            Pulse counts, widths and levels
+# ------------------------------------------------------------------------------
 
 import numpy as np
 
@@ -15,10 +17,7 @@ def level_at(t, v, when):
 
 
 def count_rising(t, v, level, hyst=0.0, start=None, stop=None):
-    """Number of rising edges with start <= time < stop (None: the waveform's ends).
-
-    A window that reaches past the waveform is an error: an edge there could not have been seen.
-    """
+    """Number of rising edges with start <= time < stop (None: the waveform's ends)."""
     t = np.asarray(t, dtype=float)
     start = t[0] if start is None else start
     stop = t[-1] if stop is None else stop
@@ -32,11 +31,7 @@ def count_rising(t, v, level, hyst=0.0, start=None, stop=None):
 
 
 def pulse_widths(t, v, level, hyst=0.0, start=None, stop=None):
-    """High and low widths (arrays, s) of the complete phases that begin at or after start and end by stop.
-
-    A high phase runs from a rising edge to the next falling edge; a low phase from a falling edge
-    to the next rising edge. Phases cut by the window or by the waveform's ends are left out.
-    """
+    """High and low widths (s) of the whole phases from start to stop; cut phases are left out."""
     t = np.asarray(t, dtype=float)
     start = t[0] if start is None else start
     stop = t[-1] if stop is None else stop

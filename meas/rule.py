@@ -1,9 +1,6 @@
-"""The non-paralysable counting rule.
-
-A photon is counted when it arrives at least tau after the last counted photon; photons inside
-the dead time are lost and do not extend it. For a Poisson stream of rate n the counted rate is
-m = n / (1 + n tau).
-"""
+# ------------------------------------------------------------------------------
+# rule.py              Non-paralysable counting rule
+# ------------------------------------------------------------------------------
 
 import math
 import numbers
@@ -13,12 +10,10 @@ import numpy as np
 from .errors import MeasError
 
 
+# A photon counts when it arrives at least tau after the last counted one; photons inside the
+# dead time are lost and do not extend it.
 def nonparalysable(arrivals, tau, last=None):
-    """Return the arrival times (numpy array) that the rule counts.
-
-    arrivals: rising times in s; tau: the dead time in s (> 0, finite); last: the time of a photon
-    counted before the list, if any. A photon exactly tau after the last counted one counts.
-    """
+    """Arrival times (s) that the rule counts; last: a photon counted before the list."""
     times = np.asarray(arrivals, dtype=float)
     if not (isinstance(tau, numbers.Real) and math.isfinite(tau) and tau > 0):
         raise MeasError(f"dead time must be a positive finite number, not {tau!r}")

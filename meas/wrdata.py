@@ -1,9 +1,6 @@
-"""Readers for ngspice `wrdata` output and for the photon arrival lists of model/photons.py.
-
-wrdata writes one row per time point. With `set wr_singlescale` there is one time column followed
-by one column per vector; with `set wr_vecnames` the first line names the columns. Without
-wr_singlescale every vector gets its own (time, value) pair of columns; both layouts are read.
-"""
+# ------------------------------------------------------------------------------
+# wrdata.py            Readers of wrdata files and arrival lists
+# ------------------------------------------------------------------------------
 
 import math
 from pathlib import Path
@@ -23,14 +20,11 @@ def _floats(words, path, number):
     return values
 
 
+# wr_singlescale writes one time column, otherwise each vector gets a (time, value) pair;
+# wr_vecnames adds a header line. Both layouts are read. The time must rise strictly: ngspice
+# never writes a step back, so one marks a joined or damaged file.
 def read_wrdata(path, columns):
-    """Read a wrdata file with a single time scale and return {name: numpy array}.
-
-    columns: the names expected, time first, e.g. ("time", "dout", "trig"). A header line from
-    wr_vecnames is accepted (and must have as many names); a file in the paired layout
-    (time, v1, time, v2, ...) is accepted when its time columns agree. The time must rise
-    strictly: ngspice never writes a step back, so one is a sign of a joined or damaged file.
-    """
+    """{name: array} of a wrdata file; columns: the names expected, time first."""
     path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: no such file (did the simulation run and write it?)")
@@ -82,11 +76,7 @@ def _looks_numeric(word):
 
 
 def read_arrivals(path):
-    """Read an arrival list of model/photons.py: returns (times in s as numpy array, header dict).
-
-    The header lines are '# key = value'; the keys window_start_ns, window_end_ns and photons
-    must be there, and the count of times must equal photons. Times are in ns, one a line, rising.
-    """
+    """(times in s, header) of an arrival list of model/photons.py."""
     path = Path(path)
     if not path.is_file():
         raise MeasError(f"{path}: no such arrival list (run python3 model/photons.py)")
