@@ -1,4 +1,6 @@
-"""Lets the tests import the project's packages (meas, model) from the project's root."""
+# ------------------------------------------------------------------------------
+# conftest.py          Project root on the import path
+# ------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path

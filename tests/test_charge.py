@@ -1,4 +1,6 @@
-"""meas.integrate: known charges, sign, windows inside and outside the waveform."""
+# ------------------------------------------------------------------------------
+# test_charge.py       Tests of meas.integrate
+# ------------------------------------------------------------------------------
 
 import numpy as np
 import pytest

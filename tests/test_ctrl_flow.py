@@ -1,6 +1,6 @@
-"""flow/run.py's readers on cases written here: the route count, each corner's slack lines, the
-worst of two corners in both orders, and missing or garbled inputs, which must fail. Also
-benches/ctrl/run.sh, which must fail when it can't compile."""
+# ------------------------------------------------------------------------------
+# test_ctrl_flow.py    Tests of the flow's readers and the ctrl bench
+# ------------------------------------------------------------------------------
 
 import importlib.util
 import os

@@ -1,10 +1,6 @@
-"""benches/lib/ctrl_read.cmd (vq_ctrl's count against dout's edges) on known pulse trains.
-
-Each case deck in tests/cases/ drives dout with a pulse train and runs vq_ctrl through d_cosim
-(benches/lib/ctrl.sp, `make cosim` builds the .vvp): 37 pulses must read 37; 5000 pulses
-saturate the counter at 4095, which must fail as a mismatch; a run without the counter must
-fail for want of its bits.
-"""
+# ------------------------------------------------------------------------------
+# test_ctrl_read.py    Tests of benches/lib/ctrl_read.cmd
+# ------------------------------------------------------------------------------
 
 import re
 import shutil

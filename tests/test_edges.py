@@ -1,4 +1,6 @@
-"""meas.crossings and the pulse functions: known edges, hysteresis, both orders of unequal widths."""
+# ------------------------------------------------------------------------------
+# test_edges.py        Tests of crossings, pulse counts and widths
+# ------------------------------------------------------------------------------
 
 import numpy as np
 import pytest

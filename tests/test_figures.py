@@ -1,4 +1,6 @@
-"""meas.count_error_pct and meas.worst: known answers, both signs, both orders."""
+# ------------------------------------------------------------------------------
+# test_figures.py      Tests of the count error and worst figure
+# ------------------------------------------------------------------------------
 
 import pytest
 

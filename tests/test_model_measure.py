@@ -1,6 +1,6 @@
-"""model/measure.py: the model's parameters from a pixel cycle, the dead-time bisection, the
-figures printed by ngspice, the stream count and the count and dead-time errors. Known answers
-from waveforms made here; missing, garbled or out-of-order input must fail."""
+# ------------------------------------------------------------------------------
+# test_model_measure.py Tests of model/measure.py
+# ------------------------------------------------------------------------------
 
 from pathlib import Path
 
@@ -30,10 +30,7 @@ def logic(t, edges, high=VDD, ramp=20 * PS):
 
 def cycle(onsets=(20.005 * NS,), dout=(20.4, 22.85), rst=(21.8, 23.1), anode=(20.3, 22.2),
           held=None, stop=40 * NS):
-    """One pixel cycle: onset, dout, rst and anode edges in ns (anode: up, then below VDD - 0.1 V).
-
-    held: a second avalanche onset (ns) in the reset, with its dout rise (ns) as held[1].
-    """
+    """One pixel cycle from edge times in ns; held: a second onset in the reset and its dout rise."""
     t = np.linspace(0, stop, 400_001)  # 0.1 ps grid
     s = logic(t, [x for o in onsets for x in (o, o + 0.1 * NS)], high=1.0, ramp=2 * PS)
     d_edges = [x * NS for x in dout]

@@ -1,5 +1,6 @@
-"""doc/model_plots.py's readers: the model's curve and the dead-time sweep's log. Known answers
-from inputs written here (tests/cases); a garbled or short input must fail."""
+# ------------------------------------------------------------------------------
+# test_model_plots.py  Tests of the doc/model_plots.py readers
+# ------------------------------------------------------------------------------
 
 import importlib.util
 from pathlib import Path

@@ -1,4 +1,6 @@
-"""model/photons.py: fixed seed, Poisson rate, pulse shape and merging, and the committed stimuli."""
+# ------------------------------------------------------------------------------
+# test_photons.py      Tests of model/photons.py and the stimuli
+# ------------------------------------------------------------------------------
 
 import re
 import subprocess

@@ -1,4 +1,6 @@
-"""doc/results.py: the table of results, on a small run written here (tests/cases/results/)."""
+# ------------------------------------------------------------------------------
+# test_results.py      Tests of doc/results.py
+# ------------------------------------------------------------------------------
 
 import importlib.util
 import shutil

@@ -1,4 +1,6 @@
-"""meas.nonparalysable and its closed form: a known answer, the exact-tau boundary, a long stream."""
+# ------------------------------------------------------------------------------
+# test_rule.py         Tests of the non-paralysable rule
+# ------------------------------------------------------------------------------
 
 import numpy as np
 import pytest

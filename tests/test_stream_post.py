@@ -1,5 +1,6 @@
-"""benches/post/stream.py on run folders made here from the committed stream stimulus: a pixel that
-follows the rule exactly, one that misses a pulse, and missing or garbled inputs, which must fail."""
+# ------------------------------------------------------------------------------
+# test_stream_post.py  Tests of benches/post/stream.py
+# ------------------------------------------------------------------------------
 
 import os
 import re
@@ -27,8 +28,7 @@ def trig_points():
 
 
 def write_run(folder, drop=0, delay=0.3e-9, high=1.5e-9, stop_after=20e-9, tau_text=None):
-    """A run folder as the deck leaves it, for an ideal pixel: a dout pulse (50 ps edges, `high`
-    at the top) `delay` after each photon the rule counts with TAU, less the first `drop` ones."""
+    """A run folder of an ideal pixel: a dout pulse `delay` after each photon that the rule counts."""
     arrivals, header = read_arrivals(TXT)
     counted = nonparalysable(arrivals, TAU)[drop:]
     tt, tv = trig_points()

@@ -1,4 +1,6 @@
-"""meas.read_wrdata and meas.read_arrivals: known contents, and missing or garbled files that must fail."""
+# ------------------------------------------------------------------------------
+# test_wrdata.py       Tests of the wrdata and arrival readers
+# ------------------------------------------------------------------------------
 
 from pathlib import Path
 
