@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
-"""The datasheet's figures (doc/img/*.png), from bench runs and the committed design tables.
-
-  python3 doc/plots.py
-
-- quench.png: one avalanche at tt, active quench against passive quench on the same bench SPAD
-  and parasitics (anode, quench gate qg, junction charge). Source: vq_core extracted (C only),
-  the other blocks schematic; the aqar bench's run at tt, read from build/signoff/vilqar.sim.aqar/spec/aqar/tt/aqar_{aq,pq}.txt, so run
-  `signoff sim signoff/vilqar.toml aqar --corner tt --samples 0` first.
-- threshold.png: detection threshold VM at the eight trim codes over the five corners. Source:
-  schematic, design/tables/vm_codes.txt (design/gmid.py).
-- holdoff.png: the monostable's hold-off against vctl. Source: schematic,
-  design/tables/delay_*.txt (design/delay.py).
-A missing or garbled input stops the script with a message and a non-zero exit.
-"""
+# ------------------------------------------------------------------------------
+# plots.py             Datasheet figures from bench runs and tables
+# ------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
@@ -27,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, read_wrdata  # noqa: E402
 
-IMG = ROOT / "doc" / "img"
-AQAR = ROOT / "build" / "signoff" / "vilqar.sim.aqar" / "spec" / "aqar" / "tt"
+IMG  = ROOT / "doc" / "img"
+AQAR = ROOT / "build" / "signoff" / "vilqar.sim.aqar" / "spec" / "aqar" / "tt"   # make plots
 
 
 def rows(path, ncol):
@@ -51,6 +40,7 @@ def rows(path, ncol):
 
 
 def quench():
+    """quench.png: one avalanche at tt, active against passive quench (aqar run)."""
     fig, axes = plt.subplots(3, 1, figsize=(6, 6), sharex=True)
     for name, style in (("aq", "-"), ("pq", "--")):
         data = read_wrdata(AQAR / f"aqar_{name}.txt", ("time", "anode", "qg", "q"))
@@ -83,6 +73,7 @@ def finish(fig, ax, level, level_label, title, name):
 
 
 def threshold():
+    """threshold.png: VM at the eight trim codes over the corners (design/gmid.py)."""
     table = rows(ROOT / "design" / "tables" / "vm_codes.txt", 9)
     fig, ax = plt.subplots(figsize=(6, 3.2))
     for r in table:
@@ -95,6 +86,7 @@ def threshold():
 
 
 def holdoff():
+    """holdoff.png: the monostable's hold-off against vctl (design/delay.py)."""
     fig, ax = plt.subplots(figsize=(6, 3.6))
     order = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
     files = {p.stem.removeprefix("delay_"): p for p in (ROOT / "design" / "tables").glob("delay_*.txt")}

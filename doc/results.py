@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
-"""The table of results in README.md and doc/datasheet.md, from one signoff run.
-
-    python3 doc/results.py RUN_FOLDER CORE_RUN_FOLDER "run description"
-
-RUN_FOLDER is a `signoff run signoff/vilqar.toml` output folder (build/signoff/vilqar: its
-spec/values.csv and report.json), CORE_RUN_FOLDER that of signoff/vilqar_core.toml. The table
-goes between the lines '<!-- results: begin -->' and '<!-- results: end -->' of both files, so
-that the two agree; its first line names this generator and the run. For each row: the limit
-(signoff/vilqar.limits.toml), the tt figure, the worst figure and its corner (the highest for a
-'max' row, the lowest for a 'min' row), the source and the status that signoff gave. A missing
-file, row or value stops the script with a message and a non-zero exit.
-"""
+# ------------------------------------------------------------------------------
+# results.py           Table of results from signoff runs
+# ------------------------------------------------------------------------------
 
 import csv
 import json
@@ -18,21 +9,24 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "vilqar.limits.toml"
+ROOT        = Path(__file__).resolve().parents[1]
+LIMITS      = ROOT / "signoff" / "vilqar.limits.toml"
 CORE_LIMITS = ROOT / "signoff" / "vilqar_core.limits.toml"
-TARGETS = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
-BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+TARGETS     = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
+BEGIN, END  = "<!-- results: begin -->", "<!-- results: end -->"
+USAGE = ('usage: python3 doc/results.py RUN_FOLDER CORE_RUN_FOLDER "run description"\n'
+         "  (signoff run folders of signoff/vilqar.toml and signoff/vilqar_core.toml)")
 
-# where a bench's figures come from (signoff's netlist column says which cells were drawn)
+# figure sources, by signoff's netlist column
 SOURCE = {
     "configured": "extracted",
-    "layout": "extracted (vq_core alone)",
-    "schematic": "extracted core, schematic blocks",
+    "layout":     "extracted (vq_core alone)",
+    "schematic":  "extracted core, schematic blocks",
 }
+# figure sources, by bench
 SOURCE_BY_BENCH = {
-    "model": "model (fitted per corner to the pixel, extracted core)",
-    "ctrl_tb": "RTL (Icarus)",
+    "model":     "model (fitted per corner to the pixel, extracted core)",
+    "ctrl_tb":   "RTL (Icarus)",
     "ctrl_flow": "routed (OpenROAD)",
 }
 
@@ -103,7 +97,7 @@ def limit_text(limit):
 
 def status_text(item, limit, value):
     if limit.get("stretch"):
-        # signoff prints a stretch row and judges nothing: this is the table's own word
+        # signoff judges no stretch row, so the table gives its own word
         ok = ("max" not in limit or value <= limit["max"]) and ("min" not in limit or value >= limit["min"])
         return "met (stretch)" if ok else "missed (stretch, gates nothing)"
     if item is None:
@@ -122,7 +116,7 @@ def table_rows(limits, values, status):
         unit = f" {limit['unit']}" if limit.get("unit") else ""
         bench = limit["figure"].split(".")[0]
         if not vals:
-            # a row that the run did not measure: signoff failed it; say so
+            # row not measured, so failed by signoff
             item = status.get(name)
             if item is None or item["status"] == "pass":
                 raise ResultsError(f"{name}: no values in the run, yet not failed in the report")
@@ -163,7 +157,7 @@ def splice(text, block, name):
 
 def main(argv):
     if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         block = table(argv[1], argv[2], argv[3])
