@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""The model's figures (doc/img/count_rate.png, doc/img/dead_vctl.png), from the long sweeps.
-
-  python3 doc/model_plots.py        after `make model-curve` and `make dead-vctl`
-
-- count_rate.png: the model's counted rate against the incident rate at both dead-time ends
-  (vctl = VDD and 0 V), at tt, with n / (1 + n tau) for the model's own dead time at each end.
-  Source: the model (model/vq_pixel.va) with its parameters from the pixel (extracted core) at
-  tt; the run of `make model-curve`, read from
-  build/sweeps/model_curve/spec/model_curve/tt/model_curve.txt.
-- dead_vctl.png: the pixel's dead time against vctl at the five corners. Source: transistors
-  (extracted core); the runs of `make dead-vctl`, read from
-  build/sweeps/dead_vctl.CORNER/spec/dead_vctl/CORNER/run.log, and, where a run stopped part-way,
-  the rest of its points from build/sweeps/dead_vctl.CORNER_retry/run.log (doc/model.md).
-A missing or garbled input stops the script with a message and a non-zero exit.
-"""
+# ------------------------------------------------------------------------------
+# model_plots.py       Model count rate and dead time figures
+# ------------------------------------------------------------------------------
 
 import re
 import sys
@@ -31,8 +19,8 @@ sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, nonparalysable_rate  # noqa: E402
 
-IMG = ROOT / "doc" / "img"
-SWEEPS = ROOT / "build" / "sweeps"
+IMG     = ROOT / "doc" / "img"
+SWEEPS  = ROOT / "build" / "sweeps"         # make model-curve, make dead-vctl
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 # dead_vNNN_ns: vctl in hundredths of a volt; dead_vdd_ns: vctl = VDD
 VDD = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32, "sf_cold": 1.32, "fs_hot": 1.08}
@@ -81,7 +69,18 @@ def run_date(path):
     return time.strftime("%Y-%m-%d", time.gmtime(path.stat().st_mtime))
 
 
+def finish(fig, ax, xlabel, ylabel, title, name):
+    """Axis labels, title and legend, and the PNG."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=10)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(IMG / name, dpi=80)
+
+
 def count_rate():
+    """count_rate.png: the model's counted rate at both dead-time ends, at tt."""
     path = SWEEPS / "model_curve" / "spec" / "model_curve" / "tt" / "model_curve.txt"
     tau_vdd, tau_0, rows = read_curve(path)
     fig, ax = plt.subplots(figsize=(6, 4))
@@ -92,18 +91,16 @@ def count_rate():
         x, y = zip(*rows[key])
         ax.loglog(x, y, "o", color=colour, label=f"model, {label} (20,000 photons a point)")
     ax.loglog(n, n, ":", color="0.5", label="incident")
-    ax.set_xlabel("incident rate n (Mcps)")
-    ax.set_ylabel("counted rate (Mcps)")
-    ax.set_title(f"Count rate at tt (model; make model-curve, run {run_date(path)})", fontsize=10)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(IMG / "count_rate.png", dpi=80)
+    finish(fig, ax, "incident rate n (Mcps)", "counted rate (Mcps)",
+           f"Count rate at tt (model; make model-curve, run {run_date(path)})", "count_rate.png")
 
 
 def dead_vctl():
+    """dead_vctl.png: the pixel's dead time against vctl at the five corners."""
     fig, ax = plt.subplots(figsize=(6, 3.8))
     for corner in CORNERS:
         paths = [SWEEPS / f"dead_vctl.{corner}" / "spec" / "dead_vctl" / corner / "run.log"]
+        # the retry holds the rest of a run that stopped part-way
         retry = SWEEPS / f"dead_vctl.{corner}_retry" / "run.log"
         if retry.is_file():
             paths.append(retry)
@@ -112,12 +109,8 @@ def dead_vctl():
         ax.semilogy(x, y, "o-", ms=3, label=corner)
     ax.axhline(5, color="k", linestyle=":", label="limits: <= 5 ns (VDD), >= 40 ns (0 V)")
     ax.axhline(40, color="k", linestyle=":")
-    ax.set_xlabel("vctl (V)")
-    ax.set_ylabel("dead time (ns)")
-    ax.set_title(f"Dead time against vctl (extracted core; make dead-vctl, run {date})", fontsize=10)
-    ax.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(IMG / "dead_vctl.png", dpi=80)
+    finish(fig, ax, "vctl (V)", "dead time (ns)",
+           f"Dead time against vctl (extracted core; make dead-vctl, run {date})", "dead_vctl.png")
 
 
 def main():
