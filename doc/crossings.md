@@ -2,10 +2,10 @@
 
 ## 1 Crossings and benches
 
-Each block's shortest bench was run once outside CI, at the six crossings of the
-specification's ranges that the five sign-off corners leave out (`make crossings`, run with
-`CROSS_JOBS=4`). The corners are defined in `design/crossings.toml`, which is the pixel's
-configuration with six more corners. VB is 1.5 V in each. The crossings are the following.
+Each block's shortest bench was run once outside CI, at the six crossings of the specification's
+ranges that the five sign-off corners leave out (`make crossings`, run with `CROSS_JOBS=4`). The
+corners are defined in `design/crossings.toml`, which is the pixel's configuration with six more
+corners. VB is 1.5 V in each. The crossings are the following.
 
 | crossing           | process | VDD    | temperature | passives    |
 |--------------------|---------|--------|-------------|-------------|
@@ -27,13 +27,13 @@ The benches and the blocks that each one covers are the following.
 | func   | vq_buf, vq_gates           |
 
 In these runs vq_core is extracted (C only) and the other blocks are schematic. The design is
-that of commit a3bd223. The runs were made on 2026-12-23 from commit 52edb57, whose circuits
-and benches are the same.
+that of commit a3bd223. The runs were made on 2026-12-23 from commit 52edb57, whose circuits and
+benches are the same.
 
 ## 2 Results
 
-The first table gives the figures of thresh and aqar at every crossing, with the
-specification's limits in the first row. The figures that miss their limit are in bold.
+The first table gives the figures of thresh and aqar at every crossing, with the specification's
+limits in the first row. The figures that miss their limit are in bold.
 
 | crossing           | vth_mv | det_delay_ps | t_anode90_ps | charge_ratio | vgw_max_v |
 |--------------------|--------|--------------|--------------|--------------|-----------|
@@ -45,8 +45,8 @@ specification's limits in the first row. The figures that miss their limit are i
 | x_tt_slowpass      | 200.2  | 189.1        | 351.0        | 0.574        | 1.434     |
 | x_tt_fastpass      | 200.2  | 189.1        | 351.0        | 0.574        | 1.450     |
 
-The second table gives the figures of idle, dead and func in the same way. The anode level
-that idle prints beside its droop is given in parentheses.
+The second table gives the figures of idle, dead and func in the same way. The anode level that
+idle prints beside its droop is given in parentheses.
 
 | crossing           | droop_mv (anode_mv) | t_min_ns | t_max_ns | count_errors |
 |--------------------|---------------------|----------|----------|--------------|
@@ -68,5 +68,5 @@ PMOS. Both misses belong to the row that three recorded attempts left out of rea
 these figures.
 
 All other figures are met at all six crossings, and no block stopped working. The figures
-nearest to their limits are the idle droop of 49.5 mV at ff, 1.08 V, 85 C (limit 100 mV) and
-the charge ratio of 0.700 at x_ss_cold_fastpass (limit 0.75).
+nearest to their limits are the idle droop of 49.5 mV at ff, 1.08 V, 85 C (limit 100 mV) and the
+charge ratio of 0.700 at x_ss_cold_fastpass (limit 0.75).

@@ -143,13 +143,13 @@ bound, for the pixel (transistors) and the model, in ns.
 ### 3.2 Run time
 
 The target was about 6 minutes a corner on one core. The runs took 433 to 550 s, each on one
-core, and the wall times above include the other load of the machine. The pixel's part takes 100
-to 140 s (about 18 s for the trim search and about 50 s for the dead-time bisection), and the
-count test of the model takes the rest. The count test needs about 160 solves a photon, most of
-them caused by the model's step bounds at its five thresholds a cycle (Vilqar design failures,
-section 8). The target is not met, and the bench is 1.2 to 1.5 times over it.
+core, and the wall times above include the other load of the machine. The pixel runs take 100 to
+140 s (about 18 s for the trim search and about 50 s for the dead-time bisection), and the count
+test of the model takes the rest. The count test needs about 160 solves a photon, most of them
+caused by the model's step bounds at its five thresholds a cycle (Vilqar design failures,
+section 9). The target is not met, and the bench is 1.2 to 1.5 times over it.
 
-The pixel's one-photon hold-off runs step at most 100 ps, as deadtime.cmd has done since a
+The one-photon hold-off runs of the pixel step at most 100 ps, as deadtime.cmd has done since a
 'timestep too small' at sf_cold in dead. With that limit, the CI run of d910715 took 513 to
 657 s a corner.
 
@@ -217,6 +217,6 @@ the extracted core, from the runs above, plotted by `make model-plots`).
 The following items were not done or not met:
 - The time of the bench per corner is over its target of about 6 minutes (section 3.2).
 - The model takes t_det, t_arm, t_dfall, t_rst and t_det_rst at vctl = VDD only and uses them at
-  every vctl. In the dead_vctl run at tt the pixel's rst width is 1.3117 ns at 0 V against
+  every vctl. In the dead_vctl run at tt the rst width of the pixel is 1.3117 ns at 0 V against
   1.3100 ns at VDD, and its dout low time 0.866 ns against 0.865 ns.
 - The count rate of the model at vctl = 0 V was run at tt only.

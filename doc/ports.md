@@ -36,9 +36,8 @@ instantiates the pixel as `xpix` probes them as `v(xpix.qg)`, `v(xpix.det)` and 
 | rstb  | v(xpix.rstb)  | low turns the qg pull-up on                                            |
 | nw    | v(xpix.nw)    | n-well bias, set by the trim code (below)                              |
 
-Like det, the pin dout is high from a detection until qg is restored. The logic pins
-(t0 to t2, aq_en, ar_en and pq_en) swing between 0 and VDD. Trim code k sets
-nw = VDD + k/9 (VB - VDD).
+Like det, the pin dout is high from a detection until qg is restored. The logic pins (t0 to t2,
+aq_en, ar_en and pq_en) swing between 0 and VDD. Trim code k sets nw = VDD + k/9 (VB - VDD).
 
 Note that vq_core is simulated extracted, and the extracted netlist is flat. A bench must
 therefore probe only the pixel-level nets above, and not the core's inner nets (for example

@@ -1,8 +1,8 @@
 # vq_ctrl configuration register and photon counter
 
-vq_ctrl holds the pixel's trim code and mode bits in a serial configuration register, and counts
-the rising edges of the pixel's output dout in a 12-bit saturating counter. It is written in
-synthesisable SystemVerilog (`rtl/vq_ctrl.sv`). The kit's clock gate `sg13g2_lgcp_1` and one
+vq_ctrl holds the trim code and mode bits of the pixel in a serial configuration register, and
+counts the rising edges of the pixel output dout in a 12-bit saturating counter. It is written
+in synthesisable SystemVerilog (`rtl/vq_ctrl.sv`). The kit's clock gate `sg13g2_lgcp_1` and one
 inverter `sg13g2_inv_1` are instantiated by name.
 
 ## 1 Pins
@@ -15,7 +15,7 @@ The block has the following pins.
 | sclk                | in        | serial clock, rising edge                                                    |
 | sdi                 | in        | serial data, most significant bit first                                      |
 | sload               | in        | at 1, the next sclk rise loads the shifted word into the configuration       |
-| dout                | in        | the pixel's output, whose rising edges are counted                           |
+| dout                | in        | the pixel output, whose rising edges are counted                             |
 | sdo                 | out       | serial data out, the top bit of the shift register                           |
 | t[2:0]              | out       | n-well trim code (pixel pins t2 t1 t0)                                       |
 | aq_en, ar_en, pq_en | out       | mode pins of the pixel                                                       |
@@ -113,13 +113,13 @@ and the other blocks schematic. The two runs that gave them were made on d1fcfc7
 | `signoff sim signoff/vilqar.toml dead --corner ff_hot --samples 0` | dead time 1.4304 ns, dout high 1.681 ns, dout low 0.623 ns |
 | `signoff sim signoff/vilqar.toml func --corner ff_hot --samples 0` | dout_min_interval_ns 2.2814                                |
 
-The behavioural pixel's low time is 0.60 ns, so that its shortest interval is that of func.
+The low time of the behavioural pixel is 0.60 ns, so that its shortest interval is that of func.
 
 ### 5.2 Checks
 
-Each failed check adds 1 to `failures`. The reference count is the number of dout rises while
-the bench's copy of cnt_en is 1, and the copy is switched at the load edge. The checks are the
-following:
+Each failed check adds 1 to `failures`. The reference count is the number of dout rises while a
+copy of cnt_en kept by the bench is 1, and the copy is switched at the load edge. The checks are
+the following:
 - Each of the 164 writes (40 fixed-seed words, then every mode) is read back. The eight bits on
   sdo must equal the word in force before the write, and t, aq_en, ar_en and pq_en must equal
   the word written.
@@ -151,9 +151,9 @@ and 1 us later.
 
 ### 5.3 Results
 
-The table gives the bench's figures (model, that is the RTL with the behavioural pixel). They
-come from `signoff sim signoff/vilqar.toml ctrl_tb --corner tt --samples 0` on f5d8f70, which
-took 0.7 s.
+The table gives the figures of the bench (model, that is the RTL with the behavioural pixel).
+They come from `signoff sim signoff/vilqar.toml ctrl_tb --corner tt --samples 0` on f5d8f70,
+which took 0.7 s.
 
 | figure         | value    |
 |----------------|----------|
@@ -172,15 +172,15 @@ that is high at the freeze falls within the settle time.
 
 ## 6 Physical flow (ctrl_flow)
 
-The script `flow/run.py` (`make ctrl-flow`, into build/ctrl_flow) runs `make -C $FLOW_HOME
-DESIGN_CONFIG=flow/config.mk WORK_HOME=<run>/orfs NUM_CORES=2` from the RTL at each run. It then
-opens one openroad session a corner with 6_final.odb, 6_final.sdc and 6_final.spef, and reads
-`sta::worst_slack -max` and `-min`. The slow corner uses sg13g2_stdcell_slow_1p08V_125C.lib and
-the fast corner sg13g2_stdcell_fast_1p32V_m40C.lib. The script prints setup_slack_ns and
-hold_slack_ns (the worst of the two corners) and route_violations (the final count in
-5_2_route.json). It fails when a step fails or a figure cannot be read. The SPEF is the flow's
-nominal extraction, unscaled, since `signoff help closing` gives no capacitance scaling for this
-kit.
+The script `flow/run.py` (`make ctrl-flow`, into build/ctrl_flow) runs
+`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run>/orfs NUM_CORES=2` from the RTL
+at each run. It then opens one openroad session a corner with 6_final.odb, 6_final.sdc and
+6_final.spef, and reads `sta::worst_slack -max` and `-min`. The slow corner uses
+sg13g2_stdcell_slow_1p08V_125C.lib and the fast corner sg13g2_stdcell_fast_1p32V_m40C.lib. The
+script prints setup_slack_ns and hold_slack_ns (the worst of the two corners) and
+route_violations (the final count in 5_2_route.json). It fails when a step fails or a figure
+cannot be read. The SPEF is the flow's nominal extraction, unscaled, since
+`signoff help closing` gives no capacitance scaling for this kit.
 
 ### 6.1 Flow configuration
 
@@ -223,8 +223,8 @@ generated clock, and the tree builder then stops on signal 11.
 | rst_n to every clear        | within 2.0 ns, no removal check                             |
 
 The dout period is 12% under func's shortest interval of 2.28 ns at ff_hot, to cover mismatch
-and supply noise that the nominal run does not sample. Its low phase is at the contract's
-minimum for the pulse-width checks, and the counter uses rising edges only. dout_div2 is
+and supply noise that the nominal run does not sample. Its low phase is at the minimum of the
+contract for the pulse-width checks, and the counter uses rising edges only. dout_div2 is
 generated at u_div/Y because on q0's own output it would crash the tree builder. The host
 changes sdi and sload after sclk falls and samples sdo at the rise, and the outputs t, aq_en,
 ar_en and pq_en are timed like sdo. count has settled within one dout period of a rise.
@@ -233,6 +233,10 @@ The paths from sclk to dout and dout_div2 are asynchronous by design (C1). They 
 into the clock gate and cnt_clr into the counter's clears. rst_n is an asynchronous reset.
 
 ### 6.3 Results
+
+The figures come from `signoff sim signoff/vilqar.toml ctrl_flow --corner tt --samples 0` on
+f5d8f70, which took 55 s on 2 cores. An earlier run of the same files took 44.7 s and gave the
+same figures.
 
 The table gives the slack at both corners, from the extracted layout of the routed block with
 the flow's nominal RC.
@@ -252,9 +256,6 @@ The other figures of the same run are given in the next table.
 | cells                                       | 121 (29 flops, the clock gate, 8 clock buffers, 29 repair buffers) |
 | cell area                                   | 2400 um^2, 45% of the core                                         |
 
-Run: `signoff sim signoff/vilqar.toml ctrl_flow --corner tt --samples 0` on f5d8f70, 55 s on
-2 cores. An earlier run of the same files took 44.7 s and gave the same figures.
-
-A check was run once outside the script, with the SPEF's R and C scaled by 1.11 at slow and 0.89
-at fast (the size of the RC corners that `signoff help timing` names). It gave a setup slack of
-0.3303 ns (slow) and a hold slack of 0.1224 ns (fast).
+A check was run once outside the script, with the R and C of the SPEF scaled by 1.11 at slow and
+0.89 at fast (the size of the RC corners that `signoff help timing` names). It gave a setup
+slack of 0.3303 ns (slow) and a hold slack of 0.1224 ns (fast).
