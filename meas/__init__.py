@@ -11,10 +11,10 @@ from .edges import crossings, rising_edges, falling_edges
 from .pulses import count_rising, pulse_widths, level_at
 from .rule import nonparalysable, nonparalysable_rate
 from .charge import integrate
-from .figures import count_error_pct, worst
+from .figures import count_error_pct, parse_figure, worst
 
 __all__ = [
     "MeasError", "read_wrdata", "read_arrivals", "crossings", "rising_edges", "falling_edges",
     "count_rising", "pulse_widths", "level_at", "nonparalysable", "nonparalysable_rate",
-    "integrate", "count_error_pct", "worst",
+    "integrate", "count_error_pct", "parse_figure", "worst",
 ]

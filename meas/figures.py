@@ -1,9 +1,10 @@
 # ------------------------------------------------------------------------------
-# figures.py           Count error and worst of several figures
+# figures.py           Count error, worst figure, log figures
 # ------------------------------------------------------------------------------
 
 import math
 import numbers
+import re
 
 from .errors import MeasError
 
@@ -29,3 +30,17 @@ def worst(values, bound="max"):
     pick = max if bound == "max" else min
     name = pick(values, key=values.get)
     return name, values[name]
+
+
+def parse_figure(text, name):
+    """The number on the one line 'name = number' of a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasError(f"expected one line '{name} = number', found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasError(f"'{name}' is garbled: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasError(f"'{name}' is not finite")
+    return value

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import re
 
 import numpy as np
 
@@ -85,21 +84,7 @@ def held_delay(wave, vdd, t1):
     return rise - e["rst_fall"]
 
 
-# ---- figures and dead time --------------------------------------------------
-
-def parse_figure(text, name):
-    """The number on the one line 'name = number' of a log."""
-    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise MeasError(f"expected one line '{name} = number', found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasError(f"'{name}' is garbled: {found[0]!r}") from None
-    if not math.isfinite(value):
-        raise MeasError(f"'{name}' is not finite")
-    return value
-
+# ---- dead time ---------------------------------------------------------------
 
 def bisect_bound(counts, lo, guess, tol=10e-12, doublings=14, runs=40):
     """Least delay at which counts(delay) holds, to tol: (hi, lo, calls)."""

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import MeasError, read_arrivals, read_wrdata  # noqa: E402
+from meas import MeasError, parse_figure, read_arrivals, read_wrdata  # noqa: E402
 from model import measure  # noqa: E402
 from model.photons import write_stream  # noqa: E402
 
@@ -226,7 +226,7 @@ def run_pixel(env):
     for k, vctl in enumerate(VCTL_POINTS):
         holds.append((vctl, measure.hold_off(read_pixel_wave(folder / f"px_vctl{k}.txt"), vdd, T1)))
     holds.append((vdd, params["t_hold"]))
-    figures = {name: measure.parse_figure(log, name) for name in
+    figures = {name: parse_figure(log, name) for name in
                ("pixel_dead_ns", "pixel_rst_ns", "pixel_dout_high_ns", "pixel_dout_low_ns")}
     return params, holds, figures
 

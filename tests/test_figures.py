@@ -4,7 +4,7 @@
 
 import pytest
 
-from meas import MeasError, count_error_pct, worst
+from meas import MeasError, count_error_pct, parse_figure, worst
 
 
 def test_count_error_known():
@@ -30,3 +30,19 @@ def test_worst_bad_value_fails():
         worst({"a": 1.0, "b": float("nan")})
     with pytest.raises(MeasError, match="no values"):
         worst({})
+
+
+def test_parse_figure():
+    text = "trim: code 0\npixel_dead_ns = 2.13548\nother = 1\n"
+    assert parse_figure(text, "pixel_dead_ns") == pytest.approx(2.13548)
+
+
+@pytest.mark.parametrize("text,match", [
+    ("nothing here\n", "found 0"),
+    ("pixel_dead_ns = 2.1\npixel_dead_ns = 2.2\n", "found 2"),
+    ("pixel_dead_ns = 2.1x\n", "garbled"),
+    ("pixel_dead_ns = nan\n", "not finite"),
+])
+def test_parse_figure_fails(text, match):
+    with pytest.raises(MeasError, match=match):
+        parse_figure(text, "pixel_dead_ns")

@@ -92,22 +92,6 @@ def test_anode_never_low_fails():
         measure.single_params(wave, VDD, 20 * NS)
 
 
-def test_parse_figure():
-    text = "trim: code 0\npixel_dead_ns = 2.13548\nother = 1\n"
-    assert measure.parse_figure(text, "pixel_dead_ns") == pytest.approx(2.13548)
-
-
-@pytest.mark.parametrize("text,match", [
-    ("nothing here\n", "found 0"),
-    ("pixel_dead_ns = 2.1\npixel_dead_ns = 2.2\n", "found 2"),
-    ("pixel_dead_ns = 2.1x\n", "garbled"),
-    ("pixel_dead_ns = nan\n", "not finite"),
-])
-def test_parse_figure_fails(text, match):
-    with pytest.raises(MeasError, match=match):
-        measure.parse_figure(text, "pixel_dead_ns")
-
-
 def test_bisect_known_bound():
     bound = 2.1357 * NS
     hi, lo, calls = measure.bisect_bound(lambda x: x >= bound, 0.2 * NS, 4 * NS)
