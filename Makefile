@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
 
-.PHONY: setup tables stimuli cosim pixel plots unit layout layout-png signoff test crossings ctrl-tb ctrl-flow model-curve dead-vctl model-plots clean
+.PHONY: setup tables stimuli cosim pixel plots vdd-curve unit layout layout-png signoff test crossings ctrl-tb ctrl-flow model-curve dead-vctl model-plots clean
 
 # ---- set-up ------------------------------------------------------------------
 $(VENV)/.done: requirements.txt
@@ -47,6 +47,14 @@ pixel: setup layout cosim
 plots: setup layout
 	signoff sim $(CONFIG) aqar --corner tt --samples 0
 	python3 doc/plots.py
+
+# quench against VDD at tt (doc/img/vdd.png and its datasheet table)
+# aqar misses detection_delay at 1.08 V, so its exit status is printed, not taken
+VDD_RUN := build/signoff/vilqar.vdd
+VDD_SIM := signoff sim $(CONFIG) aqar --corner tt --samples 0 --at vdd=1.08,1.2,1.32
+vdd-curve: setup layout
+	$(VDD_SIM) --out $(VDD_RUN) > $(VDD_RUN).log 2>&1; echo "aqar at three supplies: exit $$?"
+	python3 doc/vdd_curve.py $(VDD_RUN) "make vdd-curve ($(VDD_SIM)) on commit $$(git rev-parse --short HEAD)"
 
 # measurement code and generators against known answers
 unit: setup cosim

@@ -1,27 +1,21 @@
 # Vilqar
 
-Vilqar is analog IP: an active-quench, active-reset (AQAR) front end for one SPAD pixel of a
-direct time-of-flight imager, in IHP SG13G2 (sg13_lv MOS, kit resistors and MIM), VDD 1.2 V
-(1.08 to 1.32 V), -20 to 85 C, with an n-well bias rail VB of at most 1.5 V. A detection
-inverter with a low switching point (a wide NMOS sized by gm/ID against a long, narrow PMOS
-whose own n-well is trimmed above VDD by a 3-bit rhigh string) catches the avalanche early and
-turns on a quench PMOS that lifts the anode with charge from the supply, so the junction
-carries less charge than under passive quench. A current-starved monostable sets the hold-off
-(the dead time, from under 4 ns to 57 ns and more, from one control pin) and the reset. The
-detector, its bias string and the quench and reset devices (vq_core) are drawn, checked (DRC,
-LVS) and simulated extracted inside the whole pixel. A logic block, vq_ctrl (SystemVerilog),
-holds the trim code and mode bits in a serial register and counts dout's pulses in a 12-bit
-saturating counter; it runs beside the transistors in the functional benches and through the
-kit's stock OpenROAD flow. A Verilog-A model (OpenVAF), fitted per corner to the transistor
-pixel, carries the long count-rate records.
+Vilqar is analog IP, an active-quench, active-reset (AQAR) front end for one SPAD pixel of a
+direct time-of-flight imager. It is built in IHP SG13G2 with sg13_lv MOS, kit resistors and MIM
+capacitors, and works from 1.08 to 1.32 V (1.2 V typical) and -20 to 85 C, with an n-well bias
+rail VB of at most 1.5 V. A detection inverter with a low switching point catches the avalanche
+early and turns on a quench PMOS that lifts the anode with charge from the supply, so the
+junction carries far less charge than under passive quench. The inverter is a wide NMOS sized by
+gm/ID against a long, narrow PMOS whose own n-well a 3-bit rhigh string trims above VDD. A
+current-starved monostable sets the hold-off and the reset from one control pin. The detector,
+its bias string and the quench and reset devices (vq_core) are drawn, checked and simulated
+extracted inside the whole pixel. A logic block, vq_ctrl, holds the trim code and mode bits and
+counts dout's pulses, and a Verilog-A model fitted per corner carries the long count-rate
+records.
 
-The datasheet is `doc/datasheet.md`.
+The datasheet is doc/datasheet.md.
 
-The requirement is the specification's (its limits are locked in
-`signoff/vilqar.limits.toml`); the blocks, ports and node names are in `doc/ports.md`, the
-review table in `doc/design_review.rst`, the design failures in `doc/failures.md`.
-
-## Block diagram
+## 1 Block diagram
 
 ```
   cathode = Vbd + VDD --[ SPAD ]-- anode (pin)
@@ -41,141 +35,95 @@ review table in `doc/design_review.rst`, the design failures in `doc/failures.md
 
 ![vq_core layout, 24.9 x 30.0 um](doc/img/vq_core_layout.png)
 
-The drawn core (`make layout-png`, from build/gds/vq_core.gds): the rhigh string with the nw
-MIM over it at the left, the switch tree and shifters above it, MN1, MP1, MN2, the keeper and
-the quench block at the right, a substrate ring round it all.
+The drawn core measures 24.9 x 30.0 um (`make layout-png`, from layout/vq_core.py).
 
-Pins of `vilqar_pixel`: anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss. Modes:
-AQ+AR (aq_en = ar_en = 1, pq_en = 0); PQ comparison (aq_en = ar_en = 0, pq_en = 1, vpq set
-for >= 100 kOhm); held (ar_en = 0: the pixel stays quenched after one more detection; setting
-ar_en again runs one reset). vctl: 0 V (longest dead time, set by the monostable's floor
-timer alone) to VDD (shortest). Trim code k = t2 t1 t0 sets nw = VDD + k/9 (VB - VDD); the code
-nearest a 200 mV threshold is chosen.
+## 2 Results
 
-Datasheet rules: VB >= VDD at all times (VB up first, down last); the SPAD cathode up last
-and down first, at <= 0.1 V/us. A pixel held from power-up (ar_en = 0) may come up quenched and
-counts nothing until ar_en is set once (its power-up reset runs only with ar_en high).
-
-## Results
-
-Sources: **extracted core** — vq_core drawn (layout/vq_core.py), extracted by signoff (Magic,
-C only) and simulated inside the whole pixel, whose other blocks (vq_pq, vq_buf, vq_mono,
-vq_gates) are schematics with estimated wire loads; **extracted** — vq_core alone (threshold
-rows: the trim search's replica core); **model** — model/vq_pixel.va, fitted per corner by the
-model bench; **RTL** and **routed** — vq_ctrl in Icarus and through OpenROAD. The same table is
-in the datasheet (doc/datasheet.md, section 7); both are written by doc/results.py.
+The table gives every row of the specification with its typical and worst figure. The sources
+are the **extracted core** (vq_core drawn and extracted with C only, simulated inside the pixel
+whose other blocks are schematic), **extracted** (the trim search's replica, vq_core alone), the
+**model** (model/vq_pixel.va, fitted per corner by the model bench), and the logic's **RTL**
+(Icarus) and **routed** block (OpenROAD). The same table is in the datasheet, section 6. Both
+are written by doc/results.py from one CI run.
 
 <!-- results: begin -->
-Generated by doc/results.py from .ci/run on a clean clone of commit d910715 (2026-12-23, empty HOME, CI=true, 8 cores): exit 0, SIGNOFF OPEN (vilqar, 21 of 22 rows met) and SIGNOFF PASS (vilqar_core), 32.5 minutes. Worst: the highest figure against
-an upper limit, the lowest against a lower one, over the corners that the row names.
-
-| row | limit | tt | worst (corner) | source | status |
-|---|---|---|---|---|---|
-| detection_delay | <= 200 ps | 189.1 ps | 238.7 ps (ss_cold) | extracted core, schematic blocks | open (signoff/pending) |
-| anode_rise | <= 500 ps | 351 ps | 446 ps (ss_cold) | extracted core, schematic blocks | met |
-| gate_to_well | <= 1.5 V | 1.446 V | 1.497 V (sf_cold) | extracted core, schematic blocks | met |
-| gate_to_well_sequencing | <= 1.5 V | 1.437 V | 1.477 V (ff_hot) | extracted core, schematic blocks | met |
-| charge_ratio | <= 0.75 | 0.5742 | 0.6992 (ss_cold) | extracted core, schematic blocks | met |
-| charge_ratio_stretch | <= 0.6 (stretch) | 0.5742 | 0.6992 (ss_cold) | extracted core, schematic blocks | missed (stretch, gates nothing) |
-| threshold | <= 300 mV | 200.2 mV | 279.4 mV (sf_cold) | extracted | met |
-| threshold_sigma_code0 | <= 12 mV | 1.584 mV | 1.584 mV (tt, sigma of 30 samples) | extracted | met |
-| threshold_sigma_code7 | <= 12 mV | 1.568 mV | 1.568 mV (tt, sigma of 30 samples) | extracted | met |
-| idle_output | <= 100 mV | 0.725 mV | 46.14 mV (ff_hot) | extracted core, schematic blocks | met |
-| dead_time_min | <= 5 ns | 2.135 ns | 3.813 ns (ss_cold) | extracted core, schematic blocks | met |
-| dead_time_max | >= 40 ns | 99.31 ns | 56.67 ns (ff_hot) | extracted core, schematic blocks | met |
-| count_rate | <= 3 % | 0.3603 % | 1.202 % (ss_cold) | model (fitted per corner to the pixel, extracted core) | met |
-| model_dead_time | <= 10 % | 0.3779 % | 0.9904 % (ss_cold) | model (fitted per corner to the pixel, extracted core) | met |
-| supply_current | <= 20 uA | 6.85 uA | 6.85 uA (tt) | extracted core, schematic blocks | met |
-| function | <= 0 | 0 | 0 (every corner) | extracted core, schematic blocks | met |
-| function_stream | <= 3 % | 0.7026 % | 0.7026 % (tt) | extracted core, schematic blocks | met |
-| startup | <= 1000 ns | 3.16 ns | 20.27 ns (ff_hot) | extracted core, schematic blocks | met |
-| ctrl_bench | <= 0 | 0 | 0 (tt) | RTL (Icarus) | met |
-| ctrl_reset | <= 0 | 0 | 0 (tt) | RTL (Icarus) | met |
-| ctrl_setup | >= 0 ns | 0.3442 ns | 0.3442 ns (tt) | routed (OpenROAD) | met |
-| ctrl_hold | >= 0 ns | 0.1229 ns | 0.1229 ns (tt) | routed (OpenROAD) | met |
-| ctrl_route | <= 0 | 0 | 0 (tt) | routed (OpenROAD) | met |
-| core_threshold | <= 300 mV | 200.2 mV | 279.4 mV (sf_cold) | extracted (vq_core alone) | met |
 <!-- results: end -->
 
-All four planted faults were caught in that run (anode_rise by the vq_buf slip, 522.7 ps;
-dead_time_min by the doubled hold-off capacitor, 5.65 ns at ss_cold; ctrl_bench by the
-wrong-edge first stage, 2 failures; LVS by the core's missing via). In func (every corner) and
-stream (tt) vq_ctrl's frozen count equalled dout's rising edges (16 and 424 at tt). **CI time:
-32.5 minutes against the 30-minute aim** (spec rows 23.4 min: supply 16 and stream 12 min at tt,
-started 7 and 11 minutes in, since signoff starts benches in the order of the specification's
-rows; the model bench 10 to 11 min a corner; faults 8.4 min; set-up, pytest and the layout
-under 1 min). The run before (36.5 min, d08c5c2) was cut by leaving the trim replica out of
-the transients and by keeping ngspice's trtol at 7 beside d_cosim; a step limit added for a
-'timestep too small' at sf_cold took part of that back (doc/failures.md). The ctrl_setup and ctrl_hold figures are the worst over the kit's slow and fast
-Liberty corners (the 'tt' column is where signoff files a no-corner bench). Crossings outside
-CI (doc/crossings.md): every figure met but detection_delay at ss/1.08 V/-20 C with fast
-passives (238.7 ps) and sf/1.08 V/-20 C (226.8 ps).
+The threshold at codes 0 and 7 follows, from the same run. The trim moves it by only 1.8 to
+6.8 mV against 180 mV over the corners, and every threshold row is met without it (datasheet,
+section 6).
 
-Figures in doc/img: `quench.png`, one avalanche at tt, active against passive quench (extracted
-core; the aqar bench's run at tt, by `make plots`); `threshold.png`, VM at the eight trim codes
-over the corners (schematic, design/gmid.py); `holdoff.png`, the monostable's hold-off against
-vctl at the five corners (schematic, design/delay.py); `count_rate.png`, the
-model's count rate against the non-paralysable curve at both dead-time ends (model, tt,
-`make model-curve`); `dead_vctl.png`, the dead time against vctl at the five corners
-(extracted core, `make dead-vctl`; doc/model.md); `vq_core_layout.png`, the drawn
-core (`make layout-png`).
+<!-- threshold: begin -->
+<!-- threshold: end -->
 
-![one avalanche at tt](doc/img/quench.png)
+CI_SUMMARY
 
-## Commands
+## 3 Commands
 
-Two commands do all set-up on a fresh machine of this kind (ngspice 45, Magic, Netgen, KLayout
-with its Python ($PYTHON_EXE), Icarus 13 at /usr/local/bin, OpenVAF, OpenROAD with ORFS in
-$FLOW_HOME, Yosys, the IHP SG13G2 kit under $PDK_ROOT and `signoff` installed; Python packages
-go into build/venv, gdstk for the layout into build/pylayout):
+Two commands do all set-up on a fresh machine of this kind and run the main job and the tests.
 
-    make pixel    # main job: the whole pixel at the typical corner, through the func pattern
-    make test     # the tests: pytest, then signoff run on both configurations (what .ci/run calls)
+    make pixel    # the whole pixel at the typical corner, through the func pattern
+    make test     # pytest, then signoff run on both configurations (what .ci/run calls)
 
-Others: `make layout` (layout/vq_core.py into build/gds/vq_core.gds), `make layout-png`,
-`make tables` (design/gmid.py, design/delay.py, design/detect.py into design/tables/),
-`make stimuli` (model/photons.py: the committed Poisson photon stimuli in benches/stim/),
-`make cosim` (vq_ctrl compiled by Icarus for d_cosim in func and stream), `make ctrl-tb`,
-`make ctrl-flow` (vq_ctrl's bench and ORFS flow into build/), `make model-curve`,
-`make dead-vctl`, `make model-plots` (long sweeps outside CI, doc/model.md),
-`make plots`, `make unit`, `make signoff`, `make crossings` (outside CI: doc/crossings.md).
-One bench at one corner while designing: `signoff sim signoff/vilqar.toml BENCH --corner tt
---samples 0` (`--schematic` for the core's schematic in place of its extraction).
+The machine must have ngspice 45, Magic, Netgen, KLayout with its Python ($PYTHON_EXE), Icarus
+13 at /usr/local/bin, OpenVAF, OpenROAD with ORFS in $FLOW_HOME, Yosys, the IHP SG13G2 kit under
+$PDK_ROOT and `signoff`. Python packages go into build/venv and gdstk for the layout into
+build/pylayout. The other targets are listed below.
 
-## Sign-off
+| target                      | does                                                                |
+|-----------------------------|---------------------------------------------------------------------|
+| `make layout`               | draws build/gds/vq_core.gds (layout/vq_core.py)                      |
+| `make layout-png`           | the layout picture doc/img/vq_core_layout.png                       |
+| `make tables`               | the gm/ID, delay and detection tables in design/tables/             |
+| `make stimuli`              | the committed Poisson photon stimuli in tests/cases/stimuli/        |
+| `make cosim`                | vq_ctrl compiled by Icarus for d_cosim in func and stream           |
+| `make ctrl-tb`, `ctrl-flow` | vq_ctrl's bench and its ORFS flow, into build/                      |
+| `make plots`, `vdd-curve`   | the datasheet's figures from the aqar bench and the tables          |
+| `make model-curve`, `dead-vctl`, `model-plots` | the long sweeps outside CI (doc/model.md)        |
+| `make crossings`            | the crossings outside CI (doc/crossings.md)                         |
+| `make unit`, `make signoff` | the two halves of `make test`                                       |
 
-The project needs the `signoff` tool (installed on this machine kind; `signoff help`). It
-judges every row of the locked limits over the five corners and mismatch, and the drawn core's
-DRC, LVS and extraction; the project writes no runner, parser or judge of its own for what it
-checks. Two configurations: `signoff/vilqar.toml` (kind models: the whole pixel, vq_core
-extracted) and `signoff/vilqar_core.toml` (kind analog: vq_core alone, row core_threshold).
-Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`, each with its figure and reason; the list prints in every
-CI run. Planted faults (each a patch applied to a copy, whose first lines say it is a deliberate
-test bug): `tests/faults/buf_armed_pulldown.patch` (vq_buf's armed pull-down at a tenth of its
-width; caught by anode_rise), `tests/faults/mono_holdoff_cap.patch` (vq_mono's hold-off
-capacitor at twice its size: the model's fitted hold-off and every dead time grow; caught by
-dead_time_min), `tests/faults/ctrl_q0_negedge.patch` (vq_ctrl's first stage on the wrong edge
-of the gated dout; caught by ctrl_bench) and `tests/faults/core_nw_tie_via.patch` (MP1's well
-tie without its via; caught by LVS in vilqar_core.toml).
+While designing, one bench runs at one corner with `signoff sim signoff/vilqar.toml BENCH
+--corner tt --samples 0` (`--schematic` puts the core's schematic in place of its extraction).
 
-## Layout of the repository
+## 4 Sign-off
 
-- `ip/`: one block a file, hand-written SPICE subcircuits, each size with its reason.
-- `benches/`: plain ngspice decks (aqar, thresh, idle, dead, func, stream, supply, startup);
-  `benches/lib/`: the bench SPAD, the bench frame, vq_ctrl's d_cosim frame, and the shared
-  command files (trim search, dead-time bisection, gate-to-well, armed check, counter read);
-  `benches/stim/`: generated photon stimuli; `benches/post/`: the stream's post script;
-  `benches/ctrl/`: vq_ctrl's self-checking Icarus bench and its behavioural pixel;
-  `benches/cosim/`: vq_ctrl packed into one input and one output vector for d_cosim.
-- `rtl/vq_ctrl.sv`: the configuration register and counter. `flow/`: its ORFS configuration,
-  SDC and the flow script.
-- `design/`: the gm/ID, delay and detection table generators and their tables;
-  `design/crossings.toml`: the crossing corners (outside CI).
-- `layout/`: the core's gdstk script and its picture generator.
-- `model/`: the Verilog-A model, its command bench and fixed-seed Poisson photon streams.
-  `meas/`: measurement code (edges, pulses, the non-paralysable rule, charge, wrdata
-  reading), tested in `tests/`. `doc/`: the datasheet, the review table, the design failures,
-  their plots (doc/plots.py) and the results table's generator (doc/results.py).
-- `signoff/`: the two configurations, the locked limits' copies, the pending list.
-- `tests/faults/`: the planted faults (patches).
+The project needs the `signoff` tool, which is installed on this kind of machine (`signoff
+help`). It judges every row of the locked limits over the five corners and mismatch, and the
+drawn core's DRC, LVS and extraction. The project writes no runner, parser or judge of its own
+for what it checks. signoff/vilqar.toml (kind models) holds the whole pixel with vq_core
+extracted, and signoff/vilqar_core.toml (kind analog) holds vq_core alone with the row
+core_threshold. Only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending with its figure and reason, and the list
+prints in every CI run.
+
+The planted faults are patches applied to a copy, each opening with the words that it is a
+deliberate test bug.
+
+| patch                                  | slip                                            | caught by       |
+|----------------------------------------|-------------------------------------------------|-----------------|
+| tests/faults/buf_armed_pulldown.patch  | vq_buf's armed pull-down at a tenth of its width | anode_rise      |
+| tests/faults/mono_holdoff_cap.patch    | vq_mono's hold-off capacitor at twice its size (the model's fitted hold-off moves with it) | dead_time_min |
+| tests/faults/ctrl_q0_negedge.patch     | vq_ctrl's first stage on the wrong edge of the gated dout | ctrl_bench |
+| tests/faults/core_nw_tie_via.patch     | MP1's well tie without its via                  | LVS (vilqar_core) |
+
+## 5 Repository
+
+The folders hold the following.
+
+| folder          | contents                                                                 |
+|-----------------|--------------------------------------------------------------------------|
+| ip/             | one block a file, hand-written SPICE subcircuits                          |
+| benches/        | plain ngspice decks; lib/ shared frames and command files; post/ the stream's post script; ctrl/ and cosim/ vq_ctrl's Icarus bench and its d_cosim wrapper |
+| rtl/            | vq_ctrl (SystemVerilog)                                                  |
+| flow/           | vq_ctrl's ORFS configuration, SDC and flow script                        |
+| design/         | the gm/ID, delay and detection table generators and their tables; the crossing and sweep configurations |
+| layout/         | the core's gdstk script and its picture generator                        |
+| model/          | the Verilog-A model, its command bench and the Poisson photon generator  |
+| meas/           | measurement code, tested in tests/                                       |
+| doc/            | the datasheet, the review table, the design failures, the attempt records and the plot and table generators |
+| signoff/        | the configurations, the locked limits' copies and the pending list       |
+| tests/          | pytest tests; cases/ the inputs written here (the stimuli among them); faults/ the planted faults |
+
+The review table is doc/design_review.rst and the design failures are in doc/failures.md. Every
+test input was written here, so tests/fixtures/ (for files taken from elsewhere) does not exist.

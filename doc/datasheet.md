@@ -3,30 +3,31 @@
 Active-quench, active-reset front end for one SPAD pixel, with its configuration register and
 photon counter. IHP SG13G2, sg13_lv MOS, VDD 1.2 V.
 
-Every figure below names its source: **model** (model/vq_pixel.va, fitted per corner),
-**schematic**, **extracted** (vq_core drawn and extracted, C only), or the logic's **RTL**
-(Icarus) and **routed** block (OpenROAD); and the run that made it.
+Every figure names its source and the run that made it. The sources are the **model**
+(model/vq_pixel.va, fitted per corner), the **schematic**, the **extracted core** (vq_core drawn
+and extracted with C only, inside the pixel whose other blocks are schematic), the logic's
+**RTL** (Icarus) and the **routed** logic block (OpenROAD).
 
 ## 1 Description
 
 Vilqar senses a SPAD's avalanche on its anode with a detection inverter whose switching point
-is well under VDD/2: a wide NMOS (MN1, 16/0.4 um, sized by gm/ID) against a long, narrow PMOS
-(MP1, 0.15/2 um) in an n-well of its own, which a 3-bit rhigh string biases above VDD. The
+is well under VDD/2. A wide NMOS (MN1, 16/0.4 um, sized by gm/ID) works against a long, narrow
+PMOS (MP1, 0.15/2 um) in an n-well of its own, which a 3-bit rhigh string biases above VDD. The
 inverter's output qg turns on the quench PMOS within about 0.2 ns of the avalanche's onset, so
-the anode rises with charge from the supply and the junction carries well under the charge of
-a passive quench. A current-starved monostable holds the pixel quenched for a hold-off set by
-one control pin, vctl, then drives the anode back to ground (active reset) and re-arms. dout
-carries one pulse per counted avalanche. The logic block vq_ctrl holds the trim code and the
-mode bits in a serial register and counts dout's pulses in a 12-bit saturating counter.
+the anode rises with charge from the supply and the junction carries well under the charge of a
+passive quench. A current-starved monostable holds the pixel quenched for a hold-off set by one
+control pin, vctl, then drives the anode back to ground (active reset) and re-arms. dout carries
+one pulse per counted avalanche. The logic block vq_ctrl holds the trim code and the mode bits
+in a serial register and counts dout's pulses in a 12-bit saturating counter.
 
-Features:
-- detection threshold <= 300 mV over process, 1.08 to 1.32 V and -20 to 85 C, after a global
-  3-bit trim (pins t2 t1 t0);
-- avalanche charge 0.46 to 0.70 of passive quench on the same SPAD;
-- dead time from under 4 ns (vctl = VDD) to over 56 ns (vctl = 0 V) at every corner;
-- supply current 6.9 uA at 10 Mcps (typical corner), bias rail included;
-- passive-quench mode for comparison on the same pixel;
-- drawn core (vq_core) 24.9 x 30.0 um.
+The main features are listed below.
+
+- Detection threshold at most 300 mV over process, 1.08 to 1.32 V and -20 to 85 C.
+- Avalanche charge 0.46 to 0.70 of a passive quench on the same SPAD.
+- Dead time from under 4 ns (vctl = VDD) to over 56 ns (vctl = 0 V) at every corner.
+- Supply current 6.9 uA at 10 Mcps (typical corner), bias rail included.
+- Passive-quench mode on the same pixel, for comparison.
+- Drawn core (vq_core) of 24.9 x 30.0 um.
 
 ## 2 Block diagram
 
@@ -48,124 +49,84 @@ Features:
 
 ## 3 Pins
 
-The analog pixel `vilqar_pixel` (ip/vilqar_pixel.sp) has these pins.
+The analog pixel `vilqar_pixel` (ip/vilqar_pixel.sp) has the following pins.
 
-| pin | type | function |
-|---|---|---|
-| anode | analog | SPAD anode; the cathode is at Vbd + VDD |
-| dout | digital out | one pulse per counted avalanche |
-| vctl | analog in | dead time: 0 V longest, VDD shortest; drives gates only |
-| vpq | analog in | passive-quench resistor's gate (PQ mode) |
-| t0, t1, t2 | digital in | n-well trim code k = 4 t2 + 2 t1 + t0: nw = VDD + k/9 (VB - VDD) |
-| aq_en, ar_en, pq_en | digital in | modes (section 5) |
-| vdd, vss | supply | 1.08 to 1.32 V |
-| vb | supply | n-well bias rail, VDD to 1.5 V |
+| pin                 | direction  | domain  | min | max | unit | function                                        |
+|---------------------|------------|---------|-----|-----|------|-------------------------------------------------|
+| anode               | inout      | analog  | 0   | VDD | V    | SPAD anode (the cathode is at Vbd + VDD)        |
+| dout                | out        | digital | 0   | VDD | V    | one pulse per counted avalanche                 |
+| vctl                | in         | analog  | 0   | VDD | V    | dead time, 0 V longest, VDD shortest; gates only |
+| vpq                 | in         | analog  | 0   | VDD | V    | gate of the passive-quench NMOS in PQ mode      |
+| t0, t1, t2          | in         | digital | 0   | VDD | V    | n-well trim code k = 4 t2 + 2 t1 + t0           |
+| aq_en, ar_en, pq_en | in         | digital | 0   | VDD | V    | mode (section 5)                                |
+| vdd, vss            | supply     | power   | 1.08 | 1.32 | V  | core supply                                     |
+| vb                  | supply     | power   | VDD | 1.5 | V    | n-well bias rail                                |
 
-The logic block `vq_ctrl` (rtl/vq_ctrl.sv; doc/vq_ctrl.md) has these pins.
+Trim code k sets the well to nw = VDD + k/9 (VB - VDD).
 
-| pin | dir | function |
-|---|---|---|
-| rst_n | in | asynchronous reset, active low |
-| sclk, sdi, sload | in | serial clock, data (MSB first), load |
-| dout | in | the pixel's dout; its rising edges are counted |
-| sdo | out | serial data out (read-back of the word in force) |
-| t[2:0], aq_en, ar_en, pq_en | out | to the pixel's pins |
-| count[11:0] | out | photon count, valid while frozen (cnt_en = 0) |
+The logic block `vq_ctrl` (rtl/vq_ctrl.sv, doc/vq_ctrl.md) has the following pins.
+
+| pin                          | direction | function                                         |
+|------------------------------|-----------|--------------------------------------------------|
+| rst_n                        | in        | asynchronous reset, active low                   |
+| sclk, sdi, sload             | in        | serial clock, data (most significant bit first), load |
+| dout                         | in        | the pixel's dout, counted on its rising edges    |
+| sdo                          | out       | serial data out (read-back of the word in force) |
+| t[2:0], aq_en, ar_en, pq_en  | out       | to the pixel's pins                              |
+| count[11:0]                  | out       | photon count, valid while frozen (cnt_en = 0)    |
 
 ## 4 Operating conditions and power sequence
 
 The pixel is specified over the following conditions.
 
-| parameter | min | typ | max | unit |
-|---|---|---|---|---|
-| VDD | 1.08 | 1.2 | 1.32 | V |
-| VB | VDD | 1.5 | 1.5 | V |
-| temperature | -20 | 27 | 85 | C |
-| vctl | 0 | | VDD | V |
-| SPAD cathode ramp | | | 0.1 | V/us |
-| dout load | | 20 | | fF |
+| parameter         | min  | typ | max  | unit |
+|-------------------|------|-----|------|------|
+| VDD               | 1.08 | 1.2 | 1.32 | V    |
+| VB                | VDD  | 1.5 | 1.5  | V    |
+| temperature       | -20  | 27  | 85   | C    |
+| vctl              | 0    |     | VDD  | V    |
+| SPAD cathode ramp |      |     | 0.1  | V/us |
+| dout load         |      | 20  |      | fF   |
 
-Power sequence (R9): VB >= VDD at all times, so VB comes up first and goes down last; the SPAD
-cathode comes up last and goes down first, at 0.1 V/us at most (its displacement current must
-stay within what the keeper holds). Through that sequence the largest gate-to-well voltage of
-any device is 1.48 V (limit 1.5 V; startup bench, code 7, extracted core, section 7). A pixel
-held from power-up (ar_en = 0) may come up quenched and counts nothing until ar_en is set once.
+VB must stay at or above VDD at all times, so VB comes up first and goes down last. The SPAD
+cathode comes up last and goes down first, at no more than 0.1 V/us, because its displacement
+current must stay within what the keeper holds. Through that sequence no device sees more than
+1.48 V from gate to well (startup bench, code 7, extracted core, section 6).
 
 ## 5 Modes
 
 The mode pins select one of three modes.
 
-| mode | aq_en | ar_en | pq_en | behaviour |
-|---|---|---|---|---|
-| AQ+AR | 1 | 1 | 0 | active quench, hold-off, active reset; the reset state of vq_ctrl |
-| held | 1 | 0 | 0 | quenched after the next detection until ar_en returns; then one reset runs |
-| PQ | 0 | 0 | 1 | passive quench through MN4 (gate vpq) for comparison; vpq sets >= 100 kOhm |
+| mode  | aq_en | ar_en | pq_en | behaviour                                                          |
+|-------|-------|-------|-------|--------------------------------------------------------------------|
+| AQ+AR | 1     | 1     | 0     | active quench, hold-off, active reset; vq_ctrl's reset state       |
+| held  | 1     | 0     | 0     | quenched after the next detection until ar_en returns, then one reset |
+| PQ    | 0     | 0     | 1     | passive quench through MN4 (gate vpq, set for >= 100 kOhm)         |
 
-vq_ctrl's configuration word, shifted in MSB first and loaded by an sclk rise with sload = 1:
+A pixel held from power-up (ar_en = 0) may come up quenched. It counts nothing until ar_en has
+been set once, since its power-up reset runs only with ar_en high.
 
-| bit | 7 | 6 | 5 | 4 | 3 | 2..0 |
-|---|---|---|---|---|---|---|
-| name | cnt_clr | cnt_en | pq_en | ar_en | aq_en | t[2:0] |
-| reset | 0 | 0 | 0 | 1 | 1 | 000 |
+vq_ctrl's configuration word is shifted in most significant bit first and loaded by an sclk rise
+with sload = 1. Its bits are as follows.
 
-A frame: write cnt_en = 1; write cnt_en = 0 (freeze); read count; write cnt_clr = 1 (clear).
-The count is read only while frozen (R5). The counter's first stage is a toggle flop and the
-only flop on the gated dout (C1), so a freeze that lands on a dout edge costs at most one count.
-dout as a clock (R10): shortest interval 2.28 ns, high 1.67 ns, low 0.62 ns at ff_hot
-(func and dead benches, extracted core); vq_ctrl is timed at a 2.0 ns period.
+| bit   | 7       | 6      | 5     | 4     | 3     | 2..0   |
+|-------|---------|--------|-------|-------|-------|--------|
+| name  | cnt_clr | cnt_en | pq_en | ar_en | aq_en | t[2:0] |
+| reset | 0       | 0      | 0     | 1     | 1     | 000    |
 
-## 6 Dead time and count rate
+A frame writes cnt_en = 1 to count, writes cnt_en = 0 to freeze, reads the count and writes
+cnt_clr = 1 to clear it. The count must be read only while frozen. The counter's first stage is
+a toggle flop and the only flop on the gated dout, so a freeze that lands on a dout edge costs at
+most one count. As a clock, dout has a shortest interval of 2.28 ns, a high time of 1.67 ns and
+a low time of 0.62 ns at ff_hot (func and dead benches, extracted core), and vq_ctrl is timed at
+a 2.0 ns period.
 
-The dead time is the least delay, from a first photon's avalanche onset, at which a second
-photon gives its own dout pulse (benches/lib/deadtime.cmd, bisected to 10 ps). A photon that
-comes during the reset is held by the SPAD and counted once the first pulse ends, so dout's
-shortest interval is longer than the dead time. The counted rate follows the non-paralysable
-rule m = n / (1 + n tau).
-
-Dead time against vctl at the five corners (extracted core, schematic blocks; design/dead_vctl.sp,
-`make dead-vctl`, run 2026-12-23; doc/model.md), in ns:
-
-| vctl (V) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| 0 | 99.31 | 178.42 | 56.69 | 75.05 | 126.11 |
-| 0.4 | 96.64 | 178.28 | 36.09 | 74.92 | 86.05 |
-| 0.5 | 65.32 | 174.92 | 12.90 | 72.28 | 25.74 |
-| 0.6 | 18.33 | 87.86 | 6.23 | 37.04 | 10.87 |
-| 0.7 | 8.158 | 21.86 | 3.842 | 11.81 | 6.207 |
-| 0.85 | 4.001 | 7.373 | 2.425 | 4.548 | 3.761 |
-| VDD | 2.1355 | 3.8128 | 1.4304 | 1.7421 | 2.6921 |
-
-The ff_hot points from 0.6 V up come from a rerun outside signoff (the sweep's run stopped on
-'timestep too small' at 0.6 V; doc/model.md). Most of the range lies between 0.5 and 0.85 V;
-vctl drives gates only.
-
-The behavioural model (model/vq_pixel.va, OpenVAF) takes its parameters at each corner from the
-transistor pixel: detection delay, hold-off at seven vctl points, reset width, the reset's
-anode fall, dout's fall and the delay of a photon held in the reset. Its dead time is not a
-parameter; the model bench (model/run_model.py) bisects it on the model by the same definition
-and compares it with the pixel's. Model against transistors at vctl = VDD, and the model's count
-error against m = n / (1 + n tau) with its own tau, worst over 1, 3, 10, 30 and 100 Mcps (20,000
-fixed-seed Poisson photons each), from the bench's runs of 2026-12-23 (doc/model.md; the CI run's
-figures are in section 7):
-
-| corner | pixel tau (ns) | model tau (ns) | dead time error | count error (worst rate) |
-|---|---|---|---|---|
-| tt | 2.1355 | 2.1436 | 0.38 % | 0.36 % (100 Mcps) |
-| ss_cold | 3.8128 | 3.8506 | 0.99 % | 1.20 % (100 Mcps) |
-| ff_hot | 1.4304 | 1.4311 | 0.05 % | 0.19 % (30 Mcps) |
-| sf_cold | 1.7421 | 1.7502 | 0.46 % | 0.18 % (100 Mcps) |
-| fs_hot | 2.6921 | 2.7002 | 0.30 % | 0.57 % (100 Mcps) |
-
-At the longest dead time (vctl = 0 V, tt) the model's tau is 99.28 ns and its count error at
-most 0.62 % up to 100 Mcps (model, `make model-curve`). On the transistors, 520 photons at
-100 Mcps counted 424 against the rule's 427 (0.70 %, stream bench at tt, extracted core), and
-vq_ctrl's count equalled dout's 424 rising edges.
-
-## 7 Electrical characteristics
+## 6 Electrical characteristics
 
 The table lists every row of the specification with its limit, the typical-corner figure, the
-worst figure over the corners (tt; ss_cold 1.08 V -20 C; ff_hot 1.32 V 85 C; sf_cold 1.32 V
--20 C; fs_hot 1.08 V 85 C; VB 1.5 V) and the corner where it occurs, its source and status.
+worst figure over the corners and the corner where it occurs, its source and its status. The
+corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), sf_cold (1.32 V,
+-20 C) and fs_hot (1.08 V, 85 C), all with VB at 1.5 V.
 
 <!-- results: begin -->
 Generated by doc/results.py from .ci/run on a clean clone of commit d910715 (2026-12-23, empty HOME, CI=true, 8 cores): exit 0, SIGNOFF OPEN (vilqar, 21 of 22 rows met) and SIGNOFF PASS (vilqar_core), 32.5 minutes. Worst: the highest figure against
@@ -199,13 +160,92 @@ an upper limit, the lowest against a lower one, over the corners that the row na
 | core_threshold | <= 300 mV | 200.2 mV | 279.4 mV (sf_cold) | extracted (vq_core alone) | met |
 <!-- results: end -->
 
-Definitions: detection_delay, avalanche onset (bench SPAD latch state at 0.5) to qg at VDD/2;
-anode_rise, onset to the anode at 90% of VDD; charge_ratio, junction charge with active quench
-over passive quench on the same bench SPAD (100 fF, Vbd 10 V, 2 kOhm, 50 uA latch); threshold,
-the anode voltage at which qg crosses VDD/2 at the trimmed code; idle_output, VDD minus qg
-with 1 nA of junction leakage; supply_current, mean I(VDD) plus mean I(VB) at 10 Mcps;
-function, dout pulses against the rule over a fixed pattern through every mode; startup, from
-the supplies at 90% to armed.
+The detection delay is met at four corners and misses at ss_cold, where three recorded attempts
+(doc/attempts/) show it out of reach with this detection principle on the bench SPAD. Nearly all
+of it is the anode's own RC ramp to the voltage at which MN1 pulls qg down.
+
+The threshold row is met without the trim at every corner. The trim moves the threshold by only
+1.8 to 6.8 mV from code 0 to code 7, against 180 mV over the corners. VB of at most 1.5 V leaves
+0.18 to 0.42 V of reverse well bias, and MP1, whose gate is on the anode, is in strong inversion
+at the threshold, so the bias moves its current by about a tenth and the threshold, set by MN1 in
+weak inversion, by a few millivolts. The table gives the threshold at codes 0 and 7 at every
+corner, with the code that the trim rule picks (the one nearest 200 mV).
+
+<!-- threshold: begin -->
+<!-- threshold: end -->
+
+The rows are defined as follows.
+
+| row                     | definition                                                                          |
+|-------------------------|-------------------------------------------------------------------------------------|
+| detection_delay         | avalanche onset (bench SPAD latch state at 0.5) to qg falling through VDD/2         |
+| anode_rise              | avalanche onset to the anode rising through 0.9 VDD                                 |
+| charge_ratio            | junction charge with active quench over that of a passive quench on the same SPAD   |
+| gate_to_well            | largest gate-to-well voltage of any device over one AQ+AR cycle, trimmed and code 7 |
+| gate_to_well_sequencing | the same over power-up and power-down in the datasheet's order, code 7              |
+| threshold               | anode voltage at which qg crosses VDD/2, at the trimmed code                        |
+| idle_output             | VDD minus qg over the last 1 us of 25 us armed, with 1 nA of junction leakage       |
+| dead_time_min, _max     | dead time (section 7) at vctl = VDD and at vctl = 0 V                               |
+| count_rate              | model's counted rate against n / (1 + n tau), its own tau, 1 to 100 Mcps            |
+| model_dead_time         | model's dead time against the pixel's at the same corner                            |
+| supply_current          | mean I(VDD) plus twice mean I(VB) at 10 Mcps, the worse of both vctl ends           |
+| function                | dout pulses against the rule over a fixed pattern through every mode                |
+| function_stream         | dout count over a 100 Mcps Poisson stream against the rule on the same arrivals     |
+| startup                 | supplies at 90% to the pixel armed, from both anode states                          |
+
+The supply figure takes twice the mean VB current because the bias string returns its current
+from VB into VDD. VDD's own draw is the measured mean plus that return, so the figure is
+conservative by VB's leakage to ground.
+
+The bench SPAD (bench equipment, not IP) has a 100 fF junction, a 10 V breakdown, a 2 kOhm
+avalanche resistance and a 50 uA latching current. Its cathode sits at breakdown plus VDD.
+
+## 7 Dead time and count rate
+
+The dead time is the least delay, from a first photon's avalanche onset, at which a second
+photon gives its own dout pulse, bisected to 10 ps (benches/lib/deadtime.cmd). A photon that
+comes during the reset is held by the SPAD and counted once the first pulse ends, so dout's
+shortest interval is longer than the dead time. The counted rate follows the non-paralysable
+rule m = n / (1 + n tau).
+
+The table gives the dead time against vctl at the five corners, in ns (extracted core, schematic
+blocks; design/dead_vctl.sp by `make dead-vctl`, run on 2026-12-23, doc/model.md). Most of the
+range lies between 0.5 and 0.85 V.
+
+| vctl (V) | tt     | ss_cold | ff_hot | sf_cold | fs_hot |
+|----------|--------|---------|--------|---------|--------|
+| 0        | 99.31  | 178.42  | 56.69  | 75.05   | 126.11 |
+| 0.4      | 96.64  | 178.28  | 36.09  | 74.92   | 86.05  |
+| 0.5      | 65.32  | 174.92  | 12.90  | 72.28   | 25.74  |
+| 0.6      | 18.33  | 87.86   | 6.23   | 37.04   | 10.87  |
+| 0.7      | 8.158  | 21.86   | 3.842  | 11.81   | 6.207  |
+| 0.85     | 4.001  | 7.373   | 2.425  | 4.548   | 3.761  |
+| VDD      | 2.1355 | 3.8128  | 1.4304 | 1.7421  | 2.6921 |
+
+The ff_hot points from 0.6 V up come from a rerun outside signoff, because the sweep's run
+stopped on 'timestep too small' at 0.6 V (doc/model.md).
+
+The behavioural model (model/vq_pixel.va, OpenVAF) takes its parameters at each corner from the
+transistor pixel. They are the detection delay, the hold-off at seven vctl points, the reset
+width, the reset's anode fall, dout's fall and the delay of a photon held in the reset. Its dead
+time is not a parameter. The model bench (model/run_model.py) bisects it on the model by the same
+definition and compares it with the pixel's. The table compares model and transistors at
+vctl = VDD, with the model's worst count error against m = n / (1 + n tau) over 1, 3, 10, 30 and
+100 Mcps (20,000 fixed-seed Poisson photons each), from the bench's runs of 2026-12-23
+(doc/model.md). The CI run's figures are in section 6.
+
+| corner  | pixel tau (ns) | model tau (ns) | dead time error | count error (worst rate) |
+|---------|----------------|----------------|-----------------|--------------------------|
+| tt      | 2.1355         | 2.1436         | 0.38 %          | 0.36 % (100 Mcps)        |
+| ss_cold | 3.8128         | 3.8506         | 0.99 %          | 1.20 % (100 Mcps)        |
+| ff_hot  | 1.4304         | 1.4311         | 0.05 %          | 0.19 % (30 Mcps)         |
+| sf_cold | 1.7421         | 1.7502         | 0.46 %          | 0.18 % (100 Mcps)        |
+| fs_hot  | 2.6921         | 2.7002         | 0.30 %          | 0.57 % (100 Mcps)        |
+
+At the longest dead time (vctl = 0 V, tt) the model's tau is 99.28 ns and its count error is at
+most 0.62 % up to 100 Mcps (model, `make model-curve`). On the transistors, 520 photons at
+100 Mcps counted 424 against the rule's 427 (0.70 %, stream bench at tt, extracted core), and
+vq_ctrl's count equalled dout's 424 rising edges.
 
 ## 8 Typical curves
 
@@ -213,43 +253,72 @@ Each figure names its source and run.
 
 ![one avalanche at tt](img/quench.png)
 
-Figure 1. One avalanche at tt, active against passive quench on the same bench SPAD: anode, qg
-and junction charge (extracted core, schematic blocks; aqar bench at tt, `make plots`).
+Figure 1. One avalanche at tt, active against passive quench on the same bench SPAD, showing the
+anode, qg and the junction charge (extracted core, schematic blocks; aqar bench at tt,
+`make plots`).
 
 ![threshold over corners and codes](img/threshold.png)
 
-Figure 2. Detection threshold VM at the eight trim codes over the five corners (schematic,
-design/gmid.py, design/tables/vm_codes.txt). The trim moves VM by 2 to 6 mV from code 0 to 7;
-the corners move it by 180 mV.
+Figure 2. Detection threshold at the eight trim codes over the five corners (schematic,
+design/gmid.py, design/tables/vm_codes.txt). The trim moves it by 2 to 7 mV, the corners by
+180 mV.
 
 ![dead time against vctl](img/dead_vctl.png)
 
 Figure 3. Dead time against vctl at the five corners (extracted core, schematic blocks;
-`make dead-vctl`, the table of section 6).
+`make dead-vctl`, the table of section 7).
 
 ![count rate](img/count_rate.png)
 
-Figure 4. The model's counted rate against the non-paralysable curve with its own dead time,
-at both ends of vctl (model at tt, `make model-curve`).
+Figure 4. The model's counted rate against the non-paralysable curve with its own dead time, at
+both ends of vctl (model at tt, `make model-curve`).
 
 ![hold-off against vctl](img/holdoff.png)
 
-Figure 5. The monostable's hold-off against vctl (schematic, design/delay.py; tt, ff_hot,
-fs_hot, ss_cold, sf_cold tables).
+Figure 5. The monostable's hold-off against vctl (schematic, design/delay.py, all five corners).
+
+The excess bias follows the supply, since the cathode sits at breakdown plus VDD. The table gives
+the detection delay, the anode rise and the charge ratio against VDD at the typical process and
+27 C (extracted core, schematic blocks; aqar bench, `make vdd-curve`).
+
+<!-- vdd: begin -->
+Generated by doc/vdd_curve.py from test.
+
+| VDD (V) | detection delay (ps) | anode rise (ps) | charge ratio |
+|---|---|---|---|
+| 1.08 | 206.6 | 392.9 | 0.6284 |
+| 1.2 | 189.1 | 351 | 0.5742 |
+| 1.32 | 174.8 | 319.3 | 0.5292 |
+<!-- vdd: end -->
+
+![quench against VDD](img/vdd.png)
+
+Figure 6. Detection delay, anode rise and charge ratio against VDD (typical process, 27 C; the
+run of the table above).
+
+At the typical process the detection delay passes 200 ps below about 1.13 V (206.6 ps at
+1.08 V), which no sign-off corner covers. Like the miss at ss_cold, it is the anode's slower
+ramp at a lower excess bias.
 
 ## 9 Layout
 
 ![vq_core layout](img/vq_core_layout.png)
 
-vq_core (24.9 x 30.0 um, 51 devices): the rhigh string with the nw MIM over it at the left,
-the switch tree and shifters above it, MN1, MP1, MN2, the keeper and the quench block at the
-right, a substrate ring round it all. Drawn by layout/vq_core.py from the kit's PCells; DRC 0
-errors and LVS match in signoff/vilqar_core.toml (`make layout-png` draws the picture).
-vq_ctrl: 121 cells, 2400 um^2 of cells, routed in a 75 x 75 um core with 0 violations (routed,
-`ctrl_flow`). vq_pq, vq_buf, vq_mono and vq_gates are not drawn.
+vq_core measures 24.9 x 30.0 um and holds 51 devices. The rhigh string with the nw MIM over it
+sits at the left, the switch tree and shifters above it, and MN1, MP1, MN2, the keeper and the
+quench block at the right, with a substrate ring round it all. layout/vq_core.py draws it from
+the kit's PCells. It has 0 DRC errors and matches in LVS in signoff/vilqar_core.toml
+(`make layout-png` draws the picture). vq_ctrl is 121 cells (2400 um^2 of cells), routed in a
+75 x 75 um core with 0 violations (routed, `ctrl_flow`). vq_pq, vq_buf, vq_mono and vq_gates are
+not drawn.
 
-## 10 Sign-off
+## 10 Verification
 
-`make test` (what .ci/run calls) runs pytest and `signoff run` on signoff/vilqar.toml and
-signoff/vilqar_core.toml. Only a last line of SIGNOFF PASS is signed off; open items are in
+`make test`, which .ci/run calls, runs pytest and `signoff run` on signoff/vilqar.toml and
+signoff/vilqar_core.toml. Only a last line of SIGNOFF PASS is signed off. Open items are in
 signoff/pending, each with its figure and reason.
+
+Each bench prints the figures below. Rows of the specification judge the ones named in the last
+column; the others are echoed for the record and judged by no row.
+
+<!-- bench figures: to come -->
