@@ -1,22 +1,27 @@
-* vilqar_pixel: the whole Vilqar front end for one SPAD pixel.
-* Ports: anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss
+*------------------------------------------------------------------------------
+* vilqar_pixel.sp      Vilqar front end for one SPAD pixel
+*------------------------------------------------------------------------------
 .include vq_core.sp
 .include vq_pq.sp
 .include vq_buf.sp
 .include vq_mono.sp
 .include vq_gates.sp
+
 .subckt vilqar_pixel anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb vss
-xcore anode qg armed keep aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss vq_core
-xpq anode vpq pq_en vdd vss vq_pq
-xbuf qg aq_en det armed keep dout vdd vss vq_buf
-xmono det ar_en vctl rst vdd vss vq_mono
-xgates rst aq_en ar_en aqb rsn rstb vdd vss vq_gates
-* estimated wire loads between the blocks (schematic only)
-Cw_det det vss 1f
-Cw_rst rst vss 1f
-Cw_aqb aqb vss 2f
-Cw_rsn rsn vss 2f
-Cw_rstb rstb vss 1f
-Cw_armed armed vss 2f
-Cw_keep keep vss 2f
+
+*---- blocks ------------------------------------------------------------------
+xcore   anode qg armed keep aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss vq_core
+xpq     anode vpq pq_en vdd vss vq_pq
+xbuf    qg aq_en det armed keep dout vdd vss vq_buf
+xmono   det ar_en vctl rst vdd vss vq_mono
+xgates  rst aq_en ar_en aqb rsn rstb vdd vss vq_gates
+
+*---- estimated wire loads ----------------------------------------------------
+Cw_det    det    vss  1f
+Cw_rst    rst    vss  1f
+Cw_aqb    aqb    vss  2f
+Cw_rsn    rsn    vss  2f
+Cw_rstb   rstb   vss  1f
+Cw_armed  armed  vss  2f
+Cw_keep   keep   vss  2f
 .ends vilqar_pixel
