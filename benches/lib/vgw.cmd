@@ -1,100 +1,30 @@
-*ng_script vgw.cmd: the largest gate-to-well voltage over the current transient (an ngspice command file)
-*
-* Run it from a deck's .control section after a transient, with:   source benches/lib/vgw.cmd
-* The deck names the pixel xpix, its rails vdd and vb, and its anode net anode.
-* It leaves the vector vgw (V) in the current plot: the largest |V(gate) - V(well)| over the
-* run, for each device's gate and the well or substrate it sits in:
-*   MP1 (vq_det)             gate anode, well nw (the trimmed well)
-*   tap switches and the     gates s0 .. s2b at 0 or n7, wells on the top tap n7 (vq_nwbias):
-*   shifters' PMOS           |V(nw)| stands in; at code 7, nw is n7 through on switches
-*   VDD-well PMOS            gates qg (MP2), armed (MP4), keep, aqb (MP3), rstb (MPU), t0..t2 and the logic nets
-*                            det, rst, rsn, dout: |V(vdd) - V(gate)|
-*   NMOS on the substrate    gates anode (MN1), keep (MNK), armed, qg, rsn (MN2), aqb, rstb, det, rst, dout:
-*                            |V(gate)|
-* The logic blocks' inner gates swing between the same rails as the nets listed, so they add
-* no larger figure unless a rail is exceeded, which the listed nets would show.
-* Only pixel-level nets: signoff does not rename a probe of the drawn core's inner nets
-* (v(xpix.xcore.xnw.n7)) to its extracted name, so such a probe voids the run.
-let vgw_l = abs(v(xpix.nw) - v(anode))
-let vgw_l = vecmax(vgw_l)
-let vgw = vgw_l
-let vgw_l = vecmax(abs(v(xpix.nw)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.qg)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.aqb)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.rstb)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.det)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.rst)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.rsn)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(dout)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(t0)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(anode)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.qg)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.rsn)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.aqb)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.det)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.rst)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(dout)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.armed)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.armed)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(xpix.keep)))
-if vgw_l > vgw
-  let vgw = vgw_l
-end
-let vgw_l = vecmax(abs(v(vdd) - v(xpix.keep)))
-if vgw_l > vgw
-  let vgw = vgw_l
+*ng_script
+*------------------------------------------------------------------------------
+* vgw.cmd              Largest gate-to-well voltage over the last transient
+*------------------------------------------------------------------------------
+* Sourced after a transient; leaves vgw (V) in the current plot. Probe pixel-level nets alone:
+* signoff does not rename a probe of the extracted core's inner nets (v(xpix.xcore.xnw.n7)) in
+* a sourced file to its extracted name, so such a probe voids the run. The logic blocks' inner
+* gates swing between the same rails as the nets below, so they add no larger figure.
+
+*---- terms: gate against well or substrate -----------------------------------
+* MP1: gate anode, well nw
+set vgw_terms = ( v(xpix.nw)-v(anode) )
+* tap switches and shifter PMOS, wells on n7: |V(nw)| stands in (nw is n7 at code 7)
+set vgw_terms = ( $vgw_terms v(xpix.nw) )
+* PMOS with the well on VDD
+set vgw_terms = ( $vgw_terms v(vdd)-v(xpix.qg) v(vdd)-v(xpix.armed) v(vdd)-v(xpix.keep) )
+set vgw_terms = ( $vgw_terms v(vdd)-v(xpix.aqb) v(vdd)-v(xpix.rstb) v(vdd)-v(xpix.det) )
+set vgw_terms = ( $vgw_terms v(vdd)-v(xpix.rst) v(vdd)-v(xpix.rsn) v(vdd)-v(dout) v(vdd)-v(t0) )
+* NMOS on the substrate
+set vgw_terms = ( $vgw_terms v(anode) v(xpix.qg) v(xpix.armed) v(xpix.keep) v(xpix.rsn) )
+set vgw_terms = ( $vgw_terms v(xpix.aqb) v(xpix.det) v(xpix.rst) v(dout) )
+
+*---- largest magnitude -------------------------------------------------------
+let vgw = 0
+foreach vgw_term $vgw_terms
+  let vgw_l = vecmax(abs($vgw_term))
+  if vgw_l > vgw
+    let vgw = vgw_l
+  end
 end
