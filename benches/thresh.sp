@@ -1,13 +1,14 @@
-Vilqar threshold: the detector's switching point VM at trim codes 0 and 7 and at the trimmed code
-* VM is the anode voltage at which qg crosses VDD/2 in a DC sweep of the anode, with the
-* reset pull-up off (rstb = VDD) and the quench path open (aqb = VDD), on the replica core of
-* benches/lib/replica.sp. The trim search (benches/lib/trim.cmd) sweeps all eight codes and
-* picks the one nearest 200 mV (architecture, VM budget row; R6).
-* Prints, in mV: vth_mv (trimmed code; row threshold), vth_code0_mv and vth_code7_mv (rows
-* threshold_sigma_code0 and threshold_sigma_code7 take their sigma over mismatch samples).
-* Schematic figures (transistors).
+Vilqar thresh bench
+*------------------------------------------------------------------------------
+* thresh.sp            Detector switching point VM at codes 0, 7, trimmed
+*------------------------------------------------------------------------------
+
+*---- include -----------------------------------------------------------------
 .include ../ip/vq_core.sp
 .include lib/replica.sp
+
+*---- control -----------------------------------------------------------------
+* VM is the anode voltage at which qg crosses VDD/2 (trim.cmd's sweeps on the replica core)
 .control
 source benches/lib/trim.cmd
 let vth_mv = trim_vm_mv

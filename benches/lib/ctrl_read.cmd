@@ -1,14 +1,13 @@
-*ng_script ctrl_read.cmd: vq_ctrl's frozen count against dout's rising edges (func, stream)
-*
-* Sourced after the last run (cosim = 1, benches/lib/ctrl.sp) with ctrl_ton, ctrl_toff
-* (.csparam) and dt_vdd set. It reads the count bits c_n11..c_n0 and the configuration read
-* back (c_aq c_ar c_pq c_t2..c_t0, the frozen word 0x18), counts dout's rising edges (VDD/2)
-* between the two load edges, and leaves in the current plot:
-*   ctrl_count   vq_ctrl's count
-*   ctrl_edges   dout rising edges counted directly, ctrl_ton to ctrl_toff
-* A bit that is not 0 or 1, a wrong read-back or a count that differs from the edges prints an
-* "Error:" line and quits with code 1.
-* the bits' last values (each digital node has its own time scale); -1 where a bit is missing
+*ng_script
+*------------------------------------------------------------------------------
+* ctrl_read.cmd        vq_ctrl's frozen count against dout's edges
+*------------------------------------------------------------------------------
+* Sourced after the last run (cosim = 1) with ctrl_ton, ctrl_toff and dt_vdd set; leaves
+* ctrl_count and ctrl_edges in the current plot. An unknown bit, a wrong read-back or a
+* count that differs from the edges quits the run.
+
+*---- count bits, last values -------------------------------------------------
+* each digital node has its own time scale; -1 where a bit is missing
 let ctrl_v = vector(12) * 0 - 1
 let ctrl_v[0] = c_n0[length(c_n0) - 1]
 let ctrl_v[1] = c_n1[length(c_n1) - 1]
@@ -24,6 +23,8 @@ let ctrl_v[10] = c_n10[length(c_n10) - 1]
 let ctrl_v[11] = c_n11[length(c_n11) - 1]
 let ctrl_bad = mean((ctrl_v ne 0) * (ctrl_v ne 1)) * 12
 let ctrl_count = floor(mean(ctrl_v * (2 ^ vector(12))) * 12 + 0.5)
+
+*---- configuration read back: the frozen word 0x18 ---------------------------
 let ctrl_rb = vector(6)
 let ctrl_rb[0] = c_aq[length(c_aq) - 1]
 let ctrl_rb[1] = c_ar[length(c_ar) - 1]
@@ -31,12 +32,16 @@ let ctrl_rb[2] = c_pq[length(c_pq) - 1]
 let ctrl_rb[3] = c_t2[length(c_t2) - 1]
 let ctrl_rb[4] = c_t1[length(c_t1) - 1]
 let ctrl_rb[5] = c_t0[length(c_t0) - 1]
+
+*---- dout rising edges, ctrl_ton to ctrl_toff --------------------------------
 let ctrl_dv = v(dout)
 let ctrl_np = length(ctrl_dv)
 let ctrl_up = ctrl_dv gt (dt_vdd / 2)
 let ctrl_tt = time[1,ctrl_np-1]
 let ctrl_rs = (ctrl_up[1,ctrl_np-1] - ctrl_up[0,ctrl_np-2]) gt 0.5
 let ctrl_edges = floor(mean(ctrl_rs * (ctrl_tt ge ctrl_ton) * (ctrl_tt lt ctrl_toff)) * (ctrl_np - 1) + 0.5)
+
+*---- checks ------------------------------------------------------------------
 if ctrl_bad > 0
   echo "Error: vq_ctrl: a count bit is unknown or missing after the freeze"
   quit 1

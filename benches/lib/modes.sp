@@ -1,5 +1,7 @@
-* Static mode pins for a bench that includes frame.sp: aq, ar, pq as 0/1 (AQ+AR mode: 1 1 0;
-* PQ mode: 0 0 1), each through 1 kOhm. Change them with alterparam and reset.
+*------------------------------------------------------------------------------
+* modes.sp             Static mode pins through 1 kOhm
+*------------------------------------------------------------------------------
+* aq ar pq: 1 1 0 for AQ+AR, 0 0 1 for PQ; changed by alterparam and reset
 .param aq=1 ar=1 pq=0
 Vaq aq_s 0 {aq*vdd}
 Raq aq_s aq_en 1k
