@@ -1,19 +1,7 @@
 #!/usr/bin/env python3
-"""Post script of the stream bench: the dout count of a 100 Mcps Poisson stream against the
-non-paralysable rule applied to the same arrivals with the dead time measured in the same run.
-
-Reads, in $SIGNOFF_DIR (the run's folder):
-  stream_wave.txt  wrdata of time, v(dout), v(trig) (wr_singlescale, wr_vecnames)
-  stream_tau.txt   the line 'tau_ns = X' written by the deck's dead-time bisection
-and the arrival list tests/cases/stimuli/stream.txt (model/photons.py), whose header gives the window.
-$SIGNOFF_VDD gives the logic threshold (VDD/2, hysteresis VDD/5).
-
-Counts are over the whole stream after the settle time: dout rising edges from the window's start
-to the end of the run (which must reach 10 ns past the window), and every arrival in the window.
-The trigger in the waveform is checked against the list (one pulse per unmerged photon, at its
-time), so that a stale stimulus can't pass. Prints count_err_pct and the counts; any missing or
-garbled input prints an 'Error:' line and exits 1.
-"""
+# ------------------------------------------------------------------------------
+# stream.py            Stream bench post: dout count against the rule
+# ------------------------------------------------------------------------------
 
 import os
 import re
@@ -34,7 +22,7 @@ TRIG_TOLERANCE_S = 2e-12  # trigger edge against its listed arrival
 
 
 def read_tau(path):
-    """The dead time in s from the deck's 'tau_ns = X' line (exactly one, positive)."""
+    """The dead time in s from the deck's one 'tau_ns = X' line."""
     if not path.is_file():
         raise MeasError(f"{path}: no such file (the deck's dead-time bisection did not finish)")
     found = re.findall(r"(?m)^\s*tau_ns\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
@@ -60,7 +48,8 @@ def figures(folder, vdd, arrivals_path=ARRIVALS):
     if t[0] > start or t[-1] < end + TAIL_S:
         raise MeasError(f"the run covers {t[0]:g} to {t[-1]:g} s, not the window {start:g} to {end:g} s "
                         f"and {TAIL_S:g} s after it")
-    # the stimulus in the run is the listed one: one trigger pulse per unmerged photon, on time
+
+    # stimulus check: one trigger pulse per unmerged photon, on time
     merged = int(header.get("merged", 0))
     edges = crossings(t, trig, 0.5, 0.2)
     trig_rise = edges[0][edges[1] > 0]
@@ -72,9 +61,12 @@ def figures(folder, vdd, arrivals_path=ARRIVALS):
     nearest = np.abs(arrivals[index] - trig_rise)
     if np.any(nearest > TRIG_TOLERANCE_S):
         raise MeasError("a trigger pulse of the run lies off its listed arrival: not the same stimulus")
-    # the pixel is armed (dout low) when the stream starts
+
+    # armed at the window's start
     if level_at(t, dout, start) > 0.1 * vdd:
         raise MeasError(f"dout is at {level_at(t, dout, start):.3f} V at the window's start: the pixel is not armed")
+
+    # counts and dout phases
     counted = count_rising(t, dout, vdd / 2, vdd / 5, start, t[-1])
     expected = len(nonparalysable(arrivals, tau))
     highs, lows = pulse_widths(t, dout, vdd / 2, vdd / 5, start, t[-1])
