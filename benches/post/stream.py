@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from meas import (MeasError, count_error_pct, count_rising, crossings, level_at, nonparalysable,  # noqa: E402
-                  pulse_widths, read_arrivals, read_wrdata)
+                  parse_figure, pulse_widths, read_arrivals, read_wrdata)
 
 ARRIVALS = ROOT / "tests" / "cases" / "stimuli" / "stream.txt"
 TAIL_S = 10e-9  # the run must go on this long after the window, for the last photon's dout
@@ -25,14 +24,11 @@ def read_tau(path):
     """The dead time in s from the deck's one 'tau_ns = X' line."""
     if not path.is_file():
         raise MeasError(f"{path}: no such file (the deck's dead-time bisection did not finish)")
-    found = re.findall(r"(?m)^\s*tau_ns\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
-    if len(found) != 1:
-        raise MeasError(f"{path}: expected one 'tau_ns = X' line, found {len(found)}")
     try:
-        tau_ns = float(found[0])
-    except ValueError:
-        raise MeasError(f"{path}: garbled dead time {found[0]!r}") from None
-    if not (np.isfinite(tau_ns) and 0 < tau_ns < 1000):
+        tau_ns = parse_figure(path.read_text(errors="replace"), "tau_ns")
+    except MeasError as error:
+        raise MeasError(f"{path}: {error}") from None
+    if not 0 < tau_ns < 1000:
         raise MeasError(f"{path}: dead time {tau_ns} ns is not a plausible positive figure")
     return tau_ns * 1e-9
 
