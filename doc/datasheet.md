@@ -321,4 +321,51 @@ signoff/pending, each with its figure and reason.
 Each bench prints the figures below. Rows of the specification judge the ones named in the last
 column; the others are echoed for the record and judged by no row.
 
-<!-- bench figures: to come -->
+| bench   | figure                                   | unit | definition                                                                  | row                     |
+|---------|------------------------------------------|------|-----------------------------------------------------------------------------|-------------------------|
+| aqar    | det_delay_ps                             | ps   | avalanche onset to qg falling through VDD/2                                 | detection_delay         |
+| aqar    | t_anode90_ps                             | ps   | avalanche onset to the anode at 0.9 VDD                                     | anode_rise              |
+| aqar    | t_quench_ps                              | ps   | qg at VDD/2 to the anode at VDD - 0.1 V                                     | none                    |
+| aqar    | charge_active_fc, charge_passive_fc      | fC   | junction charge from onset - 50 ps to onset + 3 ns, AQ+AR and PQ (vpq 0.6 V) | none                    |
+| aqar    | charge_ratio                             |      | charge_active_fc / charge_passive_fc                                        | charge_ratio (and stretch) |
+| aqar    | vgw_trim_v, vgw_code7_v                  | V    | largest gate-to-well voltage over the AQ+AR cycle, trimmed and code 7        | none                    |
+| aqar    | vgw_max_v                                | V    | larger of the two                                                           | gate_to_well            |
+| aqar    | onset, qg_fall, anode_rise, quench_end   | s    | event times (onset, qg at VDD/2, anode at 0.9 VDD and at VDD - 0.1 V)        | none                    |
+| aqar    | charge_before, charge_after              | fC   | charge counter at onset - 50 ps and onset + 3 ns                            | none                    |
+| aqar    | passive_qg, passive_anode                | V    | qg and anode 100 ps before the PQ photon (armed check)                      | none                    |
+| thresh  | vth_mv                                   | mV   | VM at the trimmed code                                                      | threshold               |
+| thresh  | vth_code0_mv, vth_code7_mv               | mV   | VM at codes 0 and 7                                                         | threshold_sigma_code0, _code7 |
+| thresh  | trim_code                                |      | code whose VM is nearest 200 mV (the lower on a tie)                        | none                    |
+| idle    | droop_mv                                 | mV   | VDD minus the lowest qg from 24 to 25 us                                    | idle_output             |
+| idle    | anode_mv, qg_min, anode_max, dout_max    | mV, V | anode in mV, lowest qg, highest anode and highest dout                      | none                    |
+| idle    | dout_edges, dout_rise                    | 1, s | dout rising edges after 1 us and their times (a false count unless 0)        | none                    |
+| dead    | t_min_ns, t_max_ns                       | ns   | dead time at vctl = VDD and at vctl = 0 V                                   | dead_time_min, _max     |
+| dead    | rst_rise, rst_fall, det_level            | s, V | reset timeout run with the anode held at VDD                                | none                    |
+| func    | count_errors                             | 1    | photons whose dout count differs from the rule                              | function                |
+| func    | photons, dout_edges, ctrl_count          | 1    | photons in the pattern, dout rising edges and vq_ctrl's frozen count         | none                    |
+| func    | tau_ns, dout_min_interval_ns             | ns   | the pattern's dead time and the shortest dout interval                      | none                    |
+| func    | arrival, dout_rise                       | s    | each photon's arrival and each dout rise                                    | none                    |
+| startup | t_arm_ns                                 | ns   | larger of t_arm_low_ns and t_arm_high_ns                                    | startup                 |
+| startup | t_arm_low_ns, t_arm_high_ns              | ns   | VDD at 90% to armed for good, anode low or held high at power-up            | none                    |
+| startup | vgw_max_v                                | V    | largest gate-to-well voltage over power-up and power-down, code 7           | gate_to_well_sequencing |
+| startup | qg_end, rst_end, qg_rise, rst_fall       | V, s | levels at 115 us and the last qg rise and rst fall before it                | none                    |
+| stream  | count_err_pct                            | %    | dout count against the rule count on the same arrivals                      | function_stream         |
+| stream  | photons, counted_dout, counted_rule      | 1    | arrivals, dout rising edges and rule count in the window                    | none                    |
+| stream  | tau_ns, ctrl_count                       | ns, 1 | the run's dead time and vq_ctrl's frozen count                             | none                    |
+| stream  | dout_high_min_ns, dout_low_min_ns        | ns   | shortest dout high and low phases in the window                             | none                    |
+| supply  | idd_ua                                   | uA   | larger of idd_ua_shortest and idd_ua_longest                                | supply_current          |
+| supply  | idd_ua_shortest, idd_ua_longest          | uA   | mean I(VDD) + 2 x mean I(VB) at vctl = VDD and at 0 V                       | none                    |
+| supply  | idd_vdd_ua_*, ivb_ua_*, pulses_*         | uA, 1 | each rail's mean current and the dout pulses, both settings                | none                    |
+| supply  | idd_ua_held, pulses_held                 | uA, 1 | held mode from power-up, the stream's first 1 us                            | none                    |
+| supply  | qg_start, ivdd_mean, ivb_mean            | V, A | armed check and the raw means                                               | none                    |
+| model   | count_err_pct                            | %    | worst count error against n / (1 + n tau), 1 to 100 Mcps                    | count_rate              |
+| model   | dead_err_pct                             | %    | model's dead time against the pixel's                                       | model_dead_time         |
+| every   | trim_crossing                            | V    | replica anode voltage at which qg falls through VDD/2, codes 0 to 7          | none                    |
+| aqar    | armed_qg, armed_rst, armed_anode         | V    | qg, rst and anode 100 ps before the first photon (armed check)              | none                    |
+| dead, func, stream | dt_onset, dt_first_rise, dt_second_rise, dt_first_fall, dt_second_fall, dt_rst_rise, dt_rst_fall, dt_armed_rise | s | event times of the dead-time search's runs | none |
+| dead, func, stream | dt_dout_level, dt_anode_level        | V    | dout and anode at the first photon (armed check)                            | none                    |
+
+The model bench also prints its fitted parameters and the pixel's figures that it takes them
+from (doc/model.md). ctrl_tb prints failures and reset_unknowns (rows ctrl_bench and ctrl_reset),
+and ctrl_flow prints setup_slack_ns, hold_slack_ns and route_violations (rows ctrl_setup,
+ctrl_hold and ctrl_route; doc/vq_ctrl.md). A measure that finds no event prints "none". The dead-time searches expect it in the runs where the second photon is not counted.
