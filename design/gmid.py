@@ -216,7 +216,7 @@ def write_vm(cs, workdir):
              "# VM: anode voltage at which qg crosses VDD/2 (DC sweep, rstb = VDD), for",
              "# ip/vq_det.sp with its well on ip/vq_nwbias.sp at trim codes 0 and 7.",
              "# droop: VDD - v(qg) with the anode at 0 and at 20 mV (idle budget <= 50 mV).",
-             "# Budget (architecture, R6): VM <= 285 mV at sf_cold code 7, >= ~80 mV at fs_hot code 0.",
+             "# Budget: VM <= 285 mV at sf_cold code 7, >= ~80 mV at fs_hot code 0.",
              "# corner   vdd   temp  vm0_mV  vm7_mV  trim_mV  nw7_V   droop0_mV  droop20_mV  droop20_c7_mV"]
     codes = [HEADER,
              "# VM (mV) of ip/vq_det.sp with its well on ip/vq_nwbias.sp at each trim code, as in",

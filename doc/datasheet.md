@@ -59,7 +59,8 @@ The analog pixel `vilqar_pixel` (ip/vilqar_pixel.sp) has the following pins.
 | vpq                 | in         | analog  | 0   | VDD | V    | gate of the passive-quench NMOS in PQ mode      |
 | t0, t1, t2          | in         | digital | 0   | VDD | V    | n-well trim code k = 4 t2 + 2 t1 + t0           |
 | aq_en, ar_en, pq_en | in         | digital | 0   | VDD | V    | mode (section 5)                                |
-| vdd, vss            | supply     | power   | 1.08 | 1.32 | V  | core supply                                     |
+| vdd                 | supply     | power   | 1.08 | 1.32 | V   | core supply                                     |
+| vss                 | supply     | power   | 0   | 0   | V    | ground and substrate                            |
 | vb                  | supply     | power   | VDD | 1.5 | V    | n-well bias rail                                |
 
 Trim code k sets the well to nw = VDD + k/9 (VB - VDD).
@@ -368,4 +369,5 @@ column; the others are echoed for the record and judged by no row.
 The model bench also prints its fitted parameters and the pixel's figures that it takes them
 from (doc/model.md). ctrl_tb prints failures and reset_unknowns (rows ctrl_bench and ctrl_reset),
 and ctrl_flow prints setup_slack_ns, hold_slack_ns and route_violations (rows ctrl_setup,
-ctrl_hold and ctrl_route; doc/vq_ctrl.md). A measure that finds no event prints "none". The dead-time searches expect it in the runs where the second photon is not counted.
+ctrl_hold and ctrl_route; doc/vq_ctrl.md). A measure that finds no event prints "none". The
+dead-time searches expect it in the runs where the second photon is not counted.

@@ -40,7 +40,9 @@ Four variants were tried in scratch benches, with the results in the table.
 | wider MN1 with a stronger MP1                         | no change (the coupling current scales with width too)                                             |
 
 The row stays open in signoff/pending with its figures. A different detection principle is
-needed.
+needed. A rerun of the first cut's commit 26acf9e gave 256.7 ps at tt and 300.8 ps at ss_cold
+(the 249 and 292 ps above come from an earlier state of the first cut). The record of the
+attempt, with its figures at every corner, is doc/attempts/detection_delay_1.md.
 
 ### 1.4 A positive-feedback NMOS stronger than MPU locked the detector up
 
@@ -72,6 +74,8 @@ All but 3 to 9 ps of the delay is the anode's own ramp. Once MN1 carries 100 to 
 swings in a few ps. The delay is set by the anode voltage at which MN1 carries that current and
 by the capacitance of the anode. The gate of MN1 is a large part of that capacitance (27 fF at
 0.35 V and 46 fF at 0.5 V, design/tables/detect_ss_cold.txt).
+
+The record of the attempt, with its figures at every corner, is doc/attempts/detection_delay_2.md.
 
 ### 1.6 Detection delay 233 ps at ss_cold, met at the other four corners (attempt 3)
 
@@ -112,7 +116,8 @@ With the later vq_buf, in which armed is gated by aq_en and the keeper and dout 
 that armed carries MP4 alone, the same sizes give 223.3 ps at ss_cold on the schematic and
 238.7 ps with vq_core extracted (aqar, commit a3bd223). The drawn core adds about 15 ps there
 through its wiring, which puts 7.5 fF on the anode and 3.0 fF on qg (from the extracted
-netlist).
+netlist). The record of the attempt, with the final design's figures at every corner on the
+schematic and extracted, is doc/attempts/detection_delay_3.md.
 
 ## 2 Quench and charge
 
