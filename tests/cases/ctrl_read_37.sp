@@ -1,5 +1,8 @@
-ctrl_read case: 37 dout pulses between vq_ctrl's enable and freeze (known answer 37)
-* Test input of tests/test_ctrl_read.py; the test puts benches/lib/ctrl.sp beside it, $ROOT replaced by the project root.
+ctrl_read case, 37 pulses
+*------------------------------------------------------------------------------
+* ctrl_read_37.sp      Counter read, 37 dout pulses (reads 37)
+*------------------------------------------------------------------------------
+* $ROOT is replaced by the project root; benches/lib/ctrl.sp is put beside this file.
 .param vdd=1.2
 .csparam dt_vdd={vdd}
 Vd dout 0 PULSE(0 1.2 30n 50p 50p 1.6n 2.3n 37)

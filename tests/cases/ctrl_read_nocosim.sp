@@ -1,5 +1,8 @@
-ctrl_read case: the run without vq_ctrl (cosim = 0): no count bits to read
-* Test input of tests/test_ctrl_read.py (must fail); the test puts benches/lib/ctrl.sp beside it, $ROOT replaced by the project root.
+ctrl_read case, no counter
+*------------------------------------------------------------------------------
+* ctrl_read_nocosim.sp Counter read without vq_ctrl (must fail)
+*------------------------------------------------------------------------------
+* $ROOT is replaced by the project root; benches/lib/ctrl.sp is put beside this file.
 .param vdd=1.2
 .csparam dt_vdd={vdd}
 Vd dout 0 PULSE(0 1.2 30n 50p 50p 1.6n 2.3n 37)

@@ -1,5 +1,8 @@
-ctrl_read case: 5000 dout pulses; vq_ctrl saturates at 4095, so the count and the edges differ
-* Test input of tests/test_ctrl_read.py (must fail); the test puts benches/lib/ctrl.sp beside it, $ROOT replaced by the project root.
+ctrl_read case, saturation
+*------------------------------------------------------------------------------
+* ctrl_read_sat.sp     Counter read, 5000 pulses, saturates (must fail)
+*------------------------------------------------------------------------------
+* $ROOT is replaced by the project root; benches/lib/ctrl.sp is put beside this file.
 .param vdd=1.2
 .csparam dt_vdd={vdd}
 Vd dout 0 PULSE(0 1.2 30n 50p 50p 1.6n 2.3n 5000)
