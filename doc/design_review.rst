@@ -105,7 +105,7 @@ unless the entry names fewer; the figures are those of the results table in the 
        and its search took most of CI.
      - serious
      - A floor timer bounds the hold-off; vctl's low end is 0 V.
-     - dead: longest dead time 56.7 ns (ff_hot) to 178.5 ns (ss_cold). design/delay.py at all
+     - dead: longest dead time 56.7 ns (ff_hot) to 178.4 ns (ss_cold). design/delay.py at all
        five corners.
    * - R13
      - A timeout shorter than the reset path (rst up to armed up) ends a reset with MP3 and MP4
@@ -172,7 +172,7 @@ unless the entry names fewer; the figures are those of the results table in the 
      - serious
      - The locked limits name the longest benches' rows first (supply, stream, the model), and
        signoff starts the benches in that order.
-     - .ci/run on a clean clone, its wall time printed last.
+     - .ci/run on a clean clone, its wall time printed last (21.7 minutes on commit a923d53).
    * - R21
      - Both circuit faults stop working once their blocks are drawn. The patches touch the
        schematics only, and the extraction keeps the unpatched devices.

@@ -118,6 +118,8 @@ def status_text(item, limit, value):
     if item["status"] == "pass":
         return "met"
     if "pending" in item:
+        if limit.get("out_of_reach"):
+            return "unmet, out of reach after three recorded attempts (signoff/pending)"
         return "open (signoff/pending)"
     return "missed"
 

@@ -97,3 +97,10 @@ def test_splice_other_markers():
     text = f"{R.BEGIN}\n{R.END}\n{R.THRESHOLD[0]}\nold\n{R.THRESHOLD[1]}\n"
     out = R.splice(text, "new\n", "doc", R.THRESHOLD)
     assert out == f"{R.BEGIN}\n{R.END}\n{R.THRESHOLD[0]}\nnew\n{R.THRESHOLD[1]}\n"
+
+
+def test_out_of_reach_row_says_so(tmp_path):
+    folder = run_folder(tmp_path)
+    limits = {"delay": dict(LIMITS["delay"], out_of_reach=["doc/attempts/delay_*.md"])}
+    row = R.table_rows(limits, R.read_values(folder), R.read_status(folder))[0]
+    assert row.endswith("| unmet, out of reach after three recorded attempts (signoff/pending) |")

@@ -484,6 +484,11 @@ This was not mended. The candidates, each of which needs its own check, are the 
   the rounds of the hold-off fault shorten;
 - the step failure at sf_cold understood rather than stepped round.
 
+The locked limits now name the longest benches' rows first (supply, stream, the model), and
+signoff starts the benches in that order. With that order and no circuit change, a clean-clone
+.ci/run of a923d53 took 21.7 minutes (rows 14.3 minutes, faults 6.7 minutes), every figure as
+before.
+
 ## 7 Layout
 
 The drawn core (layout/vq_core.py, `make layout`) is checked with
