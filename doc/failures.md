@@ -403,6 +403,15 @@ deck). func and stream run a trim search and a dead-time bisection before their 
 The instance sits in an `.if (cosim == 1)` block (benches/lib/ctrl.sp). alterparam cosim = 1 and
 a reset before the last run build it there alone.
 
+### 5.14 The gate-to-well check reads no |V(rstb)|, t1 or t2
+
+benches/lib/vgw.cmd lists 21 gate-to-well terms. Its header once named |V(rstb)| and the pins t1
+and t2 as covered, but the code never read them, so the gate of XMNF in vq_gates (on rstb,
+against the substrate) and the t1 and t2 gates in vq_nwbias are not checked. Each of these nets
+is driven between the rails and was not seen beyond them, so the figure is not expected to
+move. The loop that now replaces the repeated blocks keeps exactly the old 21 terms and its
+comments claim no more. Not mended yet: adding the terms needs aqar and startup at every corner.
+
 ## 6 CI time
 
 ### 6.1 CI took 35.8 minutes with the core extracted, over its 30-minute aim
