@@ -408,8 +408,8 @@ a reset before the last run build it there alone.
 benches/lib/vgw.cmd lists 21 gate-to-well terms. Its header once named |V(rstb)| and the pins t1
 and t2 as covered, but the code never read them, so the gate of XMNF in vq_gates (on rstb,
 against the substrate) and the t1 and t2 gates in vq_nwbias are not checked. Each of these nets
-is driven between the rails and was not seen beyond them, so the figure is not expected to
-move. The loop that now replaces the repeated blocks keeps exactly the old 21 terms and its
+is driven by a gate or a pin source between the rails, so the figure is not expected to move,
+but that was not measured. The loop that now replaces the repeated blocks keeps exactly the old 21 terms and its
 comments claim no more. Not mended yet: adding the terms needs aqar and startup at every corner.
 
 ## 6 CI time
