@@ -53,6 +53,7 @@ plots: setup layout
 VDD_RUN := build/signoff/vilqar.vdd
 VDD_SIM := signoff sim $(CONFIG) aqar --corner tt --samples 0 --at vdd=1.08,1.2,1.32
 vdd-curve: setup layout
+	mkdir -p $(dir $(VDD_RUN))
 	$(VDD_SIM) --out $(VDD_RUN) > $(VDD_RUN).log 2>&1; echo "aqar at three supplies: exit $$?"
 	python3 doc/vdd_curve.py $(VDD_RUN) "make vdd-curve ($(VDD_SIM)) on commit $$(git rev-parse --short HEAD)"
 

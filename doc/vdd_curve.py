@@ -39,7 +39,10 @@ def curves(values):
             corner, _, setting = where.partition(" vdd=")
             if corner != "tt" or not setting:
                 raise ResultsError(f"{row}: run {where!r} is not the typical corner at a set VDD")
-            supply = float(setting)
+            try:
+                supply = float(setting)
+            except ValueError:
+                raise ResultsError(f"{row}: run {where!r} has a garbled VDD") from None
             if supply in found:
                 raise ResultsError(f"{row}: two figures at VDD {supply:g} V")
             found[supply] = value

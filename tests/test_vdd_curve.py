@@ -35,6 +35,7 @@ def test_known_curve(tmp_path):
     ("values_short.csv", "expected"),
     ("values_twice.csv", "two figures"),
     ("values_corner.csv", "not the typical corner"),
+    ("values_garbled.csv", "garbled VDD"),
 ])
 def test_bad_input_fails(tmp_path, name, match):
     with pytest.raises(V.ResultsError, match=match):
