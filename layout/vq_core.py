@@ -2,12 +2,8 @@
 # ------------------------------------------------------------------------------
 # vq_core.py          Drawn analog core of the Vilqar pixel
 # ------------------------------------------------------------------------------
-import math
-import os
-import shutil
-import sys
-import tempfile
-from pathlib import Path
+import kit
+from kit import BIG_PAD, KIT, METALS, PAD, RING, Dev, bbox, grow, label, mid, mos, ntap, rect, shapes, snap, stack, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_det.sp, vq_nwbias.sp, vq_quench.sp and vq_reset.sp
@@ -29,65 +25,7 @@ C_W, C_L = 5.0, 5.0                        # nw decoupling MIM
 
 # ---- drawing pitches (um) ----------------------------------------------------
 R_PITCH = 0.86          # rhigh units side by side (their nSD, pSD and EXTBlock merge)
-RING = 0.78             # substrate ring (ptap1) width
 MARGIN = 0.60           # from the ring's inner edge to the nearest device layer
-
-ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "gds" / "vq_core.gds"
-
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
-         "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-         "tv1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "psd": (14, 0)}
-METALS = ["m1", "m2", "m3", "m4", "m5"]
-VIAS = ["v1", "v2", "v3", "v4"]
-TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
-
-
-def um(value):
-    """A PCell parameter string: '0.15u'."""
-    return f"{value:.6g}u"
-
-
-# ---- kit PCells through KLayout ----------------------------------------------
-
-def kit_cells(specs, path):
-    """Write the static PCells {name: (pcell, {param: value})} to path, one cell each."""
-    tmp = Path(tempfile.mkdtemp(prefix="pcell-", dir=path.parent))
-    before = os.environ.get("TMPDIR")
-    os.environ["TMPDIR"] = str(tmp)   # the library writes and deletes modules in the temporary folder
-    tempfile.tempdir = None
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-    for folder in (kit / "pycell4klayout-api" / "source" / "python", kit):
-        if str(folder) not in sys.path:
-            sys.path.insert(0, str(folder))
-    import klayout.db as kdb
-    import sg13g2_pycell_lib  # noqa: F401  (registers the library SG13_dev)
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    holder = layout.create_cell("pcells")
-    for name, (pcell, params) in specs.items():
-        proxy = layout.create_cell(pcell, "SG13_dev", params)
-        if proxy is None:
-            raise SystemExit(f"SG13_dev has no PCell {pcell}")
-        static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
-        static.name = name
-        holder.insert(kdb.CellInstArray(static.cell_index(), kdb.Trans()))
-    layout.write(str(path))
-    shutil.rmtree(tmp, ignore_errors=True)
-    if before is None:
-        os.environ.pop("TMPDIR")
-    else:
-        os.environ["TMPDIR"] = before
-    tempfile.tempdir = None
-    return path
-
-
-def mos(model, w, l, ng=1):
-    """A kit MOS PCell: w is the total width of its ng fingers."""
-    if abs(w / ng * 200 - round(w / ng * 200)) > 1e-6:
-        raise SystemExit(f"a finger of {w / ng:.6g} um is off the 5 nm grid: choose w and ng to suit")
-    return ("nmos" if model == "n" else "pmos", {"model": f"sg13_lv_{model}mos", "w": um(w), "l": um(l), "ng": str(ng)})
-
 
 MN1_FW = MN1_W / MN1_NG                       # finger width
 # With an even ng both end regions are sources and a dummy shares each; with an odd ng the drain
@@ -109,158 +47,6 @@ DEVICES = {
 }
 
 
-# ---- drawing in gdstk --------------------------------------------------------
-GRID = 0.005
-TOP = None      # the top cell, vq_core
-KIT = {}        # static kit cells by name
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def bbox(boxes):
-    boxes = list(boxes)
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-def mid(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def rect(layer, x0, y0, x1, y1, cell=None):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    number, datatype = LAYER[layer]
-    (cell or TOP).add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-    return (x0, y0, x1, y1)
-
-
-def wire(layer, *points, w=0.2, cell=None):
-    """A Manhattan path through points: each segment a rectangle reaching w/2 past its ends."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(layer, min(xa, xb) - w / 2, min(ya, yb) - w / 2, max(xa, xb) + w / 2, max(ya, yb) + w / 2, cell)
-
-
-VIA, PAD, BIG_PAD = 0.19, 0.29, 0.40   # via side; its pads (0.05 around); middle pads of a stack (area rules)
-
-
-def via(k, x, y, cell=None, lower=PAD, upper=PAD):
-    """Via k (1: Metal1 to Metal2, ... 4: Metal4 to Metal5) at (x, y), with a pad on each metal."""
-    rect(VIAS[k - 1], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2, cell)
-    if lower:      # no lower pad where the via lands on a bar that already encloses it
-        rect(METALS[k - 1], x - lower / 2, y - lower / 2, x + lower / 2, y + lower / 2, cell)
-    rect(METALS[k], x - upper / 2, y - upper / 2, x + upper / 2, y + upper / 2, cell)
-
-
-def stack(x, y, lo, hi, cell=None, bottom=PAD):
-    """Vias from Metal lo up to Metal hi at (x, y); bottom = 0 on a gate or bus bar."""
-    for k in range(lo, hi):
-        via(k, x, y, cell, bottom if k == lo else BIG_PAD, PAD if k + 1 == hi else BIG_PAD)
-
-
-def label(layer, text, x, y):
-    number, _ = TEXT[layer]
-    TOP.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=TEXT[layer][1]))
-
-
-def shapes(cell, layer):
-    number, datatype = LAYER[layer]
-    found = {tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
-             for p in cell.get_polygons(layer=number, datatype=datatype)}
-    return sorted(found)
-
-
-class Dev:
-    """A kit MOS in a wrapper cell, drawn with gates vertical and placed turned by 0 to 270."""
-
-    def __init__(self, name, kit):
-        self.cell = gdstk.Cell("w_" + name)
-        self.cell.add(gdstk.Reference(KIT[kit]))
-        self.act = bbox(shapes(KIT[kit], "activ"))
-        self.sd = sorted((b for b in shapes(KIT[kit], "m1") if b[1] < self.act[3] and b[3] > self.act[1]), key=lambda b: b[0])
-        self.gates = sorted({b for b in shapes(KIT[kit], "poly")}, key=lambda b: b[0])
-        self.top, self.bottom = max(b[3] for b in self.sd), min(b[1] for b in self.sd)
-        self.rot, self.origin = 0, (0, 0)
-
-    def gate(self, index, side="n", bar=True, further=0.0, at=None):
-        """Contacts on the gates index at side n or s, on one bar or a pad each; their Metal1, local."""
-        yc = self.yc(side, further)
-        pads, xs = [], []
-        for i in index:
-            g = self.gates[i]
-            cx, half, reach = (g[0] + g[2]) / 2, max((g[2] - g[0]) / 2, 0.15), (g[2] - g[0]) / 2
-            if at is not None:                                # a long gate: its contact at x = at
-                cx, half, reach = at, 0.15, 0.15
-            rect("poly", cx - reach, g[3] if side == "n" else g[1], cx + reach, yc, self.cell)
-            rect("poly", cx - half, yc - 0.15, cx + half, yc + 0.15, self.cell)
-            rect("cont", cx - 0.08, yc - 0.08, cx + 0.08, yc + 0.08, self.cell)
-            xs.append((cx, half))
-            if not bar:
-                pads.append(rect("m1", cx - 0.13, yc - 0.13, cx + 0.13, yc + 0.13, self.cell))
-        if bar:
-            rect("poly", xs[0][0] - xs[0][1], yc - 0.15, xs[-1][0] + xs[-1][1], yc + 0.15, self.cell)
-            pads.append(rect("m1", xs[0][0] - 0.13, yc - 0.13, xs[-1][0] + 0.13, yc + 0.13, self.cell))
-        return pads
-
-    def yc(self, side="n", further=0.0):
-        """Height (local) of gate contacts on side n or s: 0.14 from the activ, Metal1 0.18 from the regions'."""
-        if side == "n":
-            return max(self.act[3], self.top) + 0.31 + further
-        return min(self.act[1], self.bottom) - 0.31 - further
-
-    def bus(self, index, side="s", width=0.26):
-        """Join the regions index with a Metal1 bus past the activ on side s (below) or n (above)."""
-        if side == "s":
-            y1 = self.bottom - 0.18
-            y0 = y1 - width
-        else:
-            y0 = self.top + 0.18
-            y1 = y0 + width
-        for i in index:
-            r = self.sd[i]
-            rect("m1", r[0], y0 if side == "s" else r[3], r[2], r[1] if side == "s" else y1, self.cell)
-        return rect("m1", self.sd[index[0]][0], y0, self.sd[index[-1]][2], y1, self.cell)
-
-    def strap(self, index, y=None, lo=1, hi=2):
-        """A via stack on each region index at height y (default the activ's middle), and a bar on Metal hi."""
-        y = mid(self.act)[1] if y is None else y
-        xs = [mid(self.sd[i])[0] for i in index]
-        for x in xs:
-            rect("m1", x - 0.16, y - 0.15, x + 0.16, y + 0.15, self.cell)   # Metal1 area >= 0.09 um^2
-            stack(x, y, lo, hi, self.cell)
-        return rect(METALS[hi - 1], xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2, self.cell)
-
-    # placement, boxes in the top cell's frame
-    def _turn(self, x, y):
-        c, s = {0: (1, 0), 90: (0, 1), 180: (-1, 0), 270: (0, -1)}[self.rot]
-        return x * c - y * s, x * s + y * c
-
-    def at(self, box):
-        (xa, ya), (xb, yb) = self._turn(box[0], box[1]), self._turn(box[2], box[3])
-        ox, oy = self.origin
-        return (min(xa, xb) + ox, min(ya, yb) + oy, max(xa, xb) + ox, max(ya, yb) + oy)
-
-    def place(self, x, y, rotation=0):
-        """Put the activ's lower left corner (after turning) at (x, y)."""
-        self.rot, self.origin = rotation % 360, (0, 0)
-        b = self.at(self.act)
-        self.origin = (snap(x - b[0]), snap(y - b[1]))
-        TOP.add(gdstk.Reference(self.cell, self.origin, rotation=math.radians(self.rot)))
-        return self
-
-    def r(self, i):
-        """Region i's Metal1, placed."""
-        return self.at(self.sd[i])
-
-    def g(self, i):
-        return self.at(self.gates[i])
-
-    @property
-    def box(self):
-        return self.at(self.act)
-
-
 # ---- the core ----------------------------------------------------------------
 
 def string(x0, y0):
@@ -271,7 +57,7 @@ def string(x0, y0):
     nodes, dummies = {}, []
     for k in range(R_UNITS + 2):
         x = x0 + k * R_PITCH
-        TOP.add(gdstk.Reference(unit, (snap(x), snap(y0))))
+        kit.place(unit, x, y0)
         bottom, top = [(h[0] + x, h[1] + y0, h[2] + x, h[3] + y0) for h in heads]
         if k in (0, R_UNITS + 1):
             dummies.append(rect("m1", bottom[0], bottom[1], bottom[2], top[3]))
@@ -286,51 +72,8 @@ def string(x0, y0):
     return nodes, dummies
 
 
-def ring(box):
-    """The substrate ring (ptap1 strips on vss) around box; returns its outline."""
-    x0, y0, x1, y1 = box[0] - MARGIN - RING, box[1] - MARGIN - RING, box[2] + MARGIN + RING, box[3] + MARGIN + RING
-    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
-    gap = 0.5                             # at each corner, keeps the kit's contact arrays apart
-    specs = {"ring_h": ("ptap1", {"w": um(x1 - x0), "l": um(RING)}),
-             "ring_v": ("ptap1", {"w": um(RING), "l": um(y1 - y0 - 2 * RING - 2 * gap)})}
-    kit_cells(specs, OUT.with_name("vq_core_ring.gds"))
-    found = gdstk.read_gds(str(OUT.with_name("vq_core_ring.gds"))).cells
-    cells = {c.name: c for c in found if c.name in specs}
-    for name, (x, y) in (("ring_h", (x0, y0)), ("ring_h", (x0, y1 - RING)),
-                         ("ring_v", (x0, y0 + RING + gap)), ("ring_v", (x1 - RING, y0 + RING + gap))):
-        TOP.add(gdstk.Reference(cells[name], (x, y)))
-    # Metal1 closes the ring
-    for b in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
-        rect("m1", b[0] + 0.08, b[1] + 0.08, b[2] - 0.08, b[3] - 0.08)
-    return (x0, y0, x1, y1)
-
-
-def ntap(x, y):
-    """An n-well tie (ntap1), its activ's lower left at (x, y); returns its Metal1 and nBuLay boxes."""
-    x, y = snap(x), snap(y)
-    TOP.add(gdstk.Reference(KIT["ntap"], (x, y)))
-    m1, act = shapes(KIT["ntap"], "m1")[0], shapes(KIT["ntap"], "activ")[0]
-    # the kit's ntap1 draws nBuLay 0.24 around its activ
-    return (m1[0] + x, m1[1] + y, m1[2] + x, m1[3] + y), grow((act[0] + x, act[1] + y, act[2] + x, act[3] + y), 0.24)
-
-
-def well(*boxes):
-    for b in boxes:
-        rect("nwell", *b)
-
-
-def grow(box, d):
-    return (box[0] - d, box[1] - d, box[2] + d, box[3] + d)
-
-
 def main():
-    global TOP
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    kit_cells(DEVICES, OUT.with_name("vq_core_pcells.gds"))
-    for cell in gdstk.read_gds(str(OUT.with_name("vq_core_pcells.gds"))).cells:
-        if cell.name in DEVICES:
-            KIT[cell.name] = cell
-    TOP = gdstk.Cell("vq_core")
+    kit.begin("vq_core", DEVICES)
     pins, drops = {}, []      # port: (layer, x, y) of its label; vss straps down to the ring
 
     # ---- bottom band ---------------------------------------------------------
@@ -580,7 +323,7 @@ def main():
     # bottom plate (Metal5) down onto the first dummy's Metal1
     # top plate (TopMetal1) to a Metal5 island, and down to nw's Metal3
     mx, my = dummies[0][2] + 0.1, snap(sy0 + R_L / 2 - C_L / 2)
-    TOP.add(gdstk.Reference(KIT["cmim"], (snap(mx), my)))
+    kit.place(KIT["cmim"], mx, my)
     yc = my + C_L / 2
     for k in (1, 2, 3, 4):
         via(k, mid(dummies[0])[0], yc, lower=PAD if k == 1 else BIG_PAD, upper=BIG_PAD)
@@ -656,8 +399,7 @@ def main():
                 nw=("m3", nw_x, mid(nw_tap)[1] + 1.0), vb=("m1", *mid(head[9])), vdd=("m4", mid(head[0])[0] + 3.0, rail))
 
     # ---- substrate ring and vss ----------------------------------------------
-    content = TOP.bounding_box()
-    outline = ring((*content[0], *content[1]))
+    outline = kit.ring(kit.outline(), MARGIN)
     for d in dummies:
         rect("m1", d[0], outline[1] + 0.2, d[2], d[1] + 0.1)
     for x0, x1, y1 in drops:
@@ -670,15 +412,9 @@ def main():
         label(layer, port, x, y)
 
     # ---- write ---------------------------------------------------------------
-    lib = gdstk.Library("vq_core", unit=1e-6, precision=1e-9)
-    lib.add(TOP, *TOP.dependencies(True))
-    lib.write_gds(str(OUT))
-    for scratch in ("vq_core_pcells.gds", "vq_core_ring.gds"):
-        OUT.with_name(scratch).unlink()
-    print(f"wrote {OUT.relative_to(ROOT)}: {outline[2] - outline[0]:.2f} x {outline[3] - outline[1]:.2f} um")
+    out = kit.write()
+    print(f"wrote {out.relative_to(kit.ROOT)}: {outline[2] - outline[0]:.2f} x {outline[3] - outline[1]:.2f} um")
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, str(ROOT / "build" / "pylayout"))
-    import gdstk
     main()
