@@ -18,7 +18,7 @@ VT trig 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} 1 {dt_t1+20p} 1 {dt_t1+30p} 0
 + {dt_t1+dt_d2} 0 {dt_t1+dt_d2+10p} 1 {dt_t1+dt_d2+20p} 1 {dt_t1+dt_d2+30p} 0)
 * Start armed (anode low, the monostable's latch clear), so that no operating point leaves the
 * latch half-way.
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 * anode held at VDD from 15 ns in the timeout run alone (hold = 1): through 10 Ohm, far
 * stronger than MN2, so det stays high and each reset ends on the timeout
 .param hold=0

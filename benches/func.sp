@@ -52,7 +52,7 @@ Raq aq_s aq_en 1k
 Vpqe pq_s 0 PWL(0 0 {tp} 0 {tp+100p} {vdd} {tb} {vdd} {tb+100p} 0)
 Rpqe pq_s pq_en 1k
 * start armed
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 
 *---- control -----------------------------------------------------------------
 .csparam dt_t1c={dt_t1}

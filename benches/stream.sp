@@ -21,7 +21,7 @@ Vilqar stream bench
 VT trig_lo 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} {dt_a} {dt_t1+20p} {dt_a} {dt_t1+30p} 0
 + {dt_t1+dt_d2} 0 {dt_t1+dt_d2+10p} {dt_a} {dt_t1+dt_d2+20p} {dt_a} {dt_t1+dt_d2+30p} 0)
 * start armed
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 
 *---- control -----------------------------------------------------------------
 .csparam dt_t1c={dt_t1}

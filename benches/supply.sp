@@ -15,7 +15,7 @@ Vilqar supply bench
 .param vpqv=0
 Vtrig_lo trig_lo 0 0
 * start armed, besides the power-up ramp
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 
 *---- control -----------------------------------------------------------------
 .csparam vddc={vdd}

@@ -17,7 +17,7 @@ Vilqar dead time against vctl
 VT trig 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} 1 {dt_t1+20p} 1 {dt_t1+30p} 0
 + {dt_t1+dt_d2} 0 {dt_t1+dt_d2+10p} 1 {dt_t1+dt_d2+20p} 1 {dt_t1+dt_d2+30p} 0)
 * start armed
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 
 *---- control -----------------------------------------------------------------
 .csparam dt_t1c={dt_t1}

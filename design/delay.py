@@ -54,7 +54,7 @@ Vaq aq_en 0 {vdd}
 Vqg qgs 0 PWL(0 {vdd} 2n {vdd} 2.1n 0)
 Rqg qgs qg 1k
 xbuf qg aq_en det armed keep dout vdd 0 vq_buf
-xmono det ar_en vctl rst vdd 0 vq_mono
+xmono det ar_en vctl rst latch vdd 0 vq_mono
 xgates rst aq_en ar_en aqb rsn rstb vdd 0 vq_gates
 * estimated loads: dout 20 fF; MP3 gate about 30 fF; MN2 gate about 8 fF; armed (MP4, MNK)
 * about 35 fF; wires 1-2 fF
@@ -101,7 +101,7 @@ VT trig 0 PWL(0 0 20n 0 20.01n 1 20.02n 1 20.03n 0)
 xspad k anode trig spad
 xpix anode dout vctl lo lo lo lo en en lo vdd vb 0 vilqar_pixel
 Cdout dout 0 20f
-.ic v(anode)=0 v(xpix.xmono.q)=0
+.ic v(anode)=0 v(xpix.latch)=0
 .control
 set num_threads=1
 tran 2p 40n 0 20p

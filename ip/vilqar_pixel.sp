@@ -13,15 +13,6 @@
 xcore   anode qg armed keep aqb rsn rstb aq_en t0 t1 t2 nw vb vdd vss vq_core
 xpq     anode vpq pq_en vdd vss vq_pq
 xbuf    qg aq_en det armed keep dout vdd vss vq_buf
-xmono   det ar_en vctl rst vdd vss vq_mono
+xmono   det ar_en vctl rst latch vdd vss vq_mono
 xgates  rst aq_en ar_en aqb rsn rstb vdd vss vq_gates
-
-*---- estimated wire loads ----------------------------------------------------
-Cw_det    det    vss  1f
-Cw_rst    rst    vss  1f
-Cw_aqb    aqb    vss  2f
-Cw_rsn    rsn    vss  2f
-Cw_rstb   rstb   vss  1f
-Cw_armed  armed  vss  2f
-Cw_keep   keep   vss  2f
 .ends vilqar_pixel

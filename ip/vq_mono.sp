@@ -1,9 +1,9 @@
 *------------------------------------------------------------------------------
 * vq_mono.sp           Hold-off and reset monostable, vctl-starved
 *------------------------------------------------------------------------------
-.subckt vq_mono det ar_en vctl rst vdd vss
+.subckt vq_mono det ar_en vctl rst latch vdd vss
 
-*---- trigger: en = det & ar_en & !q ------------------------------------------
+*---- trigger: en = det & ar_en & !latch --------------------------------------
 XMPT1   enb   det    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XMPT2   enb   ar_en  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XMPT3   enb   qb     vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
@@ -57,32 +57,32 @@ XMNS1   hsn   hs     vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMPS3   hsp   sb     vss  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 XMNS3   hsn   sb     vdd  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-*---- set-dominant latch: q = !(sb & n1) --------------------------------------
-* n1 = !(q & tob & a & ar_en); clear = timeout | (minimum width & !det) | !ar_en
-XMPL1   q     sb     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
-XMPL2   q     n1     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
-XMNL1   q     sb     nl1  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
+*---- set-dominant latch = !(sb & n1) -----------------------------------------
+* n1 = !(latch & tob & a & ar_en); clear = timeout | (minimum width & !det) | !ar_en
+XMPL1   latch sb     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XMPL2   latch n1     vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XMNL1   latch sb     nl1  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
 XMNL2   nl1   n1     vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
-XMPM1   n1    q      vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+XMPM1   n1    latch  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XMPM2   n1    tob    vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XMPM3   n1    a      vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
 XMPM4   n1    ar_en  vdd  vdd  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
-XMNM1   n1    q      nm1  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
+XMNM1   n1    latch  nm1  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
 XMNM2   nm1   tob    nm2  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
 XMNM3   nm2   a      nm3  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
 XMNM4   nm3   ar_en  vss  vss  sg13_lv_nmos  w=0.6u   l=0.13u  ng=1
 
-*---- output: qb = !q, rst = !qb ----------------------------------------------
+*---- output: qb = !latch, rst = !qb ------------------------------------------
 * rst drives vq_gates (about 1 fF) and the wire
-XMPQ1   qb    q      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
-XMNQ1   qb    q      vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+XMPQ1   qb    latch  vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XMNQ1   qb    latch  vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 XMPQ2   rst   qb     vdd  vdd  sg13_lv_pmos  w=0.8u   l=0.13u  ng=1
 XMNQ2   rst   qb     vss  vss  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
 
 *---- minimum reset width: four long inverters --------------------------------
 * about 0.3 ns at tt
-XMPW1   w1    q      vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.4u   ng=1
-XMNW1   w1    q      vss  vss  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
+XMPW1   w1    latch  vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.4u   ng=1
+XMNW1   w1    latch  vss  vss  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
 XMPW2   w2    w1     vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.4u   ng=1
 XMNW2   w2    w1     vss  vss  sg13_lv_nmos  w=0.15u  l=0.4u   ng=1
 XMPW3   w3    w2     vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.4u   ng=1
@@ -101,8 +101,8 @@ XMNA2   na    detb   vss  vss  sg13_lv_nmos  w=0.4u   l=0.13u  ng=1
 *---- reset timeout timer r ---------------------------------------------------
 * Timeout at least 1.5x the reset path (rst up to armed up) at vctl = VDD: 1.64 against
 * 0.95 ns at tt, 2.65 against 1.48 ns at ss_cold (design/delay.py); 3 to 7 ns at vctl = 0 V.
-XMPR    r     q      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
-XMNRS   r     q      rx   vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
+XMPR    r     latch  vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
+XMNRS   r     latch  rx   vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 * minimum width, weak
 XMNRC   rx    vctl   vss  vss  sg13_lv_nmos  w=0.15u  l=1u     ng=1
 * floor leg, about 1/4 of MNRC at VDD
@@ -113,7 +113,7 @@ XCR     r     vss              cap_cmim      w=4.4u   l=4.4u
 *---- threshold on r: to, high at the timeout ---------------------------------
 XMPU    to    r      vdd  vdd  sg13_lv_pmos  w=0.6u   l=0.13u  ng=1
 XMNUC   to    vdd    vss  vss  sg13_lv_nmos  w=0.15u  l=10u    ng=1
-* to down while q is low
+* to down while latch is low
 XMNUE   to    qb     vss  vss  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
 
 *---- Schmitt trigger: to to tob ----------------------------------------------

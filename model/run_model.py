@@ -119,7 +119,7 @@ def pixel_deck(env):
         ".param dt_d2={dt_d2n*1e-9 + dt_d2p*1e-12}",
         "VT trig 0 PWL(0 0 {dt_t1} 0 {dt_t1+10p} 1 {dt_t1+20p} 1 {dt_t1+30p} 0",
         "+ {dt_t1+dt_d2} 0 {dt_t1+dt_d2+10p} 1 {dt_t1+dt_d2+20p} 1 {dt_t1+dt_d2+30p} 0)",
-        ".ic v(anode)=0 v(xpix.xmono.q)=0",
+        ".ic v(anode)=0 v(xpix.latch)=0",
         ".csparam dt_t1c={dt_t1}",
         ".csparam dt_vdd={vdd}",
         ".control",

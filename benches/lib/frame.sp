@@ -14,6 +14,20 @@ xspad k anode trig spad ileak={ileak}
 xpix anode dout vctl vpq t0 t1 t2 aq_en ar_en pq_en vdd vb 0 vilqar_pixel
 Cdout dout 0 20f
 
+*---- wire loads between the blocks ------------------------------------------
+* Estimates for a schematic pixel, set by hand runs only (signoff sim ... --schematic --at
+* wires=1): an extracted pixel carries its own wiring.
+.param wires=0
+.if (wires == 1)
+Cw_det    xpix.det    0  1f
+Cw_rst    xpix.rst    0  1f
+Cw_aqb    xpix.aqb    0  2f
+Cw_rsn    xpix.rsn    0  2f
+Cw_rstb   xpix.rstb   0  1f
+Cw_armed  xpix.armed  0  2f
+Cw_keep   xpix.keep   0  2f
+.endif
+
 *---- analog pins through 1 kOhm ----------------------------------------------
 Vctl vctl_s 0 {vctlv}
 Rctl vctl_s vctl 1k
