@@ -18,14 +18,15 @@ Cdout dout 0 20f
 * Estimates for a schematic pixel, set by hand runs only (signoff sim ... --schematic --at
 * wires=1): an extracted pixel carries its own wiring.
 .param wires=0
+.param cw={wires*1f}
 .if (wires == 1)
-Cw_det    xpix.det    0  1f
-Cw_rst    xpix.rst    0  1f
-Cw_aqb    xpix.aqb    0  2f
-Cw_rsn    xpix.rsn    0  2f
-Cw_rstb   xpix.rstb   0  1f
-Cw_armed  xpix.armed  0  2f
-Cw_keep   xpix.keep   0  2f
+Cw_det    xpix.det    0  {cw}
+Cw_rst    xpix.rst    0  {cw}
+Cw_aqb    xpix.aqb    0  {2*cw}
+Cw_rsn    xpix.rsn    0  {2*cw}
+Cw_rstb   xpix.rstb   0  {cw}
+Cw_armed  xpix.armed  0  {2*cw}
+Cw_keep   xpix.keep   0  {2*cw}
 .endif
 
 *---- analog pins through 1 kOhm ----------------------------------------------
