@@ -78,14 +78,15 @@ def begin(name, devices):
     """Start the cell name: its kit devices {name: (pcell, params)} into KIT; returns the cell."""
     global TOP
     GDS.mkdir(parents=True, exist_ok=True)
-    scratch = GDS / f"{name}_pcells.gds"
-    kit_cells(devices, scratch)
     KIT.clear()
-    for cell in gdstk.read_gds(str(scratch)).cells:
-        if cell.name in devices:
-            cell.name = f"{name}_{cell.name}"    # unique once the pixel reads every block
-            KIT[cell.name[len(name) + 1:]] = cell
-    scratch.unlink()
+    if devices:
+        scratch = GDS / f"{name}_pcells.gds"
+        kit_cells(devices, scratch)
+        for cell in gdstk.read_gds(str(scratch)).cells:
+            if cell.name in devices:
+                cell.name = f"{name}_{cell.name}"    # unique once the pixel reads every block
+                KIT[cell.name[len(name) + 1:]] = cell
+        scratch.unlink()
     TOP = gdstk.Cell(name)
     return TOP
 
