@@ -171,7 +171,7 @@ def main():
     # armed up to the top track and left to its pad (wide: it drives MP4 in the core)
     arm = mp2.at(mp2.strap([1]))
     y_top = mid(vdd)[1]
-    px = 0.45
+    px = qx                                                # left pads in one column
     wire("m2", mid(arm), (cx(arm), y_top), (px, y_top), w=0.3)
     port("armed", px, y_top, pins)
     # aq_en up to its pad
