@@ -270,12 +270,7 @@ def ring(box, margin):
     gap = 0.5                             # at each corner, keeps the kit's contact arrays apart
     specs = {"ring_h": ("ptap1", {"w": um(x1 - x0), "l": um(RING)}),
              "ring_v": ("ptap1", {"w": um(RING), "l": um(y1 - y0 - 2 * RING - 2 * gap)})}
-    scratch = GDS / f"{TOP.name}_ring.gds"
-    kit_cells(specs, scratch)
-    cells = {c.name: c for c in gdstk.read_gds(str(scratch)).cells if c.name in specs}
-    scratch.unlink()
-    for c in cells.values():
-        c.name = f"{TOP.name}_{c.name}"
+    cells = late(specs)
     for name, (x, y) in (("ring_h", (x0, y0)), ("ring_h", (x0, y1 - RING)),
                          ("ring_v", (x0, y0 + RING + gap)), ("ring_v", (x1 - RING, y0 + RING + gap))):
         TOP.add(gdstk.Reference(cells[name], (x, y)))
@@ -283,6 +278,18 @@ def ring(box, margin):
     for b in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1), (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
         rect("m1", b[0] + 0.08, b[1] + 0.08, b[2] - 0.08, b[3] - 0.08)
     return (x0, y0, x1, y1)
+
+
+def late(specs):
+    """Kit cells {name: (pcell, params)} sized after placement, into KIT; returns them."""
+    scratch = GDS / f"{TOP.name}_late.gds"
+    kit_cells(specs, scratch)
+    cells = {c.name: c for c in gdstk.read_gds(str(scratch)).cells if c.name in specs}
+    scratch.unlink()
+    for name, c in cells.items():
+        c.name = f"{TOP.name}_{name}"
+        KIT[name] = c
+    return cells
 
 
 def ntap(x, y, kit="ntap"):
@@ -297,3 +304,76 @@ def ntap(x, y, kit="ntap"):
 def well(*boxes):
     for b in boxes:
         rect("nwell", *b)
+
+
+# ---- rows of gates (vq_buf, vq_gates, vq_mono) -------------------------------
+RAIL = 0.5              # vss rail Metal1 height
+TIE = 0.42              # its ptap1 activ, lower than the rail (pSD.j to the NMOS gates)
+TAP = 0.6               # vdd rail (ntap1) height; its nBuLay reaches 1 um (NBL.a)
+ROW_GAP = 0.62          # NMOS activ top to PMOS activ bottom (pSD.j, NW.d, NW.c)
+PORT = 0.40             # port pad side on Metal2
+
+
+def rails(x1, y_vdd):
+    """Full-width ptap1 (vss, at the bottom) and ntap1 (vdd, its activ from y_vdd) with their Metal1."""
+    cells = late({"vss_tap": ("ptap1", {"w": um(x1 - 0.06), "l": um(TIE)}),
+                  "vdd_tap": ("ntap1", {"w": um(x1 - 0.48), "l": um(TAP)})})
+    TOP.add(gdstk.Reference(cells["vss_tap"], (0.03, 0.03)))
+    TOP.add(gdstk.Reference(cells["vdd_tap"], (0.24, snap(y_vdd))))
+    vss = rect("m1", 0.03, 0.03, x1 - 0.03, 0.03 + RAIL)
+    vdd = rect("m1", 0.24, y_vdd, x1 - 0.24, y_vdd + TAP)
+    return vss, vdd
+
+
+def contact(x, y):
+    """A gate contact on poly at (x, y) with its Metal1 (0.40 x 0.26, room for a via)."""
+    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    return rect("m1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+
+
+def bar(x0, x1, y):
+    """Poly across the gap between the rows: it merges with every gate end it meets."""
+    return rect("poly", x0, y - 0.15, x1, y + 0.15)
+
+
+def join(nmos, pmos):
+    """The gates of an NMOS and the PMOS over it, joined straight across the gap."""
+    for a, b in zip(nmos.gates, pmos.gates):
+        a, b = nmos.at(a), pmos.at(b)
+        rect("poly", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
+
+
+def north(dev, x, y):
+    """A gate contact above a short PMOS at (x, y), its gates run up to a bar there."""
+    for i in range(len(dev.gates)):
+        g = dev.g(i)
+        rect("poly", g[0], dev.box[3], g[2], y)
+    xs = [v for i in range(len(dev.gates)) for v in (dev.g(i)[0], dev.g(i)[2])]
+    bar(min(xs + [x - 0.15]), max(xs + [x + 0.15]), y)
+    return contact(x, y)
+
+
+def drain(nmos, i, pmos, j):
+    """NMOS region i up to PMOS region j on Metal1, across the gap."""
+    a, b = nmos.r(i), pmos.r(j)
+    rect("m1", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
+
+
+def strap(dev, regions, y):
+    """Via stacks on the regions at height y (top cell's frame); their Metal2 bar."""
+    return dev.at(dev.strap(regions, y=y - dev.origin[1]))
+
+
+def port(name, x, y, pins):
+    """A Metal2 port pad, its label at the centre."""
+    rect("m2", x - PORT / 2, y - PORT / 2, x + PORT / 2, y + PORT / 2)
+    pins[name] = (x, y)
+
+
+def cx(box):
+    return mid(box)[0]
+
+
+def height(dev):
+    return dev.act[3] - dev.act[1]

@@ -2,11 +2,8 @@
 # ------------------------------------------------------------------------------
 # vq_gates.py         Drawn quench and reset gate drive of Vilqar
 # ------------------------------------------------------------------------------
-from pathlib import Path
-
 import kit
-import gdstk  # noqa: E402  (kit puts the pinned copy on the path)
-from kit import GDS, Dev, label, mid, mos, rect, snap, um, via, well, wire
+from kit import RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, label, mid, mos, north, port, rails, rect, snap, strap, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_gates.sp
@@ -29,88 +26,12 @@ DEVICES = {
 }
 
 # ---- drawing pitches (um) ----------------------------------------------------
-RAIL = 0.5              # vss rail Metal1 height
-TIE = 0.42              # its ptap1 activ, lower than the rail (pSD.j to the NMOS gates)
-TAP = 0.6               # vdd rail (ntap1) height; its nBuLay reaches 1 um (NBL.a)
-ROW_GAP = 0.62          # NMOS activ top to PMOS activ bottom (pSD.j, NW.d, NW.c)
-PORT = 0.40             # port pad side on Metal2
 GAP = 0.5               # between gates
 PAIR = 0.3              # between the two halves of a gate
 TRACK = 0.455           # Metal2 pitch of a 0.2 um wire past a via pad (0.1 + 0.21 + 0.145)
 
 
 # ---- helpers -----------------------------------------------------------------
-
-def rails(x1, y_vdd):
-    """Full-width ptap1 (vss, at the bottom) and ntap1 (vdd, its activ from y_vdd) with their Metal1."""
-    specs = {"vss_tap": ("ptap1", {"w": um(x1 - 0.06), "l": um(TIE)}),
-             "vdd_tap": ("ntap1", {"w": um(x1 - 0.48), "l": um(TAP)})}
-    scratch = GDS / f"{kit.TOP.name}_rails.gds"
-    kit.kit_cells(specs, scratch)
-    cells = {c.name: c for c in gdstk.read_gds(str(scratch)).cells if c.name in specs}
-    Path(scratch).unlink()
-    for c in cells.values():
-        c.name = f"{kit.TOP.name}_{c.name}"
-    kit.TOP.add(gdstk.Reference(cells["vss_tap"], (0.03, 0.03)))
-    kit.TOP.add(gdstk.Reference(cells["vdd_tap"], (0.24, snap(y_vdd))))
-    vss = rect("m1", 0.03, 0.03, x1 - 0.03, 0.03 + RAIL)
-    vdd = rect("m1", 0.24, y_vdd, x1 - 0.24, y_vdd + TAP)
-    return vss, vdd
-
-
-def contact(x, y):
-    """A gate contact on poly at (x, y) with its Metal1 (0.40 x 0.26, room for a via)."""
-    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    return rect("m1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
-
-
-def bar(x0, x1, y):
-    """Poly across the gap between the rows: it merges with every gate end it meets."""
-    return rect("poly", x0, y - 0.15, x1, y + 0.15)
-
-
-def join(nmos, pmos):
-    """The gates of an NMOS and the PMOS over it, joined straight across the gap."""
-    for a, b in zip(nmos.gates, pmos.gates):
-        a, b = nmos.at(a), pmos.at(b)
-        rect("poly", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
-
-
-def north(dev, x, y):
-    """A gate contact above a short PMOS at (x, y), its gates run up to a bar there."""
-    for i in range(len(dev.gates)):
-        g = dev.g(i)
-        rect("poly", g[0], dev.box[3], g[2], y)
-    xs = [v for i in range(len(dev.gates)) for v in (dev.g(i)[0], dev.g(i)[2])]
-    bar(min(xs + [x - 0.15]), max(xs + [x + 0.15]), y)
-    return contact(x, y)
-
-
-def drain(nmos, i, pmos, j):
-    """NMOS region i up to PMOS region j on Metal1, across the gap."""
-    a, b = nmos.r(i), pmos.r(j)
-    rect("m1", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
-
-
-def strap(dev, regions, y):
-    """Via stacks on the regions at height y (top cell's frame); their Metal2 bar."""
-    return dev.at(dev.strap(regions, y=y - dev.origin[1]))
-
-
-def port(name, x, y, pins):
-    """A Metal2 port pad, its label at the centre."""
-    rect("m2", x - PORT / 2, y - PORT / 2, x + PORT / 2, y + PORT / 2)
-    pins[name] = (x, y)
-
-
-def cx(box):
-    return mid(box)[0]
-
-
-def height(dev):
-    return dev.act[3] - dev.act[1]
-
 
 def main():
     kit.begin("vq_gates", DEVICES)

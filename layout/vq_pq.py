@@ -3,7 +3,7 @@
 # vq_pq.py            Drawn passive-quench cell of the Vilqar pixel
 # ------------------------------------------------------------------------------
 import kit
-from kit import PAD, Dev, label, mid, mos, ntap, rect, um, via, well
+from kit import PAD, Dev, label, late, mid, mos, ntap, rect, um, via, well
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_pq.sp
@@ -33,18 +33,6 @@ DEVICES = {
 def after(dev, prev, region=1):
     """x of dev's activ when its r0 lies on prev's region (a shared diffusion)."""
     return prev.r(region)[0] - (dev.sd[0][0] - dev.act[0])
-
-
-def late(specs):
-    """Kit cells {name: (pcell, params)} sized after placement, into KIT; returns them."""
-    scratch = kit.GDS / f"{kit.TOP.name}_late.gds"
-    kit.kit_cells(specs, scratch)
-    cells = {c.name: c for c in kit.gdstk.read_gds(str(scratch)).cells if c.name in specs}
-    scratch.unlink()
-    for name, c in cells.items():
-        c.name = f"{kit.TOP.name}_{name}"
-        kit.KIT[name] = c
-    return cells
 
 
 def main():
