@@ -20,6 +20,16 @@ DEVICES = {
     "mnft": mos("n", 0.6, 1.0),
     # floor timer
     "n015": mos("n", 0.15, L), "mpf": mos("p", 0.15, 5.0), "n10": mos("n", 1.0, L),
+    # threshold on h, Schmitt, latch, NAND4, outputs
+    "p06": mos("p", 0.6, L), "p015": mos("p", 0.15, L), "n04": mos("n", 0.4, L), "p08": mos("p", 0.8, L),
+    "n_long": mos("n", 0.15, 10.0),
+    # minimum width inverters, timeout timer, Schmitt on to
+    "nw": mos("n", 0.15, 0.4), "pw": mos("p", 0.15, 0.4),
+    "mnrc": mos("n", 0.15, 1.0), "mnrf": mos("n", 0.15, 4.0),
+    "nr": mos("n", 0.15, 0.25), "pr": mos("p", 0.3, 0.25), "pr3": mos("p", 0.15, 0.25),
+    # MIMs
+    "cf": ("cmim", {"w": um(13.5), "l": um(13.5)}), "ch": ("cmim", {"w": um(6.2), "l": um(6.2)}),
+    "cr": ("cmim", {"w": um(4.4), "l": um(4.4)}),
 }
 
 # ---- drawing pitches (um) ----------------------------------------------------
@@ -32,6 +42,8 @@ GAP = 0.5               # between gates
 PAIR = 0.3              # between the two halves of a gate
 TRACK = 0.51            # Metal2 pitch of a 0.2 um wire past a stack's 0.4 um pad (0.1 + 0.21 + 0.2)
 RAISE = 0.55            # MPF above the PMOS row's foot, clear of the gate contacts under it
+LEFT = 0.6              # row A's first activ, right of the vdd spine
+SPINE = 0.26            # Metal2 joining the vdd rails along the left edge
 
 
 # ---- helpers -----------------------------------------------------------------
@@ -82,11 +94,35 @@ def north(dev, x, y):
     return contact(x, y)
 
 
-def gap_in(devs, x, y):
-    """A gate contact in the gap at (x, y) on a bar that meets the gates of devs."""
+def gap_in(devs, x, y, reach=()):
+    """A gate contact at (x, y) on a bar that meets the gates of devs (and the gates reach)."""
     xs = [v for d in devs for i in range(len(d.gates)) for v in (d.g(i)[0], d.g(i)[2])]
     bar(min(xs + [x - 0.15]), max(xs + [x + 0.15]), y)
+    for d in devs:
+        for i in range(len(d.gates)):
+            g = d.g(i)
+            rect("poly", g[0], min(g[3] - 0.05, y), g[2], max(g[1] + 0.05, y))
     return contact(x, y)
+
+
+def riser(x, y, lower=0, to="n"):
+    """Via1 and Via2 at (x, y) from a contact or a pad up to Metal3, the pads stretched to n, s or w (M2.d)."""
+    via(1, x, y, lower=lower, upper=0)
+    via(2, x, y, lower=0, upper=0)
+    h, s = PAD / 2, PAD / 2 + 0.21
+    box = {"n": (x - h, y - h, x + h, y + s), "s": (x - h, y - s, x + h, y + h), "w": (x - s, y - h, x + h, y + h)}[to]
+    rect("m2", *box)
+    rect("m3", *box)
+
+
+def stretch(box, to="s"):
+    """A strap's Metal2 pad stretched 0.21 down (M2.d where a via2 lands on it)."""
+    rect("m2", box[0], box[1] - 0.21 if to == "s" else box[1], box[2], box[3] + (0.21 if to == "n" else 0))
+
+
+def jog(x, y, lower=PAD):
+    """Via2 at (x, y) between a Metal2 wire and a Metal3 wire."""
+    via(2, x, y, lower=lower)
 
 
 def drain(nmos, i, pmos, j):
@@ -129,14 +165,14 @@ def aligned(dev, other, i=0, j=0):
 class Row:
     """A row of gates: vss rail at y0, NMOS tops at yt, PMOS feet at yp, tracks above, vdd rail."""
 
-    def __init__(self, y0, nmos, pmos, tracks):
+    def __init__(self, y0, nmos, pmos, tracks, lift=0.0, extra=0.0):
         self.y0 = y0
-        self.y_n = y0 + 0.03 + max(RAIL + 0.25, TIE + 0.03 + 0.3)
+        self.y_n = y0 + 0.03 + max(RAIL + 0.25, TIE + 0.03 + 0.3) + lift
         self.yt = self.y_n + max(height(v) for v in nmos)
         self.yp = self.yt + ROW_GAP
         self.yc = self.yt + 0.31
         self.top = self.yp + max(height(v) for v in pmos)
-        self.t = [snap(self.top + 0.37 + k * TRACK) for k in range(tracks)]
+        self.t = [snap(self.top + 0.37 + extra + k * TRACK) for k in range(tracks)]
         self.y_vdd = snap(max(self.t[-1] + 0.35, self.top + 0.33))
 
     def finish(self, x1, tag, pmos):
@@ -174,7 +210,7 @@ def row_a(pins):
     t1, t2 = row.t
 
     # placement, left to right; each gate takes its input at its left and drives at its right
-    x = 0.35
+    x = LEFT
     for k, (n, p) in enumerate((("mnt3", "mpt3"), ("mnt2", "mpt2"), ("mnt1", "mpt1"))):
         x = pair(d[n], d[p], x, yt, yp) + (PAIR if k < 2 else GAP)
     x = pair(d["mnt4"], d["mpt4"], x, yt, yp) + GAP
@@ -286,42 +322,550 @@ def wire_a(d, row, pins, x1):
     return nets
 
 
+
+
+# ---- row B: threshold on h, Schmitt, latch, NAND4, outputs --------------------
+
+def make_b(y0):
+    names = {"mpht": "p06", "mnhe": "n03",
+             "mps1": "p03", "mns1": "n015", "mps2": "p03", "mns2": "n015", "mns3": "n015", "mps3": "p015",
+             "mpl1": "p06", "mnl1": "n06", "mpl2": "p06", "mnl2": "n06",
+             "mpm1": "p03", "mnm1": "n06", "mpm2": "p03", "mnm2": "n06", "mpm3": "p03", "mnm3": "n06",
+             "mpm4": "p03", "mnm4": "n06", "mpq1": "p06", "mnq1": "n03", "mpq2": "p08", "mnq2": "n04"}
+    d = {k: Dev(k, v) for k, v in names.items()}
+    nmos = [v for k, v in d.items() if k.startswith("mn")]
+    pmos = [v for k, v in d.items() if k.startswith("mp")]
+    return d, Row(y0, nmos, pmos, 2, lift=0.1, extra=0.3)     # risers over n1's strap
+
+
+def place_b(d, row, enb_x, tob_x):
+    """Row B's devices, MNHE's gate contact at enb_x, MPM2's tob contact at tob_x or right of it."""
+    yt, yp = row.yt, row.yp
+
+    # MNHE's south contact sits under its left region, on enb's Metal3 from row A
+    mnhe, mpht = d["mnhe"], d["mpht"]
+    mnhe.place(enb_x - (mnhe.sd[0][0] + mnhe.sd[0][2]) / 2, yt - height(mnhe))
+    mpht.place(mnhe.r(0)[0] - (mpht.sd[1][0] - mpht.act[0]), yp)
+    x = max(mnhe.box[2], mpht.box[2]) + GAP
+    x = pair(d["mns1"], d["mps1"], x, yt, yp) + PAIR
+    x = pair(d["mns2"], d["mps2"], x, yt, yp) + PAIR
+    d["mns3"].place(x, yt - height(d["mns3"]))
+    d["mps3"].place(x + 1.0, yp)
+    x = max(d["mps3"].box[2], d["mns3"].box[2]) + PAIR
+    x = pair(d["mnl1"], d["mpl1"], x, yt, yp) + PAIR
+    x = pair(d["mnl2"], d["mpl2"], x, yt, yp) + PAIR
+    # NAND4 moved right until tob's and a's Metal3 clear qb's in row C
+    p2 = d["mpm2"]
+    x = max(x, snap(tob_x - (p2.sd[1][0] + p2.sd[1][2]) / 2 - 0.81 - PAIR))
+    for k in range(1, 5):
+        x = pair(d[f"mnm{k}"], d[f"mpm{k}"], x, yt, yp) + (PAIR if k < 4 else GAP)
+    x = pair(d["mnq1"], d["mpq1"], x, yt, yp) + PAIR
+    pair(d["mnq2"], d["mpq2"], x, yt, yp)
+
+
+def wire_b(d, row):
+    yt, yp, yc = row.yt, row.yp, row.yc
+    t_lo, t_hi = row.t
+    g = {k: d[k] for k in d}
+    nets = {}
+
+    # ---- supplies ------------------------------------------------------------
+    for k, i in (("mnhe", 1), ("mns1", 0), ("mnl2", 1), ("mnm4", 1), ("mnq1", 0), ("mnq2", 0), ("mps3", 1)):
+        row.down(g[k], i)
+    for k, i in (("mpht", 0), ("mps1", 0), ("mpl1", 1), ("mpl2", 0), ("mpm1", 1), ("mpm2", 0), ("mpm3", 1),
+                 ("mpm4", 0), ("mpq1", 0), ("mpq2", 0), ("mns3", 1)):
+        row.up(g[k], i)
+
+    # ---- hs = MPHT (gate h) against MNHE (gate enb) ----------------------------
+    mnhe, mpht = g["mnhe"], g["mpht"]
+    hx = cx(mpht.r(0))
+    gap_in([mpht], hx, yc)                                   # h, Metal3 from row A and on to Ch
+    riser(hx, yc)
+    nets["h"] = hx
+    ex = cx(mnhe.r(0))
+    gt = mnhe.g(0)
+    ys = mnhe.box[1] - 0.31
+    rect("poly", gt[0], ys, gt[2], gt[1] + 0.05)
+    bar(ex - 0.15, gt[2], ys)
+    contact(ex, ys)                                          # enb, Metal3 from row A
+    stack(ex, ys, 1, 3, bottom=0)
+    nets["enb"] = (ex, ys)
+    drain(mnhe, 0, mpht, 1)
+    hs = strap(mpht, [1])
+    nets["hs"] = mid(hs)                                     # Metal2 up to MNHT
+
+    # ---- sb: Schmitt on hs ---------------------------------------------------
+    mns1, mps1, mns2, mps2, mns3, mps3 = (g[k] for k in ("mns1", "mps1", "mns2", "mps2", "mns3", "mps3"))
+    join(mns1, mps1)
+    join(mns2, mps2)
+    sx = cx(mns1.r(0))
+    gap_in([mns1, mps1, mns2, mps2], sx, yc)
+    wire("m1", (cx(mnhe.r(0)), yc), (sx, yc))
+    link(mns1.r(1), mns2.r(0))                               # hsn
+    link(mps1.r(1), mps2.r(0))                               # hsp
+    drain(mns2, 1, mps2, 1)
+    bx = cx(mns3.r(0))
+    wire("m1", (cx(mns2.r(1)), yc), (bx, yc))
+    a = [strap(mns2, [0]), strap(mns3, [0], mid(mns2.box)[1])]
+    rect("m2", a[0][0], a[0][1], a[1][2], a[0][3])
+    a = [strap(mps2, [0]), strap(mps3, [0], mid(mps2.box)[1])]
+    rect("m2", a[0][0], a[0][1], a[1][2], a[0][3])
+
+    # ---- latch = !(sb & n1) --------------------------------------------------
+    mnl1, mpl1, mnl2, mpl2 = (g[k] for k in ("mnl1", "mpl1", "mnl2", "mpl2"))
+    join(mnl1, mpl1)
+    join(mnl2, mpl2)
+    gap_in([mns3, mps3, mnl1], bx, yc)                       # sb: one poly bar to MNS3, MPS3 and MNL1/MPL1
+    drain(mnl1, 0, mpl1, 0)
+    link(mnl1.r(1), mnl2.r(0))                               # nl1
+    la = [strap(mpl1, [0]), strap(mpl2, [1])]
+    rect("m2", la[0][0], la[0][1], la[1][2], la[0][3])
+    lx = cx(mpl1.r(0))
+    wire("m2", (lx, mid(la[0])[1]), (lx, t_hi))
+    nx = cx(mnl2.r(1))
+    gap_in([mnl2], nx, yc)                                   # n1
+
+    # ---- n1 = !(latch & tob & a & ar_en) ---------------------------------------
+    m = [g[f"mnm{k}"] for k in range(1, 5)]
+    p = [g[f"mpm{k}"] for k in range(1, 5)]
+    for n_, p_ in zip(m, p):
+        join(n_, p_)
+    drain(m[0], 0, p[0], 0)
+    wire("m1", (cx(m[0].r(0)), yc), (nx, yc))
+    for k in range(3):
+        link(m[k].r(1), m[k + 1].r(0))
+    link(p[1].r(1), p[2].r(0))
+    nb = [strap(p[0], [0], yp + 0.2), strap(p[1], [1], yp + 0.2), strap(p[3], [1], yp + 0.2)]
+    rect("m2", nb[0][0], nb[0][1], nb[2][2], nb[0][3])
+    north(p[0], cx(p[0].r(0)), t_hi)                         # latch
+    via(1, cx(p[0].r(0)), t_hi, lower=0)
+    for name, dev, i in (("tob", p[1], 1), ("a", p[2], 0)):
+        x = cx(dev.r(i))
+        north(dev, x, t_lo)
+        riser(x, t_lo, to="s")
+        nets[name] = x
+    ax = cx(m[3].r(1))
+    gap_in([m[3]], ax, yc)                                   # ar_en, Metal3 from row A
+    riser(ax, yc, to="w")
+    nets["ar_en"] = ax
+
+    # ---- qb = !latch, rst = !qb ----------------------------------------------
+    mnq1, mpq1, mnq2, mpq2 = (g[k] for k in ("mnq1", "mpq1", "mnq2", "mpq2"))
+    join(mnq1, mpq1)
+    join(mnq2, mpq2)
+    qx = cx(mpq1.r(1))
+    north(mpq1, qx, t_hi)                                    # latch
+    via(1, qx, t_hi, lower=0)
+    drain(mnq1, 1, mpq1, 1)
+    qb = strap(mpq1, [1])
+    stretch(qb)
+    jog(qx, mid(qb)[1], lower=0)
+    nets["qb"] = (qx, mid(qb)[1])                            # Metal3 down to row A, up to row C
+    rx = cx(mnq2.r(0))
+    gap_in([mnq2], rx, yc)
+    wire("m1", (cx(mnq1.r(1)), yc), (rx, yc))
+    drain(mnq2, 1, mpq2, 1)
+    rs = strap(mnq2, [1])
+    stretch(rs)
+    jog(cx(rs), mid(rs)[1], lower=0)
+    nets["rst"] = mid(rs)
+    nets["latch"] = (lx, t_hi)
+    return nets
+
+
+# ---- row C: minimum width, reset end, timeout, Schmitt on to -------------------
+
+def make_c(y0, t1_min):
+    names = {}
+    for k in range(1, 5):
+        names[f"mnw{k}"], names[f"mpw{k}"] = "nw", "pw"
+    names.update({"mna1": "n04", "mpa1": "p03", "mna2": "n04", "mpa2": "p03", "mnd": "n015", "mpd": "p03",
+                  "mnrs": "n05", "mpr": "p06", "mpu": "p06", "mnue": "n03",
+                  "mnr1": "nr", "mpr1": "pr", "mnr2": "nr", "mpr2": "pr", "mnr3": "nr", "mpr3": "pr3"})
+    d = {k: Dev(k, v) for k, v in names.items()}
+    nmos = [v for k, v in d.items() if k.startswith("mn")]
+    pmos = [v for k, v in d.items() if k.startswith("mp")]
+    row = Row(y0, nmos, pmos, 4)
+    if row.t[0] < t1_min:                                  # Cr's plate 1.64 clear of Cf's
+        row = Row(snap(y0 + t1_min - row.t[0]), nmos, pmos, 4)
+    return d, row
+
+
+def place_c(d, row):
+    yt, yp = row.yt, row.yp
+    x = 0.35
+    for k in range(1, 5):
+        x = pair(d[f"mnw{k}"], d[f"mpw{k}"], x, yt, yp) + (PAIR if k < 4 else GAP)
+    x = pair(d["mna1"], d["mpa1"], x, yt, yp) + PAIR
+    x = pair(d["mna2"], d["mpa2"], x, yt, yp) + PAIR
+    x = pair(d["mnd"], d["mpd"], x, yt, yp) + GAP
+    x = pair(d["mnrs"], d["mpr"], x, yt, yp) + PAIR
+    mpu, mnue = d["mpu"], d["mnue"]
+    mpu.place(x, yp)
+    mnue.place(mpu.r(1)[0] - (mnue.sd[0][0] - mnue.act[0]), yt - height(mnue))
+    x = max(mpu.box[2], mnue.box[2]) + GAP
+    x = pair(d["mnr1"], d["mpr1"], x, yt, yp) + PAIR
+    x = pair(d["mnr2"], d["mpr2"], x, yt, yp) + PAIR
+    d["mnr3"].place(x, yt - height(d["mnr3"]))
+    d["mpr3"].place(x + 1.15, yp)
+
+
+def wire_c(d, row):
+    yt, yp, yc = row.yt, row.yp, row.yc
+    t1, t2, t3, t4 = row.t
+    g = d
+    nets = {}
+
+    # ---- supplies ------------------------------------------------------------
+    for k, i in (("mnw1", 0), ("mnw2", 0), ("mnw3", 0), ("mnw4", 0), ("mna2", 1), ("mnd", 1), ("mnue", 1),
+                 ("mnr1", 0), ("mpr3", 1)):
+        row.down(g[k], i)
+    for k, i in (("mpw1", 0), ("mpw2", 0), ("mpw3", 0), ("mpw4", 0), ("mpa1", 1), ("mpa2", 0), ("mpd", 1),
+                 ("mpr", 0), ("mpu", 0), ("mpr1", 0), ("mnr3", 1)):
+        row.up(g[k], i)
+
+    # ---- w1 to minw: four long inverters ---------------------------------------
+    w = [(g[f"mnw{k}"], g[f"mpw{k}"]) for k in range(1, 5)]
+    for n, p in w:
+        join(n, p)
+        drain(n, 1, p, 1)
+    lx = cx(w[0][1].r(1))
+    north(w[0][1], lx, t1)                                   # latch
+    via(1, lx, t1, lower=0)
+    nets["latch_w"] = lx
+    for k in range(1, 4):
+        x = cx(w[k][0].r(0))
+        gap_in([w[k][0]], x, yc)
+        wire("m1", (cx(w[k - 1][0].r(1)), yc), (x, yc))
+
+    # ---- a = !(minw & detb) --------------------------------------------------
+    mna1, mpa1, mna2, mpa2, mnd, mpd = (g[k] for k in ("mna1", "mpa1", "mna2", "mpa2", "mnd", "mpd"))
+    join(mna1, mpa1)
+    join(mna2, mpa2)
+    mx = cx(w[3][0].r(1)) + 0.3
+    rect("m1", w[3][0].r(1)[0], yc - 0.13, mx, yc + 0.13)
+    gap_in([mna1], mx, yc)                                   # minw, its bar under a's drain
+    drain(mna1, 0, mpa1, 0)
+    link(mna1.r(1), mna2.r(0))                               # na
+    ab = [strap(mpa1, [0]), strap(mpa2, [1])]
+    rect("m2", ab[0][0], ab[0][1], ab[1][2], ab[0][3])
+    ax = cx(mpa1.r(0))
+    wire("m2", (ax, mid(ab[0])[1]), (ax, t2))
+    nets["a"] = ax
+    dx = cx(mna2.r(1))
+    gap_in([mna2], dx, yc)                                   # detb
+
+    # ---- detb = !det ---------------------------------------------------------
+    join(mnd, mpd)
+    drain(mnd, 0, mpd, 0)
+    wire("m1", (cx(mnd.r(0)), yc), (dx, yc))
+    tx = cx(mnd.r(1))
+    gap_in([mnd], tx, yc)                                    # det, Metal3 from row A
+    stack(tx, yc, 1, 3, bottom=0)
+    nets["det"] = tx
+
+    # ---- r: MPR charges Cr, MNRS discharges it through rx ------------------------
+    mnrs, mpr, mpu, mnue = (g[k] for k in ("mnrs", "mpr", "mpu", "mnue"))
+    join(mnrs, mpr)
+    rx = cx(mnrs.r(0))
+    gap_in([mnrs], rx, yc)                                   # latch, Metal3 from row B
+    riser(rx, yc)
+    nets["latch_r"] = rx
+    rxs = strap(mnrs, [0])
+    nets["rx"] = mid(rxs)                                    # Metal2 down to MNRC and MNRF
+    drain(mnrs, 1, mpr, 1)
+    rs = strap(mpr, [1])
+    wire("m2", mid(rs), (cx(rs), t1))
+    nets["r"] = (cx(rs), t1)                                 # on to Cr's island
+
+    # ---- to = MPU (gate r) against MNUE (gate qb) ------------------------------
+    ux = cx(mpu.r(0))
+    gap_in([mpu], ux, yc)
+    wire("m1", (cx(mnrs.r(1)), yc), (ux, yc))
+    drain(mnue, 0, mpu, 1)
+    qx = cx(mnue.r(1))
+    gap_in([mnue], qx, yc)                                   # qb, Metal3 from T2
+    stack(qx, yc, 1, 3, bottom=0)
+    nets["qb"] = qx
+    ts = strap(mpu, [1])
+
+    # ---- tob: Schmitt on to --------------------------------------------------
+    mnr1, mpr1, mnr2, mpr2, mnr3, mpr3 = (g[k] for k in ("mnr1", "mpr1", "mnr2", "mpr2", "mnr3", "mpr3"))
+    join(mnr1, mpr1)
+    join(mnr2, mpr2)
+    ox = cx(mnr1.r(0))
+    gap_in([mnr1, mpr1, mnr2, mpr2], ox, yc)
+    via(1, ox, yc, lower=0)
+    wire("m2", mid(ts), (ox, mid(ts)[1]), (ox, yc))
+    nets["to"] = ox                                          # Metal2 down to MNUC
+    link(mnr1.r(1), mnr2.r(0))                               # tsn
+    link(mpr1.r(1), mpr2.r(0))                               # tsp
+    drain(mnr2, 1, mpr2, 1)
+    bx = cx(mnr3.r(0))
+    wire("m1", (cx(mnr2.r(1)), yc), (bx, yc))
+    gap_in([mnr3, mpr3], bx, yc)
+    riser(bx, yc, to="w")
+    nets["tob"] = bx                                         # Metal3 up to T3
+    a = [strap(mnr2, [0], yt - 0.2), strap(mnr3, [0], yt - 0.2)]
+    rect("m2", a[0][0], a[0][1], a[1][2], a[0][3])
+    a = [strap(mpr2, [0], yp + 0.2), strap(mpr3, [0], yp + 0.2)]
+    rect("m2", a[0][0], a[0][1], a[1][2], a[0][3])
+    return nets
+
+
+# ---- long NMOS between rows B and C -------------------------------------------
+
+LINE = 0.3              # a line's activ height (w = 0.15 um devices)
+LINE_GAP = 0.8          # a south contact's poly 0.18 past the gate ends of the line below
+
+
+def strip_feet(b):
+    """Heights of the three lines over row B's vdd rail, and row C's foot."""
+    y1 = b.y_vdd + TAP + 0.6
+    y2 = y1 + LINE + LINE_GAP
+    y3 = y2 + LINE + LINE_GAP
+    return (y1, y2, y3), snap(y3 + LINE + 0.65 - 0.03)   # row C's vss rail clear of MNRC's north contact
+
+
+def strip(feet, hs_x, to_x, rx_x):
+    """MNHT, MNUC, MNRC and MNRF on three lines over row B's vdd rail."""
+    d = {"mnht": Dev("mnht", "n_long"), "mnuc": Dev("mnuc", "n_long"),
+         "mnrc": Dev("mnrc", "mnrc"), "mnrf": Dev("mnrf", "mnrf")}
+    y1, y2, y3 = feet
+    mnht, mnuc, mnrc, mnrf = d["mnht"], d["mnuc"], d["mnrc"], d["mnrf"]
+    mnht.place(hs_x - (mnht.sd[0][0] + mnht.sd[0][2]) / 2, y1)
+    mnuc.place(to_x - (mnuc.sd[1][0] + mnuc.sd[1][2]) / 2, y2)
+    mnrc.place(rx_x - (mnrc.sd[1][0] + mnrc.sd[1][2]) / 2, y3)
+    mnrf.place(mnrc.box[2] + PAIR, y3)
+    return d
+
+
+def south(dev, x):
+    """A gate contact under a long gate at x; returns its centre."""
+    g = dev.g(0)
+    y = dev.box[1] - 0.31
+    rect("poly", x - 0.15, y, x + 0.15, g[1] + 0.05)
+    contact(x, y)
+    return (x, y)
+
+
+def wire_strip(d, b, c, pins):
+    mnht, mnuc, mnrc, mnrf = d["mnht"], d["mnuc"], d["mnrc"], d["mnrf"]
+    vdd_y, vss_y = mid(b.vdd)[1], mid(c.vss)[1]
+    nets = {}
+
+    # sources up to row C's vss rail: Metal2 across the lines above, else Metal1
+    for dev, i in ((mnht, 1), (mnuc, 0)):
+        s = strap(dev, [i])
+        wire("m2", mid(s), (cx(s), vss_y))
+        via(1, cx(s), vss_y)
+    for dev, i in ((mnrc, 0), (mnrf, 1)):
+        r = dev.r(i)
+        rect("m1", r[0], r[3] - 0.05, r[2], c.vss[1] + 0.05)
+    link(mnrc.r(1), mnrf.r(0))                             # rx
+
+    # gates on vdd: MNHT on Metal1, MNUC and MNRF on Metal2 past the lines below
+    x, y = south(mnht, cx(mnht.g(0)) - 2.0)
+    rect("m1", x - 0.2, b.vdd[3] - 0.05, x + 0.2, y)
+    for dev, x in ((mnuc, cx(mnuc.g(0)) - 2.0), (mnrf, mnrf.g(0)[2] - 0.3)):
+        x, y = south(dev, x)
+        via(1, x, y, lower=0)
+        wire("m2", (x, y), (x, vdd_y))
+        via(1, x, vdd_y)
+        nets.setdefault("gates", []).append(x)
+
+    # vctl: MNRC's north contact, Metal2 to the left, Metal3 down to row A
+    g = mnrc.g(0)
+    vx = cx(g)
+    vy = mnrc.box[3] + 0.31
+    rect("poly", vx - 0.15, g[3] - 0.05, vx + 0.15, vy)
+    contact(vx, vy)
+    via(1, vx, vy, lower=0)
+    nets["vctl"] = (vx - 1.0, vy)
+    wire("m2", (vx, vy), (vx - 1.0, vy))
+    jog(vx - 1.0, vy)
+
+    # drains: hs from row B, to and rx from row C
+    nets["hs"] = strap(mnht, [0])
+    nets["to"] = strap(mnuc, [1])
+    nets["rx"] = strap(mnrc, [1])
+    return nets
+
+
+# ---- MIMs ----------------------------------------------------------------------
+
+def inset(name):
+    """How far the kit's TopMetal1 plate lies inside its MIM (it differs with the size)."""
+    cell = KIT[name]
+    body = kit.bbox(p.bounding_box()[0] + p.bounding_box()[1] for p in cell.get_polygons(layer=36, datatype=0))
+    return kit.bbox(kit.shapes(cell, "tm1"))[0] - body[0]
+
+
+def mim(name, x, y):
+    """A kit MIM with its lower left at (x, y); returns its outline and its TopMetal1 plate."""
+    cell = KIT[name]
+    kit.place(cell, x, y)
+    body = kit.bbox(p.bounding_box()[0] + p.bounding_box()[1] for p in cell.get_polygons(layer=36, datatype=0))
+    plate = kit.bbox(kit.shapes(cell, "tm1"))
+    return (x + body[0], y + body[1], x + body[2], y + body[3]), (x + plate[0], y + plate[1], x + plate[2], y + plate[3])
+
+
+def island(x, y, strip_to, lo):
+    """The top plate's Metal5 island at (x, y): TopVia1, TopMetal1 to the plate, the stack from Metal lo."""
+    rect("m5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    x0, x1 = sorted((x - 0.8 if strip_to > x else x + 0.8, strip_to))
+    rect("tm1", x0, y - 0.82, x1, y + 0.82)
+    for k in range(lo, 5):
+        via(k, x, y, lower=PAD if k == lo else 0.4, upper=0.4)
+
+
+def plate_tie(x, y):
+    """A bottom plate's via stack from a vss rail at (x, y) up to Metal5."""
+    for k in range(1, 5):
+        via(k, x, y, lower=PAD if k == 1 else 0.4, upper=0.4)
+
+
+# ---- the cell --------------------------------------------------------------------
+
+TM_GAP = 1.64                           # TopMetal1 plate to plate (TM1.b)
+M5_OUT = 0.6                            # the kit's Metal5 plate past its MIM
+
+
+def m3_path(*points):
+    """Metal3 through points, a Via2 at each corner onto a Metal2 jog (odd legs on Metal2)."""
+    for k, (a, b) in enumerate(zip(points, points[1:])):
+        wire("m3" if k % 2 == 0 else "m2", a, b)
+    for p in points[1:-1]:
+        via(2, *p)
+
+
 def main():
     kit.begin("vq_mono", DEVICES)
     pins = {}
-    d, row = row_a(pins)
-    x1 = snap(max(v.box[2] for v in d.values()) + 1.5)
-    pmos = [v for k, v in d.items() if k.startswith("mp")]
-    row.finish(x1, "a", pmos)
-    nets = wire_a(d, row, pins, x1)
 
-    # ---- ports ---------------------------------------------------------------
-    t1, t2 = row.t
+    # ---- placement -----------------------------------------------------------
+    # rows A, B and C from the bottom, the long NMOS between B and C; Cr's plate over row C
+    # must clear Cf's by 1.64 um, so row C's first track (r, to Cr's island) rises above it
+    da, ra = row_a(pins)
+    levels = [snap(ra.t[1] + TRACK * (k + 1)) for k in range(4)]      # jogs between rows A and B
+    db, rb = make_b(snap(levels[3] - 0.3))
+    feet, y_c = strip_feet(rb)
+    y_m = snap(0.6 + 13.5 - inset("cf") + TM_GAP - inset("ch"))         # Ch's and Cr's foot
+    t1_min = y_m + inset("cr") + 0.82 + 0.05
+    dc, rc = make_c(y_c, t1_min)
+    place_c(dc, rc)
+    qb_c = cx(dc["mnue"].r(1))
+    place_b(db, rb, cx(da["mpt2"].r(0)), qb_c + 0.6)
+    ds = strip(feet, cx(db["mpht"].r(1)), cx(dc["mnr1"].r(0)), cx(dc["mnrs"].r(0)))
+    every = [*da.values(), *db.values(), *dc.values(), *ds.values()]
+    x1 = snap(max(v.box[2] for v in every) + 0.4)
+    for row, d, tag in ((ra, da, "a"), (rb, db, "b"), (rc, dc, "c")):
+        row.finish(x1, tag, [v for k, v in d.items() if k.startswith("mp")])
+
+    # ---- wiring in the rows --------------------------------------------------
+    na = wire_a(da, ra, pins, x1)
+    nb = wire_b(db, rb)
+    nc = wire_c(dc, rc)
+    ns = wire_strip(ds, rb, rc, pins)
+
+    # vdd rails joined on Metal2 along the left edge
+    sx = 0.03 + SPINE / 2
+    for row in (ra, rb, rc):
+        v = row.vdd
+        rect("m1", 0.0, v[1] + 0.1, v[0] + 0.1, v[3] - 0.1)
+        via(1, sx, mid(v)[1], lower=0, upper=0)
+    rect("m2", 0.03, mid(ra.vdd)[1] - PAD / 2, 0.03 + SPINE, mid(rc.vdd)[1] + PAD / 2)
+
+    # ---- ports of row A --------------------------------------------------------
+    t1, t2 = ra.t
     px = x1 - 0.35
-    wire("m2", (nets["vctl"][0], t1), (px, t1))
+    wire("m2", (na["vctl"][0], t1), (px, t1))
     port("vctl", px, t1, pins)
-    ax = cx(d["mpt2"].r(0))
+    ax = cx(da["mpt2"].r(0))
     jx = x1 - 1.0
     wire("m2", (ax, t2), (jx, t2), (jx, t2 + 0.45), (px, t2 + 0.45))
     port("ar_en", px, t2 + 0.45, pins)
-    dx, dy = nets["det"]
+    dx, dy = na["det"]
     wire("m3", (dx, dy), (dx, 0.35))
     via(2, dx, 0.35)
     wire("m2", (dx, 0.35), (dx + 0.7, 0.35))
     port("det", dx + 0.7, 0.35, pins)
-    for name in ("qb", "enb", "h", "vctl"):
-        x, y = nets[name]
-        if name != "qb":
-            via(2, x, y) if name != "vctl" else None
-        wire("m3", (x, y), (x, row.y_vdd + 1.0))
-        label("m3", name, x, row.y_vdd + 0.9)
-    label("m2", "f", *nets["f"])
+
+    # ---- between rows A and B: Metal3, jogs on Metal2 ---------------------------
+    l1, l2, l3, l4 = levels
+    x, y = na["enb"]
+    via(2, x, y)
+    wire("m3", (x, y), nb["enb"])
+    x, y = na["h"]
+    via(2, x, y)
+    hx = nb["h"]
+    m3_path((x, y), (x, l2), (hx, l2), (hx, rb.yc))
+    qx, qy = na["qb"]
+    qbx, qby = nb["qb"]
+    m3_path((qx, qy), (qx, l1), (qbx, l1), (qbx, qby))
+    m3_path((dx, dy), (dx, l3), (nc["det"], l3), (nc["det"], rc.yc))
+    vx, vy = na["vctl"]
+    svx, svy = ns["vctl"]
+    m3_path((vx, vy), (vx, l4), (svx, l4), (svx, svy))
+    arx = nb["ar_en"]
+    via(2, arx, t2)
+    wire("m3", (arx, t2), (arx, rb.yc))
+    rsx, rsy = nb["rst"]
+    x_ra = cx(da["mnhs"].r(1)) + 0.55                      # rst down row A between MNHS and MNFI
+    m3_path((rsx, rsy), (rsx, l2), (x_ra, l2), (x_ra, 0.35))
+    via(2, x_ra, 0.35)
+    wire("m2", (x_ra, 0.35), (x_ra + 0.7, 0.35))
+    port("rst", x_ra + 0.7, 0.35, pins)
+
+    # ---- between rows B and C: Metal3 through the long NMOS, jogs on C's tracks --
+    c1, c2, c3, c4 = rc.t
+    t_lo, t_hi = rb.t
+    m3_path((qbx, qby), (qbx, c4), (nc["qb"], c4), (nc["qb"], rc.yc))
+    m3_path((nc["tob"], rc.yc), (nc["tob"], c3), (nb["tob"], c3), (nb["tob"], t_lo))
+    wire("m2", (nc["a"], c2), (nb["a"], c2))
+    via(2, nb["a"], c2)
+    wire("m3", (nb["a"], c2), (nb["a"], t_lo))
+    x_l1 = nc["a"] - 0.6                                   # latch up to W1 on C's first track
+    wire("m2", (x_l1, t_hi), (px, t_hi))
+    port("latch", px, t_hi, pins)
+    m3_path((x_l1, t_hi), (x_l1, c1), (nc["latch_w"], c1))
+    via(2, x_l1, t_hi)
+    via(2, nc["latch_r"], t_hi)
+    wire("m3", (nc["latch_r"], t_hi), (nc["latch_r"], rc.yc))
+    hs = ns["hs"]
+    wire("m2", nb["hs"], (cx(hs), mid(hs)[1]))
+    wire("m2", (nc["to"], rc.yc), mid(ns["to"]))
+    wire("m2", nc["rx"], mid(ns["rx"]))
+
+    # ---- MIMs over the logic ---------------------------------------------------
+    # Cf over rows A and B, its island right of it on f; Ch and Cr over row C, their TopMetal1
+    # 1.64 clear of Cf's; Ch's island left of it on h's Metal3, Cr's right of it on r's track
+    cf, cf_tm = mim("cf", 0.6, 0.6)
+    fx, fy = na["f"]
+    ix, iy = cf[2] + M5_OUT + 0.8, snap(cf_tm[1] + 0.9)
+    wire("m2", (fx, iy), (ix, iy), w=PAD)
+    island(ix, iy, cf_tm[2] - 0.2, 2)
+    ch, ch_tm = mim("ch", hx + 0.5 + 0.3 + M5_OUT, y_m)
+    cr, cr_tm = mim("cr", snap(ch_tm[2] + TM_GAP - inset("cr") + 0.05), y_m)
+    y_h = snap(ch_tm[1] + 0.82 + 0.1)
+    wire("m3", (hx, rb.yc), (hx, y_h))
+    island(hx, y_h, ch_tm[0] + 0.2, 3)
+    rx_, ry = nc["r"]
+    ir = snap(max(cr[2] + M5_OUT + 0.8, nc["tob"] + 0.65, qbx + 0.65))
+    wire("m2", (rx_, ry), (ir, ry), w=PAD)
+    island(ir, ry, cr_tm[2] - 0.2, 2)
+    rect("m5", ch[0] - M5_OUT, cf[3], min(cr[2], cf[2]) + M5_OUT, ch[1])    # the vss plates merged
+    plate_tie(cf[0] + 0.75 * (cf[2] - cf[0]), mid(ra.vss)[1])
+    plate_tie(ch[0] + 1.5, mid(rc.vss)[1])
+    plate_tie(cr[0] + 3.6, mid(rc.vss)[1])
 
     # ---- labels and write ----------------------------------------------------
     for name, (lx, ly) in pins.items():
         label("m2", name, lx, ly)
-    label("m1", "vss", *mid(row.vss))
-    label("m1", "vdd", *mid(row.vdd))
+    for row in (ra, rb, rc):
+        label("m1", "vss", *mid(row.vss))
+        label("m1", "vdd", *mid(row.vdd))
     out = kit.write()
     x0, y0, x1, y1 = kit.outline()
     print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
