@@ -11,25 +11,53 @@ from kit import GDS, KIT, PAD, Dev, label, mid, mos, rect, snap, stack, um, via,
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_mono.sp
 L = 0.13
+MPT_W, MNT_W = 0.3, 0.8                    # trigger NAND3 (det, ar_en, qb)
+MPT4_W, MNT4_W = 1.2, 0.6                  # en inverter
+MPH_W, MPH_NG = 2.0, 2                     # recharges Ch within the shortest reset
+MNHS_W, MNHC_W = 0.5, 0.3                  # h discharge, two vctl NMOS in series (MNHC1, MNHC2)
+MNFT_W, MNFT_L = 0.6, 1.0                  # floor leg on f, 0.6 um^2 for matching
+MPFI_W, MNFI_W, MPFS_W = 0.3, 0.15, 0.3    # enf inverter, MPF's source switch
+MPF_W, MPF_L = 0.15, 5.0                   # floor current from vss gate; L <= 5 um (transit time)
+MNFR_W = 1.0                               # clears Cf within the shortest reset
+MPHT_W, MNHE_W = 0.6, 0.3                  # threshold on h, hs down while h is precharged
+MN_LONG_W, MN_LONG_L = 0.15, 10.0          # MNHT and MNUC, weak fixed pull-downs (about 1 uA)
+MPS_W, MNS_W, MPS3_W = 0.3, 0.15, 0.15     # Schmitt on hs (MPS1, MPS2; MNS1 to MNS3; MPS3)
+ML_W = 0.6                                 # set-dominant latch NAND2
+MPM_W, MNM_W = 0.3, 0.6                    # NAND4 n1
+MPQ1_W, MNQ1_W = 0.6, 0.3                  # qb inverter
+MPQ2_W, MNQ2_W = 0.8, 0.4                  # rst drives vq_gates and the wire
+MW_W, MW_L = 0.15, 0.4                     # four long inverters, about 0.3 ns at tt
+MPD_W, MND_W = 0.3, 0.15                   # detb inverter
+MPA_W, MNA_W = 0.3, 0.4                    # reset end NAND2 a
+MPR_W, MNRS_W = 0.6, 0.5                   # timeout timer r
+MNRC_W, MNRC_L = 0.15, 1.0                 # minimum width, weak
+MNRF_W, MNRF_L = 0.15, 4.0                 # floor leg, about 1/4 of MNRC at VDD
+MPU_W, MNUE_W = 0.6, 0.3                   # threshold on r, to down while latch is low
+MPR_S_W, MNR_S_W, MPR3_W, MR_L = 0.3, 0.15, 0.15, 0.25   # Schmitt on to (MPR1 to MPR3, MNR1 to MNR3)
+CF, CH, CR = 13.5, 6.2, 4.4                # MIM sides: 276, 58 and 29 fF
+
 DEVICES = {
-    # trigger
-    "p03": mos("p", 0.3, L), "n08": mos("n", 0.8, L),
-    "p12": mos("p", 1.2, L), "n06": mos("n", 0.6, L),
-    # hold-off timer
-    "mph": mos("p", 2.0, L, 2), "n05": mos("n", 0.5, L), "n03": mos("n", 0.3, L),
-    "mnft": mos("n", 0.6, 1.0),
-    # floor timer
-    "n015": mos("n", 0.15, L), "mpf": mos("p", 0.15, 5.0), "n10": mos("n", 1.0, L),
-    # threshold on h, Schmitt, latch, NAND4, outputs
-    "p06": mos("p", 0.6, L), "p015": mos("p", 0.15, L), "n04": mos("n", 0.4, L), "p08": mos("p", 0.8, L),
-    "n_long": mos("n", 0.15, 10.0),
-    # minimum width inverters, timeout timer, Schmitt on to
-    "nw": mos("n", 0.15, 0.4), "pw": mos("p", 0.15, 0.4),
-    "mnrc": mos("n", 0.15, 1.0), "mnrf": mos("n", 0.15, 4.0),
-    "nr": mos("n", 0.15, 0.25), "pr": mos("p", 0.3, 0.25), "pr3": mos("p", 0.15, 0.25),
-    # MIMs
-    "cf": ("cmim", {"w": um(13.5), "l": um(13.5)}), "ch": ("cmim", {"w": um(6.2), "l": um(6.2)}),
-    "cr": ("cmim", {"w": um(4.4), "l": um(4.4)}),
+    "mpt": mos("p", MPT_W, L), "mnt": mos("n", MNT_W, L),
+    "mpt4": mos("p", MPT4_W, L), "mnt4": mos("n", MNT4_W, L),
+    "mph": mos("p", MPH_W, L, MPH_NG), "mnhs": mos("n", MNHS_W, L), "mnhc": mos("n", MNHC_W, L),
+    "mnft": mos("n", MNFT_W, MNFT_L),
+    "mpfi": mos("p", MPFI_W, L), "mnfi": mos("n", MNFI_W, L), "mpfs": mos("p", MPFS_W, L),
+    "mpf": mos("p", MPF_W, MPF_L), "mnfr": mos("n", MNFR_W, L),
+    "mpht": mos("p", MPHT_W, L), "mnhe": mos("n", MNHE_W, L), "mn_long": mos("n", MN_LONG_W, MN_LONG_L),
+    "mps": mos("p", MPS_W, L), "mns": mos("n", MNS_W, L), "mps3": mos("p", MPS3_W, L),
+    "mpl": mos("p", ML_W, L), "mnl": mos("n", ML_W, L),
+    "mpm": mos("p", MPM_W, L), "mnm": mos("n", MNM_W, L),
+    "mpq1": mos("p", MPQ1_W, L), "mnq1": mos("n", MNQ1_W, L),
+    "mpq2": mos("p", MPQ2_W, L), "mnq2": mos("n", MNQ2_W, L),
+    "mpw": mos("p", MW_W, MW_L), "mnw": mos("n", MW_W, MW_L),
+    "mpd": mos("p", MPD_W, L), "mnd": mos("n", MND_W, L),
+    "mpa": mos("p", MPA_W, L), "mna": mos("n", MNA_W, L),
+    "mpr": mos("p", MPR_W, L), "mnrs": mos("n", MNRS_W, L),
+    "mnrc": mos("n", MNRC_W, MNRC_L), "mnrf": mos("n", MNRF_W, MNRF_L),
+    "mpu": mos("p", MPU_W, L), "mnue": mos("n", MNUE_W, L),
+    "mpr_s": mos("p", MPR_S_W, MR_L), "mnr_s": mos("n", MNR_S_W, MR_L), "mpr3": mos("p", MPR3_W, MR_L),
+    "cf": ("cmim", {"w": um(CF), "l": um(CF)}), "ch": ("cmim", {"w": um(CH), "l": um(CH)}),
+    "cr": ("cmim", {"w": um(CR), "l": um(CR)}),
 }
 
 # ---- drawing pitches (um) ----------------------------------------------------
@@ -199,9 +227,9 @@ def pair(n, p, x, yt, yp, j=0):
 # ---- row A: trigger, hold-off and floor timers --------------------------------
 
 def row_a(pins):
-    names = {"mnt3": "n08", "mnt2": "n08", "mnt1": "n08", "mpt3": "p03", "mpt2": "p03", "mpt1": "p03",
-             "mnt4": "n06", "mpt4": "p12", "mph": "mph", "mnhs": "n05", "mnfi": "n015", "mpfi": "p03",
-             "mnfr": "n10", "mpfs": "p03", "mpf": "mpf", "mnft": "mnft", "mnhc1": "n03", "mnhc2": "n03"}
+    names = {"mnt3": "mnt", "mnt2": "mnt", "mnt1": "mnt", "mpt3": "mpt", "mpt2": "mpt", "mpt1": "mpt",
+             "mnt4": "mnt4", "mpt4": "mpt4", "mph": "mph", "mnhs": "mnhs", "mnfi": "mnfi", "mpfi": "mpfi",
+             "mnfr": "mnfr", "mpfs": "mpfs", "mpf": "mpf", "mnft": "mnft", "mnhc1": "mnhc", "mnhc2": "mnhc"}
     d = {k: Dev(k, v) for k, v in names.items()}
     nmos = [v for k, v in d.items() if k.startswith("mn")]
     pmos = [v for k, v in d.items() if k.startswith("mp")]
@@ -327,11 +355,11 @@ def wire_a(d, row, pins, x1):
 # ---- row B: threshold on h, Schmitt, latch, NAND4, outputs --------------------
 
 def make_b(y0):
-    names = {"mpht": "p06", "mnhe": "n03",
-             "mps1": "p03", "mns1": "n015", "mps2": "p03", "mns2": "n015", "mns3": "n015", "mps3": "p015",
-             "mpl1": "p06", "mnl1": "n06", "mpl2": "p06", "mnl2": "n06",
-             "mpm1": "p03", "mnm1": "n06", "mpm2": "p03", "mnm2": "n06", "mpm3": "p03", "mnm3": "n06",
-             "mpm4": "p03", "mnm4": "n06", "mpq1": "p06", "mnq1": "n03", "mpq2": "p08", "mnq2": "n04"}
+    names = {"mpht": "mpht", "mnhe": "mnhe",
+             "mps1": "mps", "mns1": "mns", "mps2": "mps", "mns2": "mns", "mns3": "mns", "mps3": "mps3",
+             "mpl1": "mpl", "mnl1": "mnl", "mpl2": "mpl", "mnl2": "mnl",
+             "mpm1": "mpm", "mnm1": "mnm", "mpm2": "mpm", "mnm2": "mnm", "mpm3": "mpm", "mnm3": "mnm",
+             "mpm4": "mpm", "mnm4": "mnm", "mpq1": "mpq1", "mnq1": "mnq1", "mpq2": "mpq2", "mnq2": "mnq2"}
     d = {k: Dev(k, v) for k, v in names.items()}
     nmos = [v for k, v in d.items() if k.startswith("mn")]
     pmos = [v for k, v in d.items() if k.startswith("mp")]
@@ -478,10 +506,10 @@ def wire_b(d, row):
 def make_c(y0, t1_min):
     names = {}
     for k in range(1, 5):
-        names[f"mnw{k}"], names[f"mpw{k}"] = "nw", "pw"
-    names.update({"mna1": "n04", "mpa1": "p03", "mna2": "n04", "mpa2": "p03", "mnd": "n015", "mpd": "p03",
-                  "mnrs": "n05", "mpr": "p06", "mpu": "p06", "mnue": "n03",
-                  "mnr1": "nr", "mpr1": "pr", "mnr2": "nr", "mpr2": "pr", "mnr3": "nr", "mpr3": "pr3"})
+        names[f"mnw{k}"], names[f"mpw{k}"] = "mnw", "mpw"
+    names.update({"mna1": "mna", "mpa1": "mpa", "mna2": "mna", "mpa2": "mpa", "mnd": "mnd", "mpd": "mpd",
+                  "mnrs": "mnrs", "mpr": "mpr", "mpu": "mpu", "mnue": "mnue",
+                  "mnr1": "mnr_s", "mpr1": "mpr_s", "mnr2": "mnr_s", "mpr2": "mpr_s", "mnr3": "mnr_s", "mpr3": "mpr3"})
     d = {k: Dev(k, v) for k, v in names.items()}
     nmos = [v for k, v in d.items() if k.startswith("mn")]
     pmos = [v for k, v in d.items() if k.startswith("mp")]
@@ -629,7 +657,7 @@ def strip_feet(b):
 
 def strip(feet, hs_x, to_x, rx_x):
     """MNHT, MNUC, MNRC and MNRF on three lines over row B's vdd rail."""
-    d = {"mnht": Dev("mnht", "n_long"), "mnuc": Dev("mnuc", "n_long"),
+    d = {"mnht": Dev("mnht", "mn_long"), "mnuc": Dev("mnuc", "mn_long"),
          "mnrc": Dev("mnrc", "mnrc"), "mnrf": Dev("mnrf", "mnrf")}
     y1, y2, y3 = feet
     mnht, mnuc, mnrc, mnrf = d["mnht"], d["mnuc"], d["mnrc"], d["mnrf"]
@@ -780,12 +808,11 @@ def main():
     # ---- ports of row A --------------------------------------------------------
     t1, t2 = ra.t
     px = x1 - 0.35
-    wire("m2", (na["vctl"][0], t1), (px, t1))
-    port("vctl", px, t1, pins)
-    ax = cx(da["mpt2"].r(0))
     jx = x1 - 1.0
-    wire("m2", (ax, t2), (jx, t2), (jx, t2 + 0.45), (px, t2 + 0.45))
-    port("ar_en", px, t2 + 0.45, pins)
+    wire("m2", (na["vctl"][0], t1), (jx, t1), (jx, t1 - 0.8), (px, t1 - 0.8))
+    port("vctl", px, t1 - 0.8, pins)                        # below ar_en, clear of the jogs above row A
+    wire("m2", (cx(da["mpt2"].r(0)), t2), (px, t2))
+    port("ar_en", px, t2, pins)
     dx, dy = na["det"]
     wire("m3", (dx, dy), (dx, 0.35))
     via(2, dx, 0.35)
