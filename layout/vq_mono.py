@@ -122,8 +122,8 @@ def north(dev, x, y):
     return contact(x, y)
 
 
-def gap_in(devs, x, y, reach=()):
-    """A gate contact at (x, y) on a bar that meets the gates of devs (and the gates reach)."""
+def gap_in(devs, x, y):
+    """A gate contact at (x, y) on a bar that meets the gates of devs."""
     xs = [v for d in devs for i in range(len(d.gates)) for v in (d.g(i)[0], d.g(i)[2])]
     bar(min(xs + [x - 0.15]), max(xs + [x + 0.15]), y)
     for d in devs:
@@ -143,9 +143,9 @@ def riser(x, y, lower=0, to="n"):
     rect("m3", *box)
 
 
-def stretch(box, to="s"):
+def stretch(box):
     """A strap's Metal2 pad stretched 0.21 down (M2.d where a via2 lands on it)."""
-    rect("m2", box[0], box[1] - 0.21 if to == "s" else box[1], box[2], box[3] + (0.21 if to == "n" else 0))
+    rect("m2", box[0], box[1] - 0.21, box[2], box[3])
 
 
 def jog(x, y, lower=PAD):
@@ -226,7 +226,7 @@ def pair(n, p, x, yt, yp, j=0):
 
 # ---- row A: trigger, hold-off and floor timers --------------------------------
 
-def row_a(pins):
+def row_a():
     names = {"mnt3": "mnt", "mnt2": "mnt", "mnt1": "mnt", "mpt3": "mpt", "mpt2": "mpt", "mpt1": "mpt",
              "mnt4": "mnt4", "mpt4": "mpt4", "mph": "mph", "mnhs": "mnhs", "mnfi": "mnfi", "mpfi": "mpfi",
              "mnfr": "mnfr", "mpfs": "mpfs", "mpf": "mpf", "mnft": "mnft", "mnhc1": "mnhc", "mnhc2": "mnhc"}
@@ -234,8 +234,7 @@ def row_a(pins):
     nmos = [v for k, v in d.items() if k.startswith("mn")]
     pmos = [v for k, v in d.items() if k.startswith("mp")]
     row = Row(0.0, nmos, pmos, 2)
-    yt, yp, yc = row.yt, row.yp, row.yc
-    t1, t2 = row.t
+    yt, yp = row.yt, row.yp
 
     # placement, left to right; each gate takes its input at its left and drives at its right
     x = LEFT
@@ -253,7 +252,7 @@ def row_a(pins):
     return d, row
 
 
-def wire_a(d, row, pins, x1):
+def wire_a(d, row):
     yt, yp, yc = row.yt, row.yp, row.yc
     t1, t2 = row.t
     mnt3, mnt2, mnt1, mpt3, mpt2, mpt1 = (d[k] for k in ("mnt3", "mnt2", "mnt1", "mpt3", "mpt2", "mpt1"))
@@ -350,8 +349,6 @@ def wire_a(d, row, pins, x1):
     return nets
 
 
-
-
 # ---- row B: threshold on h, Schmitt, latch, NAND4, outputs --------------------
 
 def make_b(y0):
@@ -394,7 +391,7 @@ def place_b(d, row, enb_x, tob_x):
 def wire_b(d, row):
     yt, yp, yc = row.yt, row.yp, row.yc
     t_lo, t_hi = row.t
-    g = {k: d[k] for k in d}
+    g = d
     nets = {}
 
     # ---- supplies ------------------------------------------------------------
@@ -497,7 +494,6 @@ def wire_b(d, row):
     stretch(rs)
     jog(cx(rs), mid(rs)[1], lower=0)
     nets["rst"] = mid(rs)
-    nets["latch"] = (lx, t_hi)
     return nets
 
 
@@ -677,7 +673,7 @@ def south(dev, x):
     return (x, y)
 
 
-def wire_strip(d, b, c, pins):
+def wire_strip(d, b, c):
     mnht, mnuc, mnrc, mnrf = d["mnht"], d["mnuc"], d["mnrc"], d["mnrf"]
     vdd_y, vss_y = mid(b.vdd)[1], mid(c.vss)[1]
     nets = {}
@@ -775,7 +771,7 @@ def main():
     # ---- placement -----------------------------------------------------------
     # rows A, B and C from the bottom, the long NMOS between B and C; Cr's plate over row C
     # must clear Cf's by 1.64 um, so row C's first track (r, to Cr's island) rises above it
-    da, ra = row_a(pins)
+    da, ra = row_a()
     levels = [snap(ra.t[1] + TRACK * (k + 1)) for k in range(4)]      # jogs between rows A and B
     db, rb = make_b(snap(levels[3] - 0.3))
     feet, y_c = strip_feet(rb)
@@ -792,10 +788,10 @@ def main():
         row.finish(x1, tag, [v for k, v in d.items() if k.startswith("mp")])
 
     # ---- wiring in the rows --------------------------------------------------
-    na = wire_a(da, ra, pins, x1)
+    na = wire_a(da, ra)
     nb = wire_b(db, rb)
     nc = wire_c(dc, rc)
-    ns = wire_strip(ds, rb, rc, pins)
+    ns = wire_strip(ds, rb, rc)
 
     # vdd rails joined on Metal2 along the left edge
     sx = 0.03 + SPINE / 2
