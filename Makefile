@@ -4,8 +4,9 @@
 VENV := build/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/vilqar.toml
+SIGNOFF_RUNS := signoff-vilqar signoff-vilqar_core signoff-vilqar_pixel
 
-.PHONY: setup tables stimuli cosim pixel plots vdd-curve unit layout layout-png signoff test crossings ctrl-tb ctrl-flow model-curve dead-vctl model-plots clean
+.PHONY: setup tables stimuli cosim pixel plots vdd-curve unit layout layout-png signoff $(SIGNOFF_RUNS) test crossings ctrl-tb ctrl-flow model-curve dead-vctl model-plots clean
 
 # ---- set-up ------------------------------------------------------------------
 $(VENV)/.done: requirements.txt
@@ -63,28 +64,37 @@ unit: setup cosim
 
 # ---- layout ------------------------------------------------------------------
 # kit PCells in KLayout's Python, gdstk for that Python in build/pylayout
-# build/gds/vq_core.gds is never committed
+# build/gds/*.gds are never committed; the pixel reads the five blocks' files
 PYTHON_EXE ?= /opt/eda/bin/python3
 LAYOUT_PY := build/pylayout
+BLOCKS := vq_core vq_pq vq_buf vq_mono vq_gates
 $(LAYOUT_PY)/.done:
 	$(PYTHON_EXE) -m pip install -q --no-deps --target $(LAYOUT_PY) gdstk==1.0.2
 	touch $@
 
 layout: $(LAYOUT_PY)/.done
-	$(PYTHON_EXE) layout/vq_core.py
+	for cell in $(BLOCKS) vilqar_pixel; do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
-# committed picture of the layout (KLayout, no window)
+# committed pictures of the core and the pixel (KLayout, no window)
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=doc/img/vq_core_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/vilqar_pixel.gds -rd png=doc/img/vilqar_pixel_layout.png
 
 # ---- sign-off and CI ---------------------------------------------------------
 # signed off only on a last line of SIGNOFF PASS
-signoff: setup layout cosim
-	signoff run $(CONFIG)
-	signoff run signoff/vilqar_core.toml
+# The three configurations run at once (make -j3 signoff), each in build/signoff/NAME, with the
+# cores shared out: the pixel's and the core's runs end while vilqar's supply bench still runs.
+JOBS_vilqar       := 5
+JOBS_vilqar_core  := 1
+JOBS_vilqar_pixel := 2
+signoff: $(SIGNOFF_RUNS)
 
-# what .ci/run runs
-test: unit signoff
+$(SIGNOFF_RUNS): signoff-%: setup layout cosim
+	signoff run signoff/$*.toml -j $(JOBS_$*)
+
+# what .ci/run runs: the tests and the three configurations at once, each one's output whole
+test:
+	$(MAKE) -j4 --output-sync=target unit signoff
 
 # ---- crossings (outside CI) --------------------------------------------------
 # shortest bench of each block at the six corners of design/crossings.toml, CROSS_JOBS at once
