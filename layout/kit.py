@@ -314,13 +314,14 @@ ROW_GAP = 0.62          # NMOS activ top to PMOS activ bottom (pSD.j, NW.d, NW.c
 PORT = 0.40             # port pad side on Metal2
 
 
-def rails(x1, y_vdd):
-    """Full-width ptap1 (vss, at the bottom) and ntap1 (vdd, its activ from y_vdd) with their Metal1."""
-    cells = late({"vss_tap": ("ptap1", {"w": um(x1 - 0.06), "l": um(TIE)}),
-                  "vdd_tap": ("ntap1", {"w": um(x1 - 0.48), "l": um(TAP)})})
-    TOP.add(gdstk.Reference(cells["vss_tap"], (0.03, 0.03)))
-    TOP.add(gdstk.Reference(cells["vdd_tap"], (0.24, snap(y_vdd))))
-    vss = rect("m1", 0.03, 0.03, x1 - 0.03, 0.03 + RAIL)
+def rails(x1, y_vdd, y0=0.0, tag=""):
+    """Full-width ptap1 (vss, its foot at y0) and ntap1 (vdd, its activ from y_vdd) with their Metal1."""
+    vss_tap, vdd_tap = (f"vss_tap_{tag}", f"vdd_tap_{tag}") if tag else ("vss_tap", "vdd_tap")
+    cells = late({vss_tap: ("ptap1", {"w": um(x1 - 0.06), "l": um(TIE)}),
+                  vdd_tap: ("ntap1", {"w": um(x1 - 0.48), "l": um(TAP)})})
+    TOP.add(gdstk.Reference(cells[vss_tap], (0.03, snap(y0 + 0.03))))
+    TOP.add(gdstk.Reference(cells[vdd_tap], (0.24, snap(y_vdd))))
+    vss = rect("m1", 0.03, y0 + 0.03, x1 - 0.03, y0 + 0.03 + RAIL)
     vdd = rect("m1", 0.24, y_vdd, x1 - 0.24, y_vdd + TAP)
     return vss, vdd
 
@@ -337,10 +338,10 @@ def bar(x0, x1, y):
     return rect("poly", x0, y - 0.15, x1, y + 0.15)
 
 
-def join(nmos, pmos):
+def join(nmos, pmos, pairs=None):
     """The gates of an NMOS and the PMOS over it, joined straight across the gap."""
-    for a, b in zip(nmos.gates, pmos.gates):
-        a, b = nmos.at(a), pmos.at(b)
+    for i, j in pairs or zip(range(len(nmos.gates)), range(len(pmos.gates))):
+        a, b = nmos.g(i), pmos.g(j)
         rect("poly", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
 
 
@@ -357,11 +358,12 @@ def north(dev, x, y):
 def drain(nmos, i, pmos, j):
     """NMOS region i up to PMOS region j on Metal1, across the gap."""
     a, b = nmos.r(i), pmos.r(j)
-    rect("m1", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
+    rect("m1", min(a[0], b[0]), a[3] - 0.05, max(a[2], b[2]), b[1] + 0.05)
 
 
-def strap(dev, regions, y):
+def strap(dev, regions, y=None):
     """Via stacks on the regions at height y (top cell's frame); their Metal2 bar."""
+    y = mid(dev.box)[1] if y is None else y
     return dev.at(dev.strap(regions, y=y - dev.origin[1]))
 
 

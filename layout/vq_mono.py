@@ -2,11 +2,8 @@
 # ------------------------------------------------------------------------------
 # vq_mono.py          Drawn hold-off and reset monostable of Vilqar
 # ------------------------------------------------------------------------------
-from pathlib import Path
-
 import kit
-import gdstk  # noqa: E402  (kit puts the pinned copy on the path)
-from kit import GDS, KIT, PAD, Dev, label, mid, mos, rect, snap, stack, um, via, well, wire
+from kit import KIT, PAD, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, label, mid, mos, north, port, rails, rect, snap, stack, strap, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_mono.sp
@@ -61,11 +58,6 @@ DEVICES = {
 }
 
 # ---- drawing pitches (um) ----------------------------------------------------
-RAIL = 0.5              # vss rail Metal1 height
-TIE = 0.42              # its ptap1 activ, lower than the rail (pSD.j to the NMOS gates)
-TAP = 0.6               # vdd rail (ntap1) height; its nBuLay reaches 1 um (NBL.a)
-ROW_GAP = 0.62          # NMOS activ top to PMOS activ bottom (pSD.j, NW.d, NW.c)
-PORT = 0.40             # port pad side on Metal2
 GAP = 0.5               # between gates
 PAIR = 0.3              # between the two halves of a gate
 TRACK = 0.51            # Metal2 pitch of a 0.2 um wire past a stack's 0.4 um pad (0.1 + 0.21 + 0.2)
@@ -75,52 +67,6 @@ SPINE = 0.26            # Metal2 joining the vdd rails along the left edge
 
 
 # ---- helpers -----------------------------------------------------------------
-
-def rails(x1, y0, y_vdd, tag):
-    """Full-width ptap1 (vss, its foot at y0) and ntap1 (vdd, its activ from y_vdd) with their Metal1."""
-    specs = {f"vss_tap_{tag}": ("ptap1", {"w": um(x1 - 0.06), "l": um(TIE)}),
-             f"vdd_tap_{tag}": ("ntap1", {"w": um(x1 - 0.48), "l": um(TAP)})}
-    scratch = GDS / f"{kit.TOP.name}_rails_{tag}.gds"
-    kit.kit_cells(specs, scratch)
-    cells = {c.name: c for c in gdstk.read_gds(str(scratch)).cells if c.name in specs}
-    Path(scratch).unlink()
-    for c in cells.values():
-        c.name = f"{kit.TOP.name}_{c.name}"
-    kit.TOP.add(gdstk.Reference(cells[f"vss_tap_{tag}"], (0.03, snap(y0 + 0.03))))
-    kit.TOP.add(gdstk.Reference(cells[f"vdd_tap_{tag}"], (0.24, snap(y_vdd))))
-    vss = rect("m1", 0.03, y0 + 0.03, x1 - 0.03, y0 + 0.03 + RAIL)
-    vdd = rect("m1", 0.24, y_vdd, x1 - 0.24, y_vdd + TAP)
-    return vss, vdd
-
-
-def contact(x, y):
-    """A gate contact on poly at (x, y) with its Metal1 (0.40 x 0.26, room for a via)."""
-    rect("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    rect("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    return rect("m1", x - 0.2, y - 0.13, x + 0.2, y + 0.13)
-
-
-def bar(x0, x1, y):
-    """Poly across the gap between the rows: it merges with every gate end it meets."""
-    return rect("poly", x0, y - 0.15, x1, y + 0.15)
-
-
-def join(nmos, pmos, pairs=None):
-    """The gates of an NMOS and the PMOS over it, joined straight across the gap."""
-    for i, j in pairs or zip(range(len(nmos.gates)), range(len(pmos.gates))):
-        a, b = nmos.g(i), pmos.g(j)
-        rect("poly", a[0], a[3] - 0.05, a[2], b[1] + 0.05)
-
-
-def north(dev, x, y):
-    """A gate contact above a short PMOS at (x, y), its gates run up to a bar there."""
-    for i in range(len(dev.gates)):
-        g = dev.g(i)
-        rect("poly", g[0], dev.box[3], g[2], y)
-    xs = [v for i in range(len(dev.gates)) for v in (dev.g(i)[0], dev.g(i)[2])]
-    bar(min(xs + [x - 0.15]), max(xs + [x + 0.15]), y)
-    return contact(x, y)
-
 
 def gap_in(devs, x, y):
     """A gate contact at (x, y) on a bar that meets the gates of devs."""
@@ -153,36 +99,10 @@ def jog(x, y, lower=PAD):
     via(2, x, y, lower=lower)
 
 
-def drain(nmos, i, pmos, j):
-    """NMOS region i up to PMOS region j on Metal1, across the gap."""
-    a, b = nmos.r(i), pmos.r(j)
-    rect("m1", min(a[0], b[0]), a[3] - 0.05, max(a[2], b[2]), b[1] + 0.05)
-
-
 def link(a, b, y=None):
     """Two regions side by side joined on Metal1 at height y (default their common middle)."""
     y = mid((a[0], max(a[1], b[1]), a[2], min(a[3], b[3])))[1] if y is None else y
     rect("m1", min(a[0], b[0]), y - 0.1, max(a[2], b[2]), y + 0.1)
-
-
-def strap(dev, regions, y=None):
-    """Via stacks on the regions at height y (top cell's frame); their Metal2 bar."""
-    y = mid(dev.box)[1] if y is None else y
-    return dev.at(dev.strap(regions, y=y - dev.origin[1]))
-
-
-def port(name, x, y, pins):
-    """A Metal2 port pad, its label at the centre."""
-    rect("m2", x - PORT / 2, y - PORT / 2, x + PORT / 2, y + PORT / 2)
-    pins[name] = (x, y)
-
-
-def cx(box):
-    return mid(box)[0]
-
-
-def height(dev):
-    return dev.act[3] - dev.act[1]
 
 
 def aligned(dev, other, i=0, j=0):
@@ -204,7 +124,7 @@ class Row:
         self.y_vdd = snap(max(self.t[-1] + 0.35, self.top + 0.33))
 
     def finish(self, x1, tag, pmos):
-        self.vss, self.vdd = rails(x1, self.y0, self.y_vdd, tag)
+        self.vss, self.vdd = rails(x1, self.y_vdd, self.y0, tag)
         well((0, self.yp - 0.31, x1, self.y_vdd + TAP))
         rect("psd", min(p.box[0] for p in pmos) - 0.18, self.yp - 0.3, max(p.box[2] for p in pmos) + 0.18, self.top + 0.3)
 
