@@ -100,6 +100,17 @@ def write(extra=()):
     return out
 
 
+def done(pins=(), rails=()):
+    """Label the Metal2 ports {name: (x, y)} and the rails [(name, box)], write, print the size."""
+    for name, (x, y) in dict(pins).items():
+        label("m2", name, x, y)
+    for name, box in rails:
+        label("m1", name, *mid(box))
+    out = write()
+    x0, y0, x1, y1 = outline()
+    print(f"wrote {out.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
 def outline(cell=None):
     (x0, y0), (x1, y1) = (cell or TOP).bounding_box()
     return (x0, y0, x1, y1)

@@ -305,10 +305,7 @@ def main():
         for net in nets:
             label("m2", net, *block.pin(net))
     label("m3", "nw", *core.pin("nw"))
-
-    out = kit.write()
-    x0, y0, x1, y1 = kit.outline()
-    print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.done()
 
 
 if __name__ == "__main__":

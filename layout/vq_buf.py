@@ -3,7 +3,7 @@
 # vq_buf.py           Drawn detector buffer of the Vilqar pixel
 # ------------------------------------------------------------------------------
 import kit
-from kit import PORT, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, label, mid, mos, port, rails, rect, snap, stack, um, via, well, wire
+from kit import PORT, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, mid, mos, port, rails, rect, snap, stack, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_buf.sp
@@ -161,13 +161,7 @@ def main():
     port("dout", ox, mid(d)[1], pins)
 
     # ---- labels and write ------------------------------------------------------
-    for name, (lx, ly) in pins.items():
-        label("m2", name, lx, ly)
-    label("m1", "vss", *mid(vss))
-    label("m1", "vdd", *mid(vdd))
-    out = kit.write()
-    x0, y0, x1, y1 = kit.outline()
-    print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.done(pins, [("vss", vss), ("vdd", vdd)])
 
 
 if __name__ == "__main__":

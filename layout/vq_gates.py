@@ -3,7 +3,7 @@
 # vq_gates.py         Drawn quench and reset gate drive of Vilqar
 # ------------------------------------------------------------------------------
 import kit
-from kit import RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, label, mid, mos, north, port, rails, rect, snap, strap, um, via, well, wire
+from kit import RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, mid, mos, north, port, rails, rect, snap, strap, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_gates.sp
@@ -32,6 +32,16 @@ TRACK = 0.455           # Metal2 pitch of a 0.2 um wire past a via pad (0.1 + 0.
 
 
 # ---- helpers -----------------------------------------------------------------
+
+def nand2(n1, n2, p1, p2, x_out, y):
+    """A NAND2 drawn as two stacked NMOS under their PMOS: output into the next gate at x_out."""
+    join(n1, p1)
+    join(n2, p2)
+    drain(n1, 0, p1, 0)
+    wire("m1", (cx(n1.r(0)), y), (x_out, y))
+    a, b = n1.r(1), n2.r(0)                                # series node
+    rect("m1", a[0], mid(a)[1] - 0.1, b[2], mid(a)[1] + 0.1)
+
 
 def main():
     kit.begin("vq_gates", DEVICES)
@@ -103,12 +113,7 @@ def main():
     wire("m2", (px, mid(rs)[1]), (px, yc), (sx, yc))
 
     # ---- E: rstb = !(g & aqb) ------------------------------------------------
-    join(mne1, mpe2)
-    join(mne2, mpe1)
-    drain(mne1, 0, mpe2, 0)
-    wire("m1", (cx(mne1.r(0)), yc), (fx, yc))              # rstb into F
-    a, b = mne1.r(1), mne2.r(0)                            # ne
-    rect("m1", a[0], mid(a)[1] - 0.1, b[2], mid(a)[1] + 0.1)
+    nand2(mne1, mne2, mpe2, mpe1, fx, yc)                  # rstb into F
     rb = [strap(mpe2, [0], y_rstb), strap(mpe1, [1], y_rstb)]
     rect("m2", px - 0.1, rb[0][1], rb[1][2], rb[0][3])
     port("rstb", px, y_rstb, pins)
@@ -162,12 +167,7 @@ def main():
     wire("m2", (gx, y_g), mid(gb))
 
     # ---- A: gn = !(rst & ar_en) ----------------------------------------------
-    join(mna1, mpa1)
-    join(mna2, mpa2)
-    drain(mna1, 0, mpa1, 0)
-    wire("m1", (cx(mna1.r(0)), yc), (bx, yc))              # gn into B
-    a, b = mna1.r(1), mna2.r(0)                            # na
-    rect("m1", a[0], mid(a)[1] - 0.1, b[2], mid(a)[1] + 0.1)
+    nand2(mna1, mna2, mpa1, mpa2, bx, yc)                  # gn into B
     y = mid(mpa1.box)[1]
     gn = [strap(mpa1, [0], y), strap(mpa2, [1], y)]
     rect("m2", gn[0][0], gn[0][1], gn[1][2], gn[0][3])
@@ -179,13 +179,7 @@ def main():
         port(name, x, y_top, pins)
 
     # ---- labels and write ----------------------------------------------------
-    for name, (lx, ly) in pins.items():
-        label("m2", name, lx, ly)
-    label("m1", "vss", *mid(vss))
-    label("m1", "vdd", *mid(vdd))
-    out = kit.write()
-    x0, y0, x1, y1 = kit.outline()
-    print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.done(pins, [("vss", vss), ("vdd", vdd)])
 
 
 if __name__ == "__main__":

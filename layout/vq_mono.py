@@ -3,7 +3,7 @@
 # vq_mono.py          Drawn hold-off and reset monostable of Vilqar
 # ------------------------------------------------------------------------------
 import kit
-from kit import KIT, PAD, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, label, mid, mos, north, port, rails, rect, snap, stack, strap, um, via, well, wire
+from kit import KIT, PAD, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, mid, mos, north, port, rails, rect, snap, stack, strap, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_mono.sp
@@ -804,14 +804,7 @@ def main():
     plate_tie(cr[0] + 3.6, mid(rc.vss)[1])
 
     # ---- labels and write ----------------------------------------------------
-    for name, (lx, ly) in pins.items():
-        label("m2", name, lx, ly)
-    for row in (ra, rb, rc):
-        label("m1", "vss", *mid(row.vss))
-        label("m1", "vdd", *mid(row.vdd))
-    out = kit.write()
-    x0, y0, x1, y1 = kit.outline()
-    print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.done(pins, [(name, box) for row in (ra, rb, rc) for name, box in (("vss", row.vss), ("vdd", row.vdd))])
 
 
 if __name__ == "__main__":

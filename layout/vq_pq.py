@@ -3,7 +3,7 @@
 # vq_pq.py            Drawn passive-quench cell of the Vilqar pixel
 # ------------------------------------------------------------------------------
 import kit
-from kit import PAD, Dev, label, late, mid, mos, ntap, rect, um, via, well
+from kit import PAD, Dev, late, mid, mos, ntap, rect, um, via, well
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_pq.sp
@@ -126,15 +126,7 @@ def main():
     via(1, ex, ey, lower=0, upper=0.4)
 
     # ---- labels --------------------------------------------------------------
-    pins = {"anode": ("m2", ax, ay), "vpq": ("m2", *vpq), "pq_en": ("m2", ex, ey),
-            "vdd": ("m1", *mid(vdd)), "vss": ("m1", *mid(vss))}
-    for port, (layer, x, y) in pins.items():
-        label(layer, port, x, y)
-
-    # ---- write ---------------------------------------------------------------
-    out = kit.write()
-    x0, y0, x1, y1 = kit.outline()
-    print(f"wrote {out.relative_to(kit.ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    kit.done({"anode": (ax, ay), "vpq": vpq, "pq_en": (ex, ey)}, [("vdd", vdd), ("vss", vss)])
 
 
 if __name__ == "__main__":
