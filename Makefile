@@ -78,7 +78,7 @@ layout: $(LAYOUT_PY)/.done
 # committed pictures of the core and the pixel (KLayout, no window)
 layout-png: layout
 	klayout -zz -r layout/png.py -rd gds=build/gds/vq_core.gds -rd png=doc/img/vq_core_layout.png
-	klayout -zz -r layout/png.py -rd gds=build/gds/vilqar_pixel.gds -rd png=doc/img/vilqar_pixel_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/vilqar_pixel.gds -rd png=doc/img/vilqar_pixel_layout.png -rd labels=top
 
 # ---- sign-off and CI ---------------------------------------------------------
 # signed off only on a last line of SIGNOFF PASS

@@ -13,9 +13,11 @@ lyp = globals().get("lyp", os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs
 # ---- layout ------------------------------------------------------------------
 layout = pya.Layout()
 layout.read(gds)
+top_only = globals().get("labels", "all") == "top"   # -rd labels=top: the top cell's labels alone
+top = layout.top_cell()
 for cell in layout.each_cell():             # keep the port labels (datatype 25), drop the kit's texts
     for index in layout.layer_indexes():
-        if layout.get_info(index).datatype != 25:
+        if layout.get_info(index).datatype != 25 or (top_only and cell.cell_index() != top.cell_index()):
             for shape in [s for s in cell.shapes(index).each(pya.Shapes.STexts)]:
                 cell.shapes(index).erase(shape)
 
