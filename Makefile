@@ -83,10 +83,11 @@ layout-png: layout
 # ---- sign-off and CI ---------------------------------------------------------
 # signed off only on a last line of SIGNOFF PASS
 # The three configurations run at once (make -j3 signoff), each in build/signoff/NAME, with the
-# cores shared out: the pixel's and the core's runs end while vilqar's supply bench still runs.
-JOBS_vilqar       := 5
+# cores shared out: the core's and the pixel's runs end within minutes, while vilqar's supply
+# bench still runs, so vilqar takes all but one core.
+JOBS_vilqar       := 7
 JOBS_vilqar_core  := 1
-JOBS_vilqar_pixel := 2
+JOBS_vilqar_pixel := 1
 signoff: $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%: setup layout cosim

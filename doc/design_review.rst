@@ -184,31 +184,43 @@ unless the entry names fewer; the figures are those of the results table in the 
      - Benches reach nets that the flat pixel does not have (``.ic v(xpix.xmono.q)``), and the
        model bench rebuilds the pixel from its schematic text.
      - serious
-     - vq_mono's latch becomes a port (``latch``) labelled at the top; every ``.ic`` names
-       ``xpix.latch``; the model bench lists vilqar_pixel in its cells.
-     - Planned with the drawn pixel.
+     - vq_mono's latch is a port (``latch``), labelled in the top cell with aqb, rsn, rstb, qg,
+       det, rst, armed, keep and nw; every ``.ic`` names ``xpix.latch``. The model bench still
+       rebuilds the pixel from its schematic (not mended yet).
+     - ``signoff run signoff/vilqar_pixel.toml``: func on the drawn and extracted pixel at every
+       corner, 0 count errors, with ``.ic v(xpix.latch)=0`` set on the extraction's labelled
+       net. The model on the drawn pixel is not run yet.
    * - R23
      - The coupling budgets use up the gate-to-well margin. rsn and aqb at 0.5 fF each onto
        the anode add about 8.8 mV of undershoot, and 0.13 fF from the anode onto qg takes the
        3 mV left.
      - serious
-     - rsn and aqb at most 0.1 fF each onto the anode, the anode at most 0.05 fF onto qg, qg
-       between VSS shields, vq_buf's first stage against the core's qg side.
-     - Planned with the drawn pixel.
+     - rsn and aqb at most 0.1 fF each onto the anode, the anode at most 0.05 fF onto qg,
+       vq_buf's first stage at the core's qg side. VSS shields along qg cost 1.9 fF of qg
+       and were left out; qg keeps 3 um from every anode wire instead.
+     - The drawn pixel's extraction (doc/failures.md, note 7.13): rsn 0.055 fF, aqb 0.067 fF
+       onto the anode, the anode 0.032 fF onto qg. aqar's gate_to_well on the drawn pixel is
+       not run yet.
    * - R24
      - The pixel's own configuration after the other two overruns CI.
      - serious
-     - The three configurations run at once (``make -j3 signoff``, separate build folders).
-     - Planned with the drawn pixel.
+     - The three configurations run at once (``make test`` runs
+       ``make -j4 --output-sync=target unit signoff``: pytest and the three ``signoff run``, each
+       in build/signoff/NAME, the cores shared out with ``signoff run -j``); the pixel's layout
+       fault is aimed at LVS.
+     - .ci/run on a clean clone, its wall time printed last (see the README's results).
    * - R25
      - Wire loads on the bench side cannot be switched, since signoff hands a deck no
        schematic flag.
      - minor
-     - The estimates sit behind a parameter that only a hand run sets (``--at wires=1``).
-     - Planned with the drawn pixel.
+     - The estimates sit in benches/lib/frame.sp behind a parameter that only a hand run sets
+       (``--at wires=1``); the pixel's schematic carries none.
+     - ``signoff sim signoff/vilqar.toml func --corner tt --schematic --at wires=1``: the
+       dead time tau reads 2.143 ns, against 2.113 ns without the loads.
    * - R26
      - The plan's totals were stale. The drawn core already puts 60 to 68 fF on the anode and
        17 to 19 fF on qg.
      - minor
      - The v4 budgets are stated on top of the extracted core, static loads included.
-     - Planned with the drawn pixel.
+     - The drawn pixel's extraction against the core's own (doc/failures.md, note 7.13): 2.95 fF
+       of added anode wiring and 1.61 fF of added qg wiring, both over their budgets.

@@ -97,6 +97,15 @@ def sta_script(results, lib):
     ])
 
 
+def flow_env(environ, xdg):
+    """The flow's environment: its own runtime folder, and no make flags of a caller."""
+    # Under `make -j` (make test) the caller's MAKEFLAGS reached the stock flow, whose steps
+    # then raced (no rule for 2_1_floorplan.sdc); the flow runs serially as installed.
+    env = {key: value for key, value in environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    env["XDG_RUNTIME_DIR"] = str(xdg)
+    return env
+
+
 def run(cmd, log, env, cwd):
     with open(log, "w") as f:
         status = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, cwd=cwd).returncode
@@ -120,7 +129,7 @@ def main():
         shutil.rmtree(work)  # nothing cached: every run starts from the RTL
     xdg = out / "xdg"
     xdg.mkdir(mode=0o700, exist_ok=True)
-    env = dict(os.environ, XDG_RUNTIME_DIR=str(xdg))
+    env = flow_env(os.environ, xdg)
 
     # the stock flow, afresh
     start = time.monotonic()

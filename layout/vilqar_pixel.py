@@ -150,10 +150,6 @@ def core_ports(core):
     # vdd: the core's Metal4 rail, its right end
     rail = core.metal("m4", *core.pin("vdd"))
     out["vdd"] = ("m4", rail[2] - 0.1, mid(rail)[1])
-    out["vdd_rail"] = rail
-
-    # vss: the substrate ring's right side
-    out["vss"] = ("m1", core.box[2] - RING / 2, mid(core.box)[1])
     return out
 
 

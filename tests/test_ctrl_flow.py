@@ -85,3 +85,9 @@ def test_bench_without_cell_models(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "failures =" not in done.stdout
+
+
+def test_flow_env_drops_a_callers_make_flags(tmp_path):
+    env = flow.flow_env({"MAKEFLAGS": "-j4 --jobserver-auth=3,4", "MFLAGS": "-j4", "MAKELEVEL": "1",
+                         "PATH": "/usr/bin"}, tmp_path)
+    assert env == {"PATH": "/usr/bin", "XDG_RUNTIME_DIR": str(tmp_path)}

@@ -104,3 +104,15 @@ def test_out_of_reach_row_says_so(tmp_path):
     limits = {"delay": dict(LIMITS["delay"], out_of_reach=["doc/attempts/delay_*.md"])}
     row = R.table_rows(limits, R.read_values(folder), R.read_status(folder))[0]
     assert row.endswith("| unmet, out of reach after three recorded attempts (signoff/pending) |")
+
+
+def test_pixel_rows_name_the_drawn_pixel(tmp_path):
+    folder = run_folder(tmp_path)
+    limits = {"errors": LIMITS["errors"]}
+    row = R.table_rows(limits, R.read_values(folder), R.read_status(folder), R.PIXEL_SOURCE)[0]
+    assert row == "| errors | <= 0 | 0 | 0 (every corner) | extracted pixel | met |"
+
+
+def test_four_arguments_needed(capsys):
+    assert R.main(["results.py", "run", "core", "a run"]) == 2
+    assert "PIXEL_RUN_FOLDER" in capsys.readouterr().err

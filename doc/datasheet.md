@@ -5,7 +5,8 @@ photon counter. IHP SG13G2, sg13_lv MOS, VDD 1.2 V.
 
 Every figure names its source and the run that made it. The sources are the **model**
 (model/vq_pixel.va, fitted per corner), the **schematic**, the **extracted core** (vq_core drawn
-and extracted with C only, inside the pixel whose other blocks are schematic), the logic's
+and extracted with C only, inside the pixel whose other blocks are schematic), the **extracted
+pixel** (every block and the wiring between them drawn and extracted with C only), the logic's
 **RTL** (Icarus) and the **routed** logic block (OpenROAD).
 
 ## 1 Description
@@ -27,7 +28,7 @@ The main features are listed below.
 - Dead time from under 4 ns (vctl = VDD) to over 56 ns (vctl = 0 V) at every corner.
 - Supply current 6.9 uA at 10 Mcps (typical corner), bias rail included.
 - Passive-quench mode on the same pixel, for comparison.
-- Drawn core (vq_core) of 24.9 x 30.0 um.
+- Drawn pixel of 45.8 x 38.4 um (1758.6 um^2), every block drawn; its core 24.9 x 30.0 um.
 
 ## 2 Block diagram
 
@@ -42,7 +43,8 @@ The main features are listed below.
   rst, aq_en, ar_en --> vq_gates sole driver of aqb, rsn, rstb, break-before-make
   vb, t0..t2 ---------> vq_nwbias 9 rhigh units VDD..VB, PMOS tap tree, level shifters ---> nw
   vq_core = vq_det + vq_nwbias + vq_quench + vq_reset: drawn (layout/vq_core.py), extracted
-  vilqar_pixel = vq_core + vq_pq + vq_buf + vq_mono + vq_gates
+  vilqar_pixel = vq_core + vq_pq + vq_buf + vq_mono + vq_gates: drawn (layout/vilqar_pixel.py),
+                 extracted
   dout, sclk, sdi, sload, rst_n ---> vq_ctrl (rtl/vq_ctrl.sv) ---> t2..t0, aq_en, ar_en,
                                      pq_en, count[11:0], sdo
 ```
@@ -62,6 +64,19 @@ The analog pixel `vilqar_pixel` (ip/vilqar_pixel.sp) has the following pins.
 | vdd                 | supply     | power   | 1.08 | 1.32 | V   | core supply                                     |
 | vss                 | supply     | power   | 0   | 0   | V    | ground and substrate                            |
 | vb                  | supply     | power   | VDD | 1.5 | V    | n-well bias rail                                |
+
+The drawn pixel (section 9) has its pins at the following places, in um from its lower left
+corner (layout/vilqar_pixel.py; the label's point on the metal named).
+
+| pin   | metal  | edge   | x     | y     | pin   | metal  | edge   | x     | y     |
+|-------|--------|--------|-------|-------|-------|--------|--------|-------|-------|
+| anode | Metal5 | inside (1 x 1 um pad over the quench drains) | 15.61 | 13.50 | aq_en | Metal4 | bottom | 5.73 | 0.40 |
+| t0    | Metal5 | top    | 12.91 | 38.01 | dout  | Metal3 | bottom | 36.05 | 0.40 |
+| t1    | Metal5 | top    | 15.61 | 38.01 | vpq   | Metal3 | bottom | 40.93 | 0.40 |
+| t2    | Metal5 | top    | 18.30 | 38.01 | pq_en | Metal3 | bottom | 41.88 | 0.40 |
+| vb    | Metal3 | top    | 10.50 | 38.01 | vctl  | Metal3 | right  | 44.98 | 19.44 |
+| vdd   | Metal4 | right (a spine from y 2.9 to 36.5) | 45.54 | 36.34 | ar_en | Metal3 | right  | 45.59 | 16.77 |
+| vss   | Metal1 | the core's substrate ring | 24.55 | 15.04 | | | | | |
 
 Trim code k sets the well to nw = VDD + k/9 (VB - VDD).
 
@@ -313,20 +328,56 @@ ramp at a lower excess bias.
 
 ## 9 Layout
 
+![vilqar_pixel layout](img/vilqar_pixel_layout.png)
+
+The drawn pixel measures 45.78 x 38.41 um (1758.6 um^2) and holds 147 MOS, 9 rhigh units (and
+two dummy units) and four MIMs. layout/vilqar_pixel.py places five cells, each drawn by a script
+of its own from the kit's PCells, and draws the wiring between them and the pins on Metal2 to
+Metal5.
+
+| cell     | size (um)     | devices | place in the pixel | script |
+|----------|---------------|---------|--------------------|--------|
+| vq_core  | 24.88 x 30.02 | 41 MOS, 9 rhigh (2 dummies), 1 MIM | left, on the substrate ring | layout/vq_core.py |
+| vq_buf   | 10.00 x 5.77  | 10 MOS | right of the core, its qg pad level with the core's qg bar | layout/vq_buf.py |
+| vq_pq    | 4.44 x 3.83   | 6 MOS | right of vq_buf | layout/vq_pq.py |
+| vq_gates | 13.57 x 6.47  | 20 MOS | above vq_buf, its rsn, rstb and aqb pads facing the core | layout/vq_gates.py |
+| vq_mono  | 17.94 x 22.14 | 70 MOS, 3 MIMs over its three rows | on top | layout/vq_mono.py |
+
+qg runs 12 um on Metal2 from the core's MN1 drains to vq_buf's first stage, at least 3 um from
+every anode wire. The anode reaches vq_pq down a channel between the core and the blocks, and
+the SPAD lands on the Metal5 pad. vdd runs on a Metal4 spine at the right edge, joined to every
+block's rails, and vss is the core's substrate ring with each block's rails tied to it on
+Metal1. The nets that benches reach (qg, det, rst, armed, keep, aqb, rsn, rstb, nw and vq_mono's
+latch) are labelled in the top cell.
+
+Each cell passes the kit's DRC and matches in LVS alone; the pixel has 0 DRC errors and matches
+in LVS in signoff/vilqar_pixel.toml, and vq_core alone in signoff/vilqar_core.toml. The
+extraction of the pixel against the core's own (C only) gives the wiring that the pixel adds:
+
+| net or pair | added (extracted pixel) | budget |
+|---|---|---|
+| anode | 2.95 fF | <= 2 fF |
+| qg | 1.61 fF (0.54 of it inside vq_buf) | <= 1 fF |
+| armed onto the anode | 0.55 fF | <= 0.5 fF |
+| keep, det, rst onto the anode | 0.24, 0.055, 0.003 fF | <= 0.5 fF each |
+| rsn, aqb onto the anode | 0.055, 0.067 fF | <= 0.1 fF each |
+| the anode onto qg | 0.032 fF | <= 0.05 fF |
+
+The area, the anode's and qg's wiring and armed's coupling miss the plan's budgets
+(doc/failures.md, note 7.13); the rows of signoff/vilqar.toml still run on the drawn core with
+schematic blocks. `make layout-png` draws the pictures, of the pixel above and of the core below.
+
 ![vq_core layout](img/vq_core_layout.png)
 
 vq_core measures 24.9 x 30.0 um and holds 51 devices. The rhigh string with the nw MIM over it
 sits at the left, the switch tree and shifters above it, and MN1, MP1, MN2, the keeper and the
-quench block at the right, with a substrate ring round it all. layout/vq_core.py draws it from
-the kit's PCells. It has 0 DRC errors and matches in LVS in signoff/vilqar_core.toml
-(`make layout-png` draws the picture). vq_ctrl is 121 cells (2400 um^2 of cells), routed in a
-75 x 75 um core with 0 violations (routed, `ctrl_flow`). vq_pq, vq_buf, vq_mono and vq_gates are
-not drawn.
+quench block at the right, with a substrate ring round it all. vq_ctrl is 121 cells (2400 um^2
+of cells), routed in a 75 x 75 um core with 0 violations (routed, `ctrl_flow`).
 
 ## 10 Verification
 
-`make test`, which .ci/run calls, runs pytest and `signoff run` on signoff/vilqar.toml and
-signoff/vilqar_core.toml. Only a last line of SIGNOFF PASS is signed off. Open items are in
+`make test`, which .ci/run calls, runs pytest and `signoff run` on signoff/vilqar.toml,
+signoff/vilqar_core.toml and signoff/vilqar_pixel.toml at once. Only a last line of SIGNOFF PASS is signed off. Open items are in
 signoff/pending, each with its figure and reason.
 
 Each bench prints the figures below. Rows of the specification judge the ones named in the last

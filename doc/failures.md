@@ -498,6 +498,16 @@ signoff starts the benches in that order. With that order and no circuit change,
 .ci/run of a923d53 took 21.7 minutes (rows 14.3 minutes, faults 6.7 minutes), every figure as
 before.
 
+### 6.5 CI took 32.6 minutes with the three configurations at once
+
+The first clean-clone .ci/run with the drawn pixel (commit 49d7a1c) gave vilqar 5 cores, the
+core 1 and the pixel 2. The core's run took about 1.5 minutes and the pixel's about 6, so three
+cores sat idle for the rest of vilqar's run: its rows took 21.0 minutes (860 s with 8 cores
+before) and its faults 11.4 minutes (402 s), 32.6 minutes in all.
+
+vilqar now takes 7 cores, the core and the pixel 1 each; the two short runs overlap vilqar's
+start only.
+
 ## 7 Layout
 
 The drawn core (layout/vq_core.py, `make layout`) is checked with
@@ -572,6 +582,103 @@ sourced command file.
 benches/lib/vgw.cmd reads pixel-level nets only. |V(nw)| stands in for the switch and shifter
 gates of the bias block (0 or n7 against wells on n7), since nw is n7 at code 7.
 
+### 7.10 The other blocks' own rules (vq_pq, vq_buf, vq_gates)
+
+Each block is checked alone (`signoff run` with `--only drc,lvs` on a configuration of that cell)
+before the pixel places it. The failures were the following:
+- NBL.a in vq_pq: an ntap1 with l = 0.5 um gives an nBuLay 0.98 um tall. The vdd tie is 0.52 um.
+- Gat.a in vq_pq: a gate contact moved off the centre of its gate left a 0.06 um inside corner.
+  The gate line runs down to the contact pad.
+- M1.a in vq_pq: the pqb link between two drains 0.03 um apart in x left a narrow step. One strip
+  covers both drains.
+- pSD.j in vq_buf (six errors): the pSD of the substrate tie under a 0.5 um rail sat 0.22 um from
+  the NMOS gates. The tie's activ is 0.42 um tall under the 0.5 um rail, which keeps the NMOS
+  0.3 um from its pSD; vq_gates was drawn that way from the start.
+
+### 7.11 Two cuts of vq_mono could not be wired
+
+Both cuts packed the 70 devices into NMOS and PMOS bands first, 16 um wide, and then assigned
+channel tracks. Wherever pins of two nets from the lower and the upper band faced each other
+within 0.39 um in x, each one's track had to lie at least two tracks beyond the other's, and in
+every channel some pairs blocked each other both ways (sb and latch at MNL and MPL; det, enb and
+en at the trigger; hs and sb at the Schmitt trigger; to and tob at the timeout's Schmitt
+trigger). The MIMs also need more than the plan's 16 x 18 um: the kit's cmim draws Metal5 0.6 um
+past the MIM (Cf is 14.7 um square), and TopMetal1 width and spacing of 1.64 um (TM1.a, TM1.b)
+keep the plates of Cf and Ch apart.
+
+vq_mono is now drawn in three rows as vq_gates is, each logic gate a small group whose output its
+neighbour takes on Metal1, with a strip for the 10 um NMOS and the three MIMs over the rows
+(17.94 x 22.14 um). It passed DRC and LVS alone after the following:
+- M1.a: a drain strip between a 0.15 um NMOS and a 0.3 um PMOS drawn at the NMOS's width left a
+  sliver; the strip spans both regions.
+- M2.b: Metal2 tracks 0.455 um apart left 0.16 um beside a stack's 0.4 um pad; the pitch is 0.51.
+- LVS, vdd open: the three vdd rails sit in separate wells; a Metal2 strip joins them along the
+  left edge.
+- LVS, n1 split: the NAND4's middle PMOS drains were never strapped to n1; a via on MPM2's n1
+  region.
+- M3.b and V2.b: a's and qb's Metal3 0.2 um apart on one track; the NAND4 and the output
+  inverters moved right and qb took a fourth track.
+- TM1.b: the kit's TopMetal1 plate sits 0.45, 0.05 or 0.31 um inside a 13.5, 6.2 or 4.4 um MIM,
+  not a fixed inset; the script reads the inset from each PCell.
+- M5.b: the bottom plates of Cf and of Ch and Cr were 0.04 um apart; they merge on vss.
+- Other rules met on the way: M2.d on lone Via2 pads (drawn 0.29 x 0.50 um), V2.c1 at a wire's
+  end (pads on both metals), M1.b beside gate contact pads and Schmitt straps, TM1.a on f's strip
+  below Cf's plate.
+
+### 7.12 The pixel's own wiring (layout/vilqar_pixel.py)
+
+- NBL.b (nBuLay space of the same net, 1.5 um): vq_pq's and vq_buf's vdd wells sat 1 um apart.
+  vq_pq sits 1.6 um from vq_buf.
+- M2.d, M3.d and M4.d on the middle pads of via stacks into the core, where the core's own metal
+  leaves no room for 0.4 um pads: those pads are 0.29 um wide and 0.5 um long.
+- LVS, vdd split: the vdd label sat past the top of the Metal4 spine. It is on the spine.
+- VSS shields 0.6 um either side of qg's Metal2 added about 1.9 fF to qg (3.47 against 1.62 fF
+  of added wiring, extracted). The shields were removed: the nearest anode wire runs 3 um from
+  qg, and the extracted anode-to-qg coupling that the wiring adds is 0.03 fF.
+- qg on Metal4 in place of Metal2 saved 0.09 fF but raised the anode-to-qg coupling to 0.07 fF;
+  it stays on Metal2.
+- armed's channel track next to the anode's coupled 0.74 fF onto the anode. With the tracks
+  1.2 um apart it is 0.55 fF, and keep, now beside the core's x line, carries 7.2 fF of wiring.
+
+### 7.13 The drawn pixel misses four of its own budgets
+
+The extraction of the drawn pixel (C only, `signoff extract signoff/vilqar_pixel.toml
+vilqar_pixel`, against the core's own) gives the following against the plan's budgets:
+
+| item | budget | drawn pixel |
+|---|---|---|
+| area | <= 1600 um^2 (aim 1200) | 1758.6 um^2 (45.78 x 38.41 um) |
+| added anode wiring | <= 2 fF | 2.95 fF |
+| added qg wiring | <= 1 fF | 1.61 fF (0.54 of it inside vq_buf) |
+| armed onto the anode | <= 0.5 fF | 0.55 fF |
+| rsn, aqb onto the anode | <= 0.1 fF each | 0.055, 0.067 fF |
+| det, rst, keep onto the anode | <= 0.5 fF each | 0.055, 0.003, 0.24 fF |
+| anode onto qg | <= 0.05 fF | 0.032 fF |
+
+The causes: qg leaves the core 10 um inside its right edge, so vq_buf's first stage can sit no
+nearer than 12 um of Metal2; vq_pq sits beside vq_buf, so the anode runs about 30 um from the
+quench drains down the channel and between vq_buf and vq_gates; vq_mono's MIMs set its height,
+and the blocks stand in one column right of the core. These stay as they are in this layout. The
+rows that they move (detection_delay, anode_rise, gate_to_well) are still judged on the drawn
+core with schematic blocks, until signoff/vilqar.toml takes the drawn pixel in place of the
+schematic one.
+
+### 7.14 The schematic blocks lost their estimated wire loads
+
+ip/vilqar_pixel.sp is the drawn pixel's LVS reference, so its estimated wire loads (1 to 2 fF on
+det, rst, aqb, rsn, rstb, armed and keep) left it. They sit in benches/lib/frame.sp behind the
+parameter wires, which only a hand run sets (`--at wires=1`), since signoff hands a deck no
+schematic flag and the loads would double the extracted pixel's own wiring. A configuration's
+spice.include cannot set it either: signoff places the include above the deck, whose default then
+wins.
+
+The rows of signoff/vilqar.toml, where the four other blocks are still schematic, therefore run
+without those loads, against the specification's rule that schematics carry estimated wire
+loads. At tt the functional pattern's dead time reads 2.113 ns without them and 2.143 ns with
+them (`signoff sim signoff/vilqar.toml func --corner tt --schematic`, with and without
+`--at wires=1`); on the extracted pixel it reads 2.469 ns. This stays open until
+signoff/vilqar.toml takes the drawn pixel.
+
 ## 8 Logic (vq_ctrl)
 
 ### 8.1 The saturation path missed the dout period
@@ -603,6 +710,16 @@ Timed from the sclk fall, the 2 ns input delay of rst_n used the whole 2 ns boun
 
 rst_n is now an asynchronous reset, bounded from its port (2 ns, no removal check). The bound
 from sclk keeps cnt_en and cnt_clr.
+
+### 8.5 The stock flow raced under make test's -j4
+
+With `make test` running pytest and the three configurations at once (`make -j4`), the flow
+script's `make -C $FLOW_HOME` inherited MAKEFLAGS, and the stock flow's steps ran in parallel:
+'No rule to make target ... 2_1_floorplan.sdc', and ctrl_setup, ctrl_hold and ctrl_route gave
+no value (CI of commit 49d7a1c).
+
+flow/run.py hands the flow an environment without MAKEFLAGS, MFLAGS and MAKELEVEL, and a test
+checks that.
 
 ## 9 Model
 
