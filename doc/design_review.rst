@@ -208,7 +208,9 @@ unless the entry names fewer; the figures are those of the results table in the 
        ``make -j4 --output-sync=target unit signoff``: pytest and the three ``signoff run``, each
        in build/signoff/NAME, the cores shared out with ``signoff run -j``); the pixel's layout
        fault is aimed at LVS.
-     - .ci/run on a clean clone, its wall time printed last (see the README's results).
+     - .ci/run on a clean clone of 44b4e58, its wall time printed last: 23.8 minutes, all three
+       configurations in it (32.6 minutes before the cores were shared out again,
+       doc/failures.md, note 6.5).
    * - R25
      - Wire loads on the bench side cannot be switched, since signoff hands a deck no
        schematic flag.

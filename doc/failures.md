@@ -506,13 +506,15 @@ cores sat idle for the rest of vilqar's run: its rows took 21.0 minutes (860 s w
 before) and its faults 11.4 minutes (402 s), 32.6 minutes in all.
 
 vilqar now takes 7 cores, the core and the pixel 1 each; the two short runs overlap vilqar's
-start only.
+start only. The clean-clone run of 44b4e58 took 23.8 minutes (vilqar's rows 15.8, its faults
+7.7 minutes).
 
 ## 7 Layout
 
 The drawn core (layout/vq_core.py, `make layout`) is checked with
 `signoff run signoff/vilqar_core.toml --only drc,lvs`, which runs the kit's KLayout DRC and the
-Magic and netgen LVS.
+Magic and netgen LVS, and the drawn pixel the same way with signoff/vilqar_pixel.toml. Notes 7.1
+to 7.9 are the core's, 7.10 to 7.14 the other blocks' and the pixel's.
 
 ### 7.1 pSD.b between the switch row and the rhigh string (0.235 um)
 
