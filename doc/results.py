@@ -9,17 +9,17 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT        = Path(__file__).resolve().parents[1]
+ROOT         = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, parse_figure  # noqa: E402
 
-LIMITS      = ROOT / "signoff" / "vilqar.limits.toml"
-CORE_LIMITS = ROOT / "signoff" / "vilqar_core.limits.toml"
+LIMITS       = ROOT / "signoff" / "vilqar.limits.toml"
+CORE_LIMITS  = ROOT / "signoff" / "vilqar_core.limits.toml"
 PIXEL_LIMITS = ROOT / "signoff" / "vilqar_pixel.limits.toml"
-TARGETS     = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
-BEGIN, END  = "<!-- results: begin -->", "<!-- results: end -->"
-THRESHOLD   = ("<!-- threshold: begin -->", "<!-- threshold: end -->")
+TARGETS      = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
+BEGIN, END   = "<!-- results: begin -->", "<!-- results: end -->"
+THRESHOLD    = ("<!-- threshold: begin -->", "<!-- threshold: end -->")
 USAGE = ('usage: python3 doc/results.py RUN_FOLDER CORE_RUN_FOLDER PIXEL_RUN_FOLDER "run description"\n'
          "  (signoff run folders of signoff/vilqar.toml, vilqar_core.toml and vilqar_pixel.toml)")
 
