@@ -160,7 +160,7 @@ build/pylayout. The other targets are listed below.
 | `make plots`, `vdd-curve`   | the datasheet's figures from the aqar bench and the tables          |
 | `make model-curve`, `dead-vctl`, `model-plots` | the long sweeps outside CI (doc/model.md)        |
 | `make crossings`            | the crossings outside CI (doc/crossings.md)                         |
-| `make unit`, `make signoff` | the two halves of `make test`                                       |
+| `make unit`, `make signoff` | the two halves of `make test` (`make -j3 signoff`: the three configurations at once) |
 
 While designing, one bench runs at one corner with `signoff sim signoff/vilqar.toml BENCH
 --corner tt --samples 0` (`--schematic` puts the core's schematic in place of its extraction).
