@@ -79,15 +79,9 @@ def begin(name, devices):
     global TOP
     GDS.mkdir(parents=True, exist_ok=True)
     KIT.clear()
-    if devices:
-        scratch = GDS / f"{name}_pcells.gds"
-        kit_cells(devices, scratch)
-        for cell in gdstk.read_gds(str(scratch)).cells:
-            if cell.name in devices:
-                cell.name = f"{name}_{cell.name}"    # unique once the pixel reads every block
-                KIT[cell.name[len(name) + 1:]] = cell
-        scratch.unlink()
     TOP = gdstk.Cell(name)
+    if devices:
+        late(devices)                     # named after the cell: unique once the pixel reads every block
     return TOP
 
 
@@ -161,6 +155,13 @@ def stack(x, y, lo, hi, cell=None, bottom=PAD):
     """Vias from Metal lo up to Metal hi at (x, y); bottom = 0 on a gate or bus bar."""
     for k in range(lo, hi):
         via(k, x, y, cell, bottom if k == lo else BIG_PAD, PAD if k + 1 == hi else BIG_PAD)
+
+
+def long_pad(layer, x, y, to="n"):
+    """A via pad at (x, y) drawn 0.21 um longer to n, s or w, so that it meets the area rule."""
+    h, s = PAD / 2, PAD / 2 + 0.21
+    box = {"n": (x - h, y - h, x + h, y + s), "s": (x - h, y - s, x + h, y + h), "w": (x - s, y - h, x + h, y + h)}[to]
+    return rect(layer, *box)
 
 
 def label(layer, text, x, y, cell=None):

@@ -3,7 +3,7 @@
 # vilqar_pixel.py     Drawn Vilqar pixel: five blocks and their wiring
 # ------------------------------------------------------------------------------
 import kit
-from kit import BIG_PAD, GDS, PAD, RING, gdstk, label, mid, rect, snap, stack, via, wire
+from kit import BIG_PAD, GDS, PAD, RING, gdstk, label, long_pad, mid, rect, snap, stack, via, wire
 
 BLOCKS = ("vq_core", "vq_pq", "vq_buf", "vq_mono", "vq_gates")
 
@@ -64,11 +64,6 @@ def pad(layer, x, y, w=PAD, h=PAD):
     return rect(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
-def long_pad(layer, x, y, reach):
-    """A via pad drawn 0.21 um longer up (reach > 0) or down, so that it meets the area rule."""
-    return rect(layer, x - PAD / 2, min(y - PAD / 2, y - PAD / 2 + reach), x + PAD / 2, max(y + PAD / 2, y + PAD / 2 + reach))
-
-
 # ---- the core's ports --------------------------------------------------------
 # Each port's first stub, from the core's own shapes under its label: Metal2 where that layer
 # is free across the core's right part, Metal4 from the ports deep inside, Metal5 or Metal3 up
@@ -103,11 +98,11 @@ def core_ports(core):
     # armed and keep: up to Metal4 beside each other, Metal3 pads drawn long (area rule)
     keep = core.metal("m1", *core.pin("keep"))
     armed = core.metal("m1", *core.pin("armed"))
-    for net, x, y, reach in (("keep", mid(keep)[0], mid(keep)[1], -0.21), ("armed", mid(keep)[0] + 0.43, mid(armed)[1], 0.21)):
+    for net, x, y, to in (("keep", mid(keep)[0], mid(keep)[1], "s"), ("armed", mid(keep)[0] + 0.43, mid(armed)[1], "n")):
         via(1, x, y, lower=0, upper=0)
         via(2, x, y, lower=0, upper=0)
-        long_pad("m2", x, y, reach)
-        long_pad("m3", x, y, reach)
+        long_pad("m2", x, y, to)
+        long_pad("m3", x, y, to)
         via(3, x, y, lower=0)
         out[net] = ("m4", x, y)
 
@@ -124,7 +119,7 @@ def core_ports(core):
         bar = core.metal("m1", *core.pin(net))
         x, y = mid(bar)
         via(1, x, y, lower=0, upper=0)
-        long_pad("m2", x, y, 0.21)
+        long_pad("m2", x, y, "n")
         via(2, x, y, lower=0, upper=BIG_PAD)
         via(3, x, y, lower=0, upper=BIG_PAD)
         via(4, x, y, lower=0)
@@ -142,7 +137,7 @@ def core_ports(core):
     gate = core.metal("m1", *core.pin("aq_en"))
     x, y = mid(gate)[0], snap(gate[1] + 0.07)
     via(1, x, y, upper=0)
-    long_pad("m2", x, y, -0.21)
+    long_pad("m2", x, y, "s")
     via(2, x, y, lower=0, upper=BIG_PAD)
     via(3, x, y, lower=0)
     out["aq_en"] = ("m4", x, y)

@@ -3,7 +3,7 @@
 # vq_mono.py          Drawn hold-off and reset monostable of Vilqar
 # ------------------------------------------------------------------------------
 import kit
-from kit import KIT, PAD, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, mid, mos, north, port, rails, rect, snap, stack, strap, um, via, well, wire
+from kit import KIT, PAD, RAIL, ROW_GAP, TAP, TIE, Dev, bar, contact, cx, drain, height, join, long_pad, mid, mos, north, port, rails, rect, snap, stack, strap, um, via, well, wire
 
 # ---- device sizes (um) -------------------------------------------------------
 # as in ip/vq_mono.sp
@@ -83,10 +83,8 @@ def riser(x, y, lower=0, to="n"):
     """Via1 and Via2 at (x, y) from a contact or a pad up to Metal3, the pads stretched to n, s or w (M2.d)."""
     via(1, x, y, lower=lower, upper=0)
     via(2, x, y, lower=0, upper=0)
-    h, s = PAD / 2, PAD / 2 + 0.21
-    box = {"n": (x - h, y - h, x + h, y + s), "s": (x - h, y - s, x + h, y + h), "w": (x - s, y - h, x + h, y + h)}[to]
-    rect("m2", *box)
-    rect("m3", *box)
+    long_pad("m2", x, y, to)
+    long_pad("m3", x, y, to)
 
 
 def stretch(box):
@@ -660,14 +658,12 @@ def island(x, y, strip_to, lo):
     rect("tv1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
     x0, x1 = sorted((x - 0.8 if strip_to > x else x + 0.8, strip_to))
     rect("tm1", x0, y - 0.82, x1, y + 0.82)
-    for k in range(lo, 5):
-        via(k, x, y, lower=PAD if k == lo else 0.4, upper=0.4)
+    stack(x, y, lo, 5)
 
 
 def plate_tie(x, y):
     """A bottom plate's via stack from a vss rail at (x, y) up to Metal5."""
-    for k in range(1, 5):
-        via(k, x, y, lower=PAD if k == 1 else 0.4, upper=0.4)
+    stack(x, y, 1, 5)
 
 
 # ---- the cell --------------------------------------------------------------------
