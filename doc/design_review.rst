@@ -3,7 +3,7 @@ Design review
 =============
 
 The table holds every fault that the reviews of the plan and of the built pixel found (R1 to
-R26), with the faults that the project found in its own work (C1, R16, R17). Each entry gives the
+R27), with the faults that the project found in its own work (C1, R16, R17). Each entry gives the
 failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 A serious fault breaks a limit of the specification or the sign-off; a minor one costs margin,
 time or clarity. Benches run in CI through ``signoff run signoff/vilqar.toml`` at every corner
@@ -226,3 +226,9 @@ unless the entry names fewer; the figures are those of the results table in the 
      - The v4 budgets are stated on top of the extracted core, static loads included.
      - The drawn pixel's extraction against the core's own (doc/failures.md, note 7.13): 2.95 fF
        of added anode wiring and 1.61 fF of added qg wiring, both over their budgets.
+   * - R27
+     - Four statements claimed too much: the delay's misses off the corners, PQ counting at
+       100 kOhm, an avalanche's charge during the reset, the dead time at ss_cold.
+     - minor
+     - Each statement narrowed where it stands.
+     - None; documents only.

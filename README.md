@@ -108,7 +108,8 @@ core, nominal run of each corner). The span is code 0 less code 7.
 
 The detection delay at each corner comes from the same run (aqar, extracted core). It is met
 at four corners and stays out of reach at ss_cold, where its three attempts are recorded in
-doc/attempts/.
+doc/attempts/. Off the corners the drawn pixel also misses 200 ps at 1.08 V with ss, tt or sf at
+-20 and 85 C, with fs at -20 C, and at ss, 1.32 V, -20 C.
 
 | corner     | tt    | ss_cold | ff_hot | sf_cold | fs_hot |
 |------------|-------|---------|--------|---------|--------|

@@ -2,10 +2,10 @@
 
 ## 1 Crossings and benches
 
-Each block's shortest bench was run once outside CI, at the six crossings of the specification's
-ranges that the five sign-off corners leave out (`make crossings`, run with `CROSS_JOBS=4`). The
-corners are defined in `design/crossings.toml`, which is the pixel's configuration with six more
-corners. VB is 1.5 V in each. The crossings are the following.
+Each block's shortest bench was run once outside CI, at six crossings of the specification's
+ranges (`make crossings`, run with `CROSS_JOBS=4`). The corners are defined in
+`design/crossings.toml`, which is the pixel's configuration with six more corners. VB is 1.5 V
+in each. The crossings are the following.
 
 | crossing           | process | VDD    | temperature | passives    |
 |--------------------|---------|--------|-------------|-------------|
@@ -65,7 +65,8 @@ same as at ss_cold, because the passives do not affect it. At x_sf_cold_lowvdd i
 This crossing is cold and at 1.08 V, which gives the slow anode ramp of ss_cold with a fast
 PMOS. Both misses belong to the row that three recorded attempts left out of reach at ss_cold
 (Vilqar design failures, section 1). They stand in signoff/pending under detection_delay with
-these figures.
+these figures. The drawn pixel also misses the row at 1.08 V with ss, tt or sf at -20 and 85 C,
+with fs at -20 C, and at ss, 1.32 V, -20 C.
 
 All other figures are met at all six crossings, and no block stopped working. The figures
 nearest to their limits are the idle droop of 49.5 mV at ff, 1.08 V, 85 C (limit 100 mV) and the

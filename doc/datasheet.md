@@ -24,8 +24,10 @@ in a serial register and counts dout's pulses in a 12-bit saturating counter.
 The main features are listed below.
 
 - Detection threshold at most 300 mV over process, 1.08 to 1.32 V and -20 to 85 C.
-- Avalanche charge 0.46 to 0.70 of a passive quench on the same SPAD.
-- Dead time from under 4 ns (vctl = VDD) to over 56 ns (vctl = 0 V) at every corner.
+- Avalanche charge 0.46 to 0.70 of a passive quench on the same SPAD, for an avalanche on the
+  armed pixel.
+- Dead time from 1.6 to 4.4 ns (vctl = VDD, drawn pixel) to over 56 ns (vctl = 0 V) at every
+  corner.
 - Supply current 6.9 uA at 10 Mcps (typical corner), bias rail included.
 - Passive-quench mode on the same pixel, for comparison.
 - Drawn pixel of 45.8 x 38.4 um (1758.6 um^2), every block drawn; its core 24.9 x 30.0 um.
@@ -113,11 +115,15 @@ current must stay within what the keeper holds. Through that sequence no device 
 
 The mode pins select one of three modes.
 
-| mode  | aq_en | ar_en | pq_en | behaviour                                                          |
-|-------|-------|-------|-------|--------------------------------------------------------------------|
-| AQ+AR | 1     | 1     | 0     | active quench, hold-off, active reset; vq_ctrl's reset state       |
-| held  | 1     | 0     | 0     | quenched after the next detection until ar_en returns, then one reset |
-| PQ    | 0     | 0     | 1     | passive quench through MN4 (gate vpq, set for >= 100 kOhm)         |
+| mode  | aq_en | ar_en | pq_en | behaviour                                                              |
+|-------|-------|-------|-------|------------------------------------------------------------------------|
+| AQ+AR | 1     | 1     | 0     | active quench, hold-off, active reset; vq_ctrl's reset state           |
+| held  | 1     | 0     | 0     | quenched after the next detection until ar_en returns, then one reset  |
+| PQ    | 0     | 0     | 1     | passive quench through MN4, gate vpq (0.6 V for the charge reference)  |
+
+In PQ mode dout gives one pulse per avalanche with vpq at VDD. With MN4 at about 100 kOhm or
+more the anode recovers slowly through the threshold, and dout can give a second pulse for one
+avalanche, as it does at ff_hot.
 
 A pixel held from power-up (ar_en = 0) may come up quenched. It counts nothing until ar_en has
 been set once, since its power-up reset runs only with ar_en high.
@@ -178,8 +184,10 @@ an upper limit, the lowest against a lower one, over the corners that the row na
 <!-- results: end -->
 
 The detection delay is met at four corners and misses at ss_cold, where three recorded attempts
-(doc/attempts/) show it out of reach with this detection principle on the bench SPAD. Nearly all
-of it is the anode's own RC ramp to the voltage at which MN1 pulls qg down.
+(doc/attempts/) show it out of reach with this detection principle on the bench SPAD. Off the
+corners the drawn pixel also misses 200 ps at 1.08 V with ss, tt or sf at -20 and 85 C, with fs
+at -20 C, and at ss, 1.32 V, -20 C. Nearly all of it is the anode's own RC ramp to the voltage
+at which MN1 pulls qg down.
 
 The threshold row is met without the trim at every corner. The trim moves the threshold by only
 1.8 to 6.8 mV from code 0 to code 7, against 180 mV over the corners. VB of at most 1.5 V leaves
@@ -232,8 +240,9 @@ avalanche resistance and a 50 uA latching current. Its cathode sits at breakdown
 The dead time is the least delay, from a first photon's avalanche onset, at which a second
 photon gives its own dout pulse, bisected to 10 ps (benches/lib/deadtime.cmd). A photon that
 comes during the reset is held by the SPAD and counted once the first pulse ends, so dout's
-shortest interval is longer than the dead time. The counted rate follows the non-paralysable
-rule m = n / (1 + n tau).
+shortest interval is longer than the dead time. Such a photon's avalanche runs until the reset
+ends, so it can carry several times the charge of a passive quench. The counted rate follows the
+non-paralysable rule m = n / (1 + n tau).
 
 The table gives the dead time against vctl at the five corners, in ns (extracted core, schematic
 blocks; design/dead_vctl.sp by `make dead-vctl`, run on 2026-12-23, doc/model.md). Most of the
