@@ -186,8 +186,8 @@ an upper limit, the lowest against a lower one, over the corners that the row na
 The detection delay is met at four corners and misses at ss_cold, where three recorded attempts
 (doc/attempts/) show it out of reach with this detection principle on the bench SPAD. Off the
 corners the drawn pixel also misses 200 ps at 1.08 V with ss, tt or sf at -20 and 85 C, with fs
-at -20 C, and at ss, 1.32 V, -20 C. Nearly all of it is the anode's own RC ramp to the voltage
-at which MN1 pulls qg down.
+at -20 C, and at ss, 1.32 V, -20 C. Nearly all of the delay is the anode's own RC ramp to the
+voltage at which MN1 pulls qg down.
 
 The threshold row is met without the trim at every corner. The trim moves the threshold by only
 1.8 to 6.8 mV from code 0 to code 7, against 180 mV over the corners. VB of at most 1.5 V leaves
