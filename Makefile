@@ -93,8 +93,11 @@ signoff: $(SIGNOFF_RUNS)
 $(SIGNOFF_RUNS): signoff-%: setup layout cosim
 	signoff run signoff/$*.toml -j $(JOBS_$*)
 
-# what .ci/run runs: the tests and the three configurations at once, each one's output whole
+# what .ci/run runs: the open items, then the tests and the three configurations at once, each
+# one's output whole
 test:
+	@echo "---- open items (signoff/pending) ----"
+	@cat signoff/pending
 	$(MAKE) -j4 --output-sync=target unit signoff
 
 # ---- crossings (outside CI) --------------------------------------------------

@@ -143,7 +143,8 @@ two rows, all still met.
 Two commands do all set-up on a fresh machine of this kind and run the main job and the tests.
 
     make pixel    # the whole pixel at the typical corner, through the func pattern
-    make test     # pytest and signoff run on the three configurations at once (what .ci/run calls)
+    make test     # the open items, then pytest and signoff run on the three configurations at once
+                  # (what .ci/run calls)
 
 The machine must have ngspice 45, Magic, Netgen, KLayout with its Python ($PYTHON_EXE), Icarus
 13 at /usr/local/bin, OpenVAF, OpenROAD with ORFS in $FLOW_HOME, Yosys, the IHP SG13G2 kit under
