@@ -795,6 +795,8 @@ def main():
     wire("m2", (rx_, ry), (ir, ry), w=PAD)
     island(ir, ry, cr_tm[2] - 0.2, 2)
     rect("m5", ch[0] - M5_OUT, cf[3], min(cr[2], cf[2]) + M5_OUT, ch[1])    # the vss plates merged
+    # Ch's and Cr's plates lie 0.23 um apart, a notch that breaks M5.e (0.24 um); the gap is filled
+    rect("m5", ch[2] + M5_OUT, ch[1] - M5_OUT, cr[0] - M5_OUT, min(ch[3], cr[3]) + M5_OUT)
     plate_tie(cf[0] + 0.75 * (cf[2] - cf[0]), mid(ra.vss)[1])
     plate_tie(ch[0] + 1.5, mid(rc.vss)[1])
     plate_tie(cr[0] + 3.6, mid(rc.vss)[1])

@@ -623,6 +623,9 @@ neighbour takes on Metal1, with a strip for the 10 um NMOS and the three MIMs ov
 - TM1.b: the kit's TopMetal1 plate sits 0.45, 0.05 or 0.31 um inside a 13.5, 6.2 or 4.4 um MIM,
   not a fixed inset; the script reads the inset from each PCell.
 - M5.b: the bottom plates of Cf and of Ch and Cr were 0.04 um apart; they merge on vss.
+- M5.e: Ch's and Cr's bottom plates were 0.23 um apart over 5 um, a notch of the one vss plate
+  against the 0.24 um that M5.e asks beside a wide line. The kit's KLayout deck compares the plate
+  with its own wide part and does not report a notch, so `signoff run` passed it. The gap is filled.
 - Other rules met on the way: M2.d on lone Via2 pads (drawn 0.29 x 0.50 um), V2.c1 at a wire's
   end (pads on both metals), M1.b beside gate contact pads and Schmitt straps, TM1.a on f's strip
   below Cf's plate.
